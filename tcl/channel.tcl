@@ -1,0 +1,72 @@
+# ============================================================================
+# channel.tcl   figures of a whole-channel transient
+# ============================================================================
+package require Tcl 8.6
+source [file join [file dirname [info script]] meas.tcl]
+
+namespace eval channel {
+    # clock and counting windows of the dc bench
+    variable period       200e-9
+    variable first_edge   500e-9
+    variable settle       40
+    variable counted      400
+}
+
+# Rising clock edge k after reset release; codes settle within the cycle
+# and are read half a period later.
+proc channel::edge {k} {
+    variable period
+    variable first_edge
+    return [expr {$first_edge + $k * $period}]
+}
+
+proc channel::sample_times {} {
+    variable period
+    variable settle
+    variable counted
+    set times {}
+    for {set k $settle} {$k < $settle + $counted} {incr k} {
+        lappend times [expr {[edge $k] + $period / 2}]
+    }
+    return $times
+}
+
+# Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop and
+# icom; frac is the input in full-scale units (mean code frac / 2).
+proc channel::figures {table frac vdd} {
+    variable period
+    variable settle
+    variable counted
+    set time [dict get $table time]
+    set times [sample_times]
+    set codes [meas::codes [meas::sample $time [dict get $table d1] $times] \
+                   [meas::sample $time [dict get $table d0] $times] [expr {$vdd / 2}]]
+    set mean [meas::triangle_mean $codes]
+    set plain [meas::plain_mean $codes]
+
+    # counted window
+    set start [edge $settle]
+    set stop [edge [expr {$settle + $counted}]]
+    set first [lsearch -sorted -real -bisect $time $start]
+    set last [lsearch -sorted -real -bisect $time $stop]
+    if {$first < 0 || $last < $first + 1} {
+        error "the waveform does not cover the counted window $start to $stop s"
+    }
+    set window [lrange $time $first $last]
+    set vcm [lrange [dict get $table vcm] $first $last]
+    set swing [expr {max([meas::peak_deviation [lrange [dict get $table intp] $first $last] $vcm],
+                         [meas::peak_deviation [lrange [dict get $table intm] $first $last] $vcm])}]
+    set fmax 0.0
+    foreach name {icop icom} {
+        set edges [meas::crossings $window [lrange [dict get $table $name] $first $last] [expr {$vdd / 2}] rise]
+        set fmax [expr {max($fmax, [meas::max_frequency $edges])}]
+    }
+    return [dict create \
+        mean_code     $mean \
+        err_pct       [expr {100.0 * (2.0 * $mean - $frac)}] \
+        plain_err_pct [expr {100.0 * (2.0 * $plain - $frac)}] \
+        swing_v       $swing \
+        fico_max_mhz  [expr {$fmax / 1e6}]]
+}
+
+package provide meeqsense::channel 1.0

@@ -1,0 +1,187 @@
+# ============================================================================
+# meas.tcl   measurements on ngspice waveform tables
+# ============================================================================
+package require Tcl 8.6
+
+namespace eval meas {
+    namespace export read_table interpolate sample codes triangle_mean plain_mean \
+        crossings max_frequency peak_deviation
+}
+
+# ----------------------------------------------------------------------------
+# Waveform tables
+# ----------------------------------------------------------------------------
+
+# ngspice's wrdata writes a time column ahead of every vector. All vectors of
+# a linearized plot share one time base, so only the first is kept.
+proc meas::read_table {path names} {
+    if {![file readable $path]} {
+        error "waveform table $path is missing"
+    }
+    set width [expr {2 * [llength $names]}]
+    set time {}
+    foreach name $names { set columns($name) {} }
+    set handle [open $path r]
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width} {
+            close $handle
+            error "$path line $number: [llength $words] columns where $width were expected"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                close $handle
+                error "$path line $number: '$word' is not a number"
+            }
+        }
+        lappend time [lindex $words 0]
+        set index 1
+        foreach name $names {
+            lappend columns($name) [lindex $words $index]
+            incr index 2
+        }
+    }
+    close $handle
+    if {[llength $time] < 2} {
+        error "$path holds no waveform"
+    }
+    set table [dict create time $time]
+    foreach name $names { dict set table $name $columns($name) }
+    return $table
+}
+
+# ----------------------------------------------------------------------------
+# Interpolation and sampling
+# ----------------------------------------------------------------------------
+
+proc meas::interpolate {time values at} {
+    set last [expr {[llength $time] - 1}]
+    if {$at < [lindex $time 0] || $at > [lindex $time $last]} {
+        error "time $at lies outside the waveform ([lindex $time 0] to [lindex $time $last])"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $time $middle] <= $at} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $time $low]
+    set t1 [lindex $time $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+proc meas::sample {time values times} {
+    set found {}
+    foreach at $times {
+        lappend found [interpolate $time $values $at]
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Output code
+# ----------------------------------------------------------------------------
+
+# D1 D0 in two's complement: 01 is +1, 00 is 0, 11 is -1. 10 never occurs.
+proc meas::codes {d1 d0 threshold} {
+    if {[llength $d1] != [llength $d0]} {
+        error "D1 has [llength $d1] samples and D0 [llength $d0]"
+    }
+    set found {}
+    foreach high $d1 low $d0 {
+        set pair [expr {$high > $threshold}][expr {$low > $threshold}]
+        switch -- $pair {
+            01 { lappend found 1 }
+            00 { lappend found 0 }
+            11 { lappend found -1 }
+            default { error "output code D1 D0 = 10 is not a code" }
+        }
+    }
+    return $found
+}
+
+# Triangular (sinc2) window over the counted cycles. Weights rise as 1, 2,
+# ... and fall back, which takes the quantization residue of a plain mean.
+proc meas::triangle_mean {codes} {
+    set count [llength $codes]
+    if {$count == 0} { error "no codes to average" }
+    set sum 0.0
+    set weights 0.0
+    set index 0
+    foreach code $codes {
+        set weight [expr {min($index + 1, $count - $index)}]
+        set sum [expr {$sum + $weight * $code}]
+        set weights [expr {$weights + $weight}]
+        incr index
+    }
+    return [expr {$sum / $weights}]
+}
+
+proc meas::plain_mean {codes} {
+    set count [llength $codes]
+    if {$count == 0} { error "no codes to average" }
+    return [expr {[tcl::mathop::+ 0.0 {*}$codes] / $count}]
+}
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+# Times at which values cross level, interpolated between points.
+# direction is rise or fall.
+proc meas::crossings {time values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not '$direction'"
+    }
+    set found {}
+    set previous_time [lindex $time 0]
+    set previous [lindex $values 0]
+    foreach t [lrange $time 1 end] v [lrange $values 1 end] {
+        set up [expr {$previous < $level && $v >= $level}]
+        set down [expr {$previous > $level && $v <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend found [expr {$previous_time + ($level - $previous) * ($t - $previous_time) / ($v - $previous)}]
+        }
+        set previous_time $t
+        set previous $v
+    }
+    return $found
+}
+
+proc meas::max_frequency {edges} {
+    if {[llength $edges] < 2} {
+        error "fewer than two edges, so no period"
+    }
+    set shortest Inf
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        set period [expr {$second - $first}]
+        if {$period <= 0} { error "edges out of order at $first" }
+        set shortest [expr {min($shortest, $period)}]
+    }
+    return [expr {1.0 / $shortest}]
+}
+
+# Largest |values - reference| over the samples; reference is a list of the
+# same length or one number.
+proc meas::peak_deviation {values reference} {
+    if {[llength $values] == 0} { error "no samples" }
+    if {[llength $reference] == 1} {
+        set reference [lrepeat [llength $values] $reference]
+    }
+    if {[llength $reference] != [llength $values]} {
+        error "[llength $values] samples against [llength $reference] reference points"
+    }
+    set peak 0.0
+    foreach v $values r $reference {
+        set peak [expr {max($peak, abs($v - $r))}]
+    }
+    return $peak
+}
+
+package provide meeqsense::meas 1.0

@@ -1,0 +1,83 @@
+# ============================================================================
+# channel.test   tests of the whole-channel figures
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. tcl channel.tcl]
+
+# A run of the dc bench's length on a 10 ns grid: the code repeats pattern,
+# the oscillators are triangle waves of the given frequencies, and the
+# integrator outputs sit at fixed offsets from VCM.
+proc synthetic {pattern fp fm offp offm} {
+    set vdd 1.8
+    set vcm 0.9
+    set table [dict create]
+    foreach name {time d1 d0 intp intm vcm_list icop icom} { set $name {} }
+    set steps [expr {int(88.45e-6 / 10e-9)}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set cycle [expr {int(floor(($t - 500e-9) / 200e-9))}]
+        set code 0
+        if {$cycle >= 0} { set code [lindex $pattern [expr {$cycle % [llength $pattern]}]] }
+        lappend time $t
+        lappend d1 [expr {$code < 0 ? $vdd : 0.0}]
+        lappend d0 [expr {$code != 0 ? $vdd : 0.0}]
+        lappend intp [expr {$vcm + $offp}]
+        lappend intm [expr {$vcm + $offm}]
+        lappend vcm_list $vcm
+        foreach name {icop icom} f [list $fp $fm] {
+            set phase [expr {$t * $f - floor($t * $f)}]
+            lappend $name [expr {$vdd * 2.0 * abs($phase - 0.5)}]
+        }
+    }
+    foreach name {time d1 d0 intp intm icop icom} { dict set table $name [set $name] }
+    dict set table vcm $vcm_list
+    return $table
+}
+
+proc figure {figures name} {
+    format %.2f [dict get $figures $name]
+}
+
+set plus  {1 0 0 1 0 0 1 0 0 0}
+set minus {-1 0 0 -1 0 0 -1 0 0 0}
+
+test dc-positive {mean code 0.3 is +60% of full scale} -body {
+    set figures [channel::figures [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.6 1.8]
+    list [figure $figures err_pct] [figure $figures plain_err_pct]
+} -result {0.00 0.00}
+
+test dc-negative {mean code -0.3 is -60% of full scale} -body {
+    set figures [channel::figures [synthetic $minus 1.5e6 1.0e6 0.10 -0.25] -0.6 1.8]
+    figure $figures err_pct
+} -result 0.00
+
+test dc-sign {a code of the wrong sign shows as a large error} -body {
+    set figures [channel::figures [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] -0.6 1.8]
+    figure $figures err_pct
+} -result 120.00
+
+test dc-scale {a code mean equal to the input, not half, is an error of the input} -body {
+    set figures [channel::figures [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.3 1.8]
+    figure $figures err_pct
+} -result 30.00
+
+test fico-both-orders {the faster oscillator gives fico_max in either order} -body {
+    list [figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.1 -0.25] 0.6 1.8] fico_max_mhz] \
+         [figure [channel::figures [synthetic $plus 1.0e6 1.5e6 0.1 -0.25] 0.6 1.8] fico_max_mhz]
+} -result {1.50 1.50}
+
+test swing-both-orders {the larger side gives swing_v in either order} -body {
+    list [figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.6 1.8] swing_v] \
+         [figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.25 -0.10] 0.6 1.8] swing_v]
+} -result {0.25 0.25}
+
+test dc-short-run {a run that stops before the counted window ends fails} -body {
+    set table [synthetic $plus 1.5e6 1.0e6 0.1 -0.25]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 0 5000]
+    }
+    channel::figures $table 0.6 1.8
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+cleanupTests
