@@ -2,15 +2,13 @@ meeqsense dc transfer, whole channel on transistors
 * ============================================================================
 * dc.sp   whole channel, reset, 40 cycles, then 400 counted cycles
 * ============================================================================
-* Run by dc.tcl, which fills in the @...@ fields and reads dc.dat.
+* Run through channel.tcl, which fills in the @...@ fields and reads dc.dat.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/integrator.spice
 .include @ROOT@/spice/meeqsense.spice
 
-.param frac    = @FRAC@
-.param hirange = @HIRANGE@
-.param ifs     = {2.5u * (1 + 3 * hirange)}
+.param idiff   = @IDIFF@
 
 * The kit flip-flops resolve a same-edge race wrongly under the default
 * truncation tolerance with long steps; trtol=1 keeps each count.
@@ -28,10 +26,10 @@ cref    iref     0        1p
 * ----------------------------------------------------------------------------
 * Input: sense-mirror outputs, cascoded, split symmetrically
 * ----------------------------------------------------------------------------
-iinp    0        inp      {frac * ifs / 2}
+iinp    0        inp      {idiff / 2}
 rinp    inp      0        100Meg
 cinp    inp      0        2p
-iinm    0        inm      {-frac * ifs / 2}
+iinm    0        inm      {-idiff / 2}
 rinm    inm      0        100Meg
 cinm    inm      0        2p
 
@@ -43,7 +41,7 @@ rclk    clk_src  clk_in   50
 xclkbuf clk_in   0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 vrst    rst_src  0        pwl(0 0 390n 0 391n {vdd})
 rrst    rst_src  rst_n    1k
-vrange  rng_src  0        {hirange * vdd}
+vrange  rng_src  0        @RANGE@
 rrange  rng_src  range    1k
 
 * ----------------------------------------------------------------------------
@@ -53,11 +51,11 @@ xdut    vdd 0 inp inm iref clk rst_n range d1 d0 meeqsense
 xreg1   clk d1 rst_n 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 xreg0   clk d0 rst_n 0 0 vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
 
-@START@
+
 
 .control
 save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
-tran 2n 88.45u 0 20n
+tran 2n @STOP@ 0 20n
 linearize v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
 wrdata dc.dat v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
 .endc

@@ -12,41 +12,16 @@ proc setting {name} {
     return $::env($name)
 }
 
-set dir     [setting SIGNOFF_DIR]
-set header  [setting SIGNOFF_HEADER]
-set netlist [setting SIGNOFF_NETLIST]
-set vdd     [setting SIGNOFF_VDD]
 set frac    [setting SIGNOFF_FRAC]
 set hirange [setting SIGNOFF_HIRANGE]
+set vdd     [setting SIGNOFF_VDD]
+set full    [expr {2.5e-6 * (1 + 3 * $hirange)}]
+set fields  [dict create root $root header [setting SIGNOFF_HEADER] \
+                 netlist [setting SIGNOFF_NETLIST] idiff [expr {$frac * $full}] \
+                 range "{$hirange * vdd}"]
 
-# deck
-set handle [open [file join $root benches dc.sp] r]
-set deck [read $handle]
-close $handle
-set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-                          @FRAC@ $frac @HIRANGE@ $hirange] $deck]
-set handle [open [file join $dir dc_run.sp] w]
-puts -nonewline $handle $deck
-close $handle
-
-# run
-cd $dir
-file delete -force dc.dat
-if {[catch {exec ngspice -b dc_run.sp -o dc_run.log 2>@1} message]} {
-    puts stderr "dc: ngspice failed: $message"
-    exit 1
-}
-set handle [open dc_run.log r]
-set log [read $handle]
-close $handle
-if {[regexp -line {^.*(Error|ERROR|error:|Timestep too small|simulation\(s\) aborted).*$} $log line]} {
-    puts stderr "dc: ngspice reported: $line"
-    exit 1
-}
-
-# figures
 if {[catch {
-    set table [meas::read_table dc.dat {d1 d0 intp intm vcm icop icom}]
+    set table [channel::simulate [setting SIGNOFF_DIR] dc $fields]
     set figures [channel::figures $table $frac $vdd]
 } message]} {
     puts stderr "dc: $message"

@@ -1,8 +1,6 @@
 * ============================================================================
 * integrator.spice   OTA integrator with range-switched MIM bank
 * ============================================================================
-.include ota.spice
-
 .subckt integrator VDD VSS XP XM OUTP OUTM VCM IB RANGE RST_N
 
 * ----------------------------------------------------------------------------

@@ -31,6 +31,52 @@ proc channel::sample_times {} {
     return $times
 }
 
+proc channel::stop_time {} {
+    variable settle
+    variable counted
+    return [expr {[edge [expr {$settle + $counted}]] + 50e-9}]
+}
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+# Runs the channel deck benches/dc.sp in dir and returns its waveform table.
+# fields fills the deck: header, netlist, root, idiff (A) and range (a
+# source value or waveform of the RANGE pin).
+proc channel::simulate {dir name fields} {
+    set root [dict get $fields root]
+    set handle [open [file join $root benches dc.sp] r]
+    set deck [read $handle]
+    close $handle
+    set map [list @HEADER@ [dict get $fields header] @NETLIST@ [dict get $fields netlist] \
+                 @ROOT@ $root @IDIFF@ [dict get $fields idiff] @RANGE@ [dict get $fields range] \
+                 @STOP@ [stop_time] dc.dat $name.dat]
+    set deck [string map $map $deck]
+    if {[regexp {@[A-Z]+@} $deck field]} {
+        error "deck field $field was not filled"
+    }
+    set handle [open [file join $dir $name.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    set here [pwd]
+    cd $dir
+    file delete -force $name.dat
+    set failed [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    set handle [open [file join $dir $name.log] r]
+    set log [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|ERROR|error:|Timestep too small|simulation\(s\) aborted).*$} $log line]} {
+        error "ngspice reported in $name.log: $line"
+    }
+    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom}]
+}
+
 # Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop and
 # icom; frac is the input in full-scale units (mean code frac / 2).
 proc channel::figures {table frac vdd} {

@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile   meeqsense build, tests and sign-off
+# ============================================================================
+SIGNOFF ?= signoff
+TCLSH   ?= tclsh
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test tcltest signoff pending demo range_toggle clean
+
+all:
+	@echo "meeqsense: nothing to compile; circuits and benches are run as written"
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all tcltest signoff pending
+
+tcltest:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+# The channel at typical with a +60% FS input in the +/-2.5 uA range.
+demo:
+	$(SIGNOFF) sim signoff/meeqsense.toml dc --corner typical --at frac=0.6 --at hirange=0
+
+clean:
+	rm -rf build

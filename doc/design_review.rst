@@ -1,0 +1,132 @@
+=========================
+meeqsense design review
+=========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design by reviewers who had no part in it and
+read only the requirements and the plan. They worked concrete cases by hand
+and with behavioural runs of the loop equations. The plan was fixed as each
+row says, and no requirement was eased. A second reading of the fixed plan
+added the rows SR1 and SR2, which were worked on paper and then simulated on
+the blocks as they now stand.
+
+The table below lists each finding with the test or run that covers it. A
+run named "later" has not been made yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - With a fixed 10 pF Cint the +/-10 uA range makes one code unit 0.2 V a
+       side, so a +/-60% input at slow_cold needs 0.36 to 0.44 V of the OTA's
+       +/-0.35 V, and above about 87% FS the loop cannot balance.
+     - serious
+     - Cint is four MIM units a side, three of them switched in by RANGE with
+       the unit currents, so a code unit is 0.05 V a side in both ranges.
+     - ``dc`` prints ``swing_v`` at every corner in both ranges. The run at
+       +/-95% FS in both ranges at slow_cold is later.
+   * - DR2
+     - The input common-mode loop injects into a reference that feeds four
+       times the sub-units in the +/-10 uA range while its load stayed
+       fixed; one range had 70 degrees of margin and the other 24, and only
+       one range was judged.
+     - serious
+     - Cint scales with RANGE, which cancels the gain step, and every sub-unit
+       gate stays on its line in both ranges.
+     - ``icm_loop`` prints ``pm_deg`` for both ranges at every corner, each
+       judged by ``input_cm_phase_margin``.
+   * - DR3
+     - Parked sub-unit gates joining the bias lines at a RANGE change pulled
+       both lines toward their rails by charge sharing and turned every unit
+       off for about 17 clocks.
+     - serious
+     - Sub-units are always biased; RANGE steers each at its cascode drain to
+       the input node or to a dump node shared by the unused PMOS and NMOS
+       sub-units.
+     - The bench ``range_toggle`` (``make range_toggle``, outside CI): 2 uA
+       input, RANGE toggled at cycle 200, charge count against fixed-range
+       runs.
+   * - DR4
+     - The locked row for the model's agreement named a bench that the plan
+       did not have.
+     - serious
+     - The row reads ``dc.agree_pct``; the ``dc`` command runs the transistor
+       deck and the model at the same corner and input.
+     - Later, with the model; the row stands in ``signoff/pending``.
+   * - DR5
+     - The loop coefficient g moves with Kico, Gm and Cint, from 0.4 nominal
+       to 0.52 at fast_hot and 0.64 at ff, 85 C, 1.62 V.
+     - serious
+     - Nominal g is 0.33 and must stay within 0.25 to 0.45 at every corner,
+       crossing and range.
+     - ``ico_span`` prints ``kgain_mhz_per_v`` and ``f0_mhz`` at each corner;
+       g at the crossings is recorded in the design notes.
+   * - DR6
+     - With f0 at +10% and a clamp at 1.92 f0 the saturated ICO reached
+       2.64 MHz, above half the clock.
+     - serious
+     - The clamp is at most 1.74 f0 and below 2.4 MHz at every corner and
+       crossing.
+     - ``ico_span`` at every corner (``ico_below_half_clock``) and at the
+       crossings; ``dc`` prints ``fico_max_mhz``.
+   * - DR7
+     - Offset at 1.5% FS sigma enters the +/-2% DC row in full for one
+       mismatch sample, so about one seed in four would miss it.
+     - serious
+     - The DC rows are held without mismatch; the unit area is set by flicker
+       noise, which brings the offset near 0.9% FS sigma.
+     - ``offset`` with 30 samples (``offset_sigma``). The ``dc`` run with
+       mismatch samples is later.
+   * - DR8
+     - Eighteen whole-channel runs plus the block benches came to about 190
+       CPU-minutes before faults, and a circuit fault aimed at ``dc`` would
+       replay twelve channel runs.
+     - serious
+     - One 440-cycle channel run must stay under 6 minutes, and circuit
+       faults are aimed at block rows.
+     - The time of one channel run and of the whole CI on 8 cores, recorded
+       in the datasheet. The run on two cores is later.
+   * - DR9
+     - A 24-bit sinc3 word wraps at 107% FS while the loop converts up to
+       about 134% FS.
+     - minor
+     - The decimator word is 25 bits signed.
+     - Later, with the decimator.
+   * - DR10
+     - The noise count left out A, B and the DAC reference, and units sized
+       only for matching gave about 65 dB.
+     - minor
+     - Twelve devices are counted and the units are sized for flicker noise.
+     - Later, with the model (``.noise`` of the array feeding ``sndr``).
+   * - DR11
+     - The power table summed to 0.66 mW, not 0.64 mW.
+     - minor
+     - Corrected.
+     - ``power`` at typical.
+   * - SR1
+     - A current-starved ring runs at about I/(5 C VDD). The corners pair low
+       VDD with high C and high VDD with low C, so both pass, but at 1.62 V
+       with low capacitors f0 reaches about 1.54 MHz and the 1.74 f0 clamp
+       allows 2.69 MHz, above half the clock.
+     - serious
+     - See the ICO section of the design notes.
+     - ``ico_span`` at 1.62 V with low capacitors and at 1.98 V with high
+       capacitors, recorded in the design notes.
+   * - SR2
+     - In the +/-2.5 uA range six idle 10 pF units tie the OTA outputs to
+       VCM. An undecoupled poly divider then follows the output common mode
+       above about 59 kHz, and the CMFB loop crosses near 0.54 MHz with
+       about 6 degrees of margin, while a bench without the idle units
+       passes.
+     - serious
+     - See the integrator section of the design notes.
+     - ``ota_loop`` prints ``cm_pm_deg`` with the real divider and the idle
+       units connected, judged by ``ota_cm_phase_margin``.
