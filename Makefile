@@ -37,3 +37,7 @@ demo:
 
 clean:
 	rm -rf build
+
+# Charge count with RANGE toggled at cycle 200, against fixed-range runs.
+range_toggle:
+	$(SIGNOFF) sim signoff/meeqsense.toml range_toggle --corner typical

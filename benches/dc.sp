@@ -10,9 +10,10 @@ meeqsense dc transfer, whole channel on transistors
 
 .param idiff   = @IDIFF@
 
-* The kit flip-flops resolve a same-edge race wrongly under the default
-* truncation tolerance with long steps; trtol=1 keeps each count.
-.option trtol=1
+* Device bypass and a relative tolerance of 3e-3 keep one 440-cycle run
+* within minutes; the DC figures were checked against runs without bypass at
+* the default 1e-3.
+.option reltol=3e-3 bypass=1
 
 * ----------------------------------------------------------------------------
 * Supply and reference
@@ -51,7 +52,16 @@ xdut    vdd 0 inp inm iref clk rst_n range d1 d0 meeqsense
 xreg1   clk d1 rst_n 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 xreg0   clk d0 rst_n 0 0 vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
 
+* Breakpoints just after each rising clock edge keep the steps short while
+* the flip-flops switch. Long steps across an edge let the second sampler of
+* a converter take the first one's new state, so counts were lost.
+vmark   mark     0        pulse(0 1 100.1n 0.2n 0.2n 0.2n 200n)
+rmark   mark     0        1k
 
+* Ring states: neither ring leaves an exact operating point, so each starts
+* from alternate levels.
+.ic v(xdut.xicop.n1)=0 v(xdut.xicop.n2)={vdd} v(xdut.xicop.n3)=0 v(xdut.xicop.n4)={vdd} v(xdut.xicop.n5)=0
+.ic v(xdut.xicom.n1)=0 v(xdut.xicom.n2)={vdd} v(xdut.xicom.n3)=0 v(xdut.xicom.n4)={vdd} v(xdut.xicom.n5)=0
 
 .control
 save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)

@@ -8,8 +8,8 @@ meeqsense supply power, whole channel on transistors
 .param hirange = 1
 .param vdd     = 1.8
 
-* see dc.sp: the kit flip-flops need trtol=1 under long steps
-.option trtol=1
+* simulator settings as in dc.sp
+.option reltol=3e-3 bypass=1
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -47,6 +47,12 @@ rrange  rng_src  range    1k
 xdut    vdd 0 inp inm iref clk rst_n range d1 d0 meeqsense
 xreg1   clk d1 rst_n 0 0 vbench vbench q1 sky130_fd_sc_hd__dfrtp_1
 xreg0   clk d0 rst_n 0 0 vbench vbench q0 sky130_fd_sc_hd__dfrtp_1
+
+* step marks after each rising clock edge and ring states, as in dc.sp
+vmark   mark     0        pulse(0 1 100.1n 0.2n 0.2n 0.2n 200n)
+rmark   mark     0        1k
+.ic v(xdut.xicop.n1)=0 v(xdut.xicop.n2)={vdd} v(xdut.xicop.n3)=0 v(xdut.xicop.n4)={vdd} v(xdut.xicop.n5)=0
+.ic v(xdut.xicom.n1)=0 v(xdut.xicom.n2)={vdd} v(xdut.xicom.n3)=0 v(xdut.xicom.n4)={vdd} v(xdut.xicom.n5)=0
 
 * 40 cycles to settle after reset, then 40 cycles averaged
 .save i(vdd)

@@ -9,7 +9,7 @@
 * The copies feeding the PMOS master and cascode stacks are not cascoded,
 * so that no bias depends on itself. Long L keeps their error small.
 XMN0    IREF     IREF  VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=8   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2.5 uA reference diode, long L for matching
-XMN1    vbp      IREF  VSS    VSS  sky130_fd_pr__nfet_01v8     W=1.96 L=8   ad=0.57  as=0.57  pd=4.5    ps=4.5    $ 2% narrow for its higher Vds, centres the outputs
+XMN1    vbp      IREF  VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=8   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ copy of XMN0, long L holds the Vds error under 0.5%
 XMN2    vpc      IREF  VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=8   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2.5 uA into the PMOS cascode stack
 
 * ----------------------------------------------------------------------------

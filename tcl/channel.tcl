@@ -77,16 +77,35 @@ proc channel::simulate {dir name fields} {
     return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom}]
 }
 
+# The counted codes of one run.
+proc channel::codes {table vdd} {
+    set time [dict get $table time]
+    set times [sample_times]
+    return [meas::codes [meas::sample $time [dict get $table d1] $times] \
+                [meas::sample $time [dict get $table d0] $times] [expr {$vdd / 2}]]
+}
+
+# Charge counted by the codes less the charge that flowed, in pC. Each code
+# stands for 2 IFS over one period; full lists IFS of each counted cycle.
+proc channel::charge_error_pc {codes full idiff} {
+    variable period
+    if {[llength $codes] != [llength $full]} {
+        error "[llength $codes] codes against [llength $full] full-scale values"
+    }
+    set counted 0.0
+    foreach code $codes scale $full {
+        set counted [expr {$counted + 2.0 * $code * $scale * $period}]
+    }
+    return [expr {($counted - $idiff * [llength $codes] * $period) * 1e12}]
+}
+
 # Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop and
 # icom; frac is the input in full-scale units (mean code frac / 2).
 proc channel::figures {table frac vdd} {
-    variable period
     variable settle
     variable counted
     set time [dict get $table time]
-    set times [sample_times]
-    set codes [meas::codes [meas::sample $time [dict get $table d1] $times] \
-                   [meas::sample $time [dict get $table d0] $times] [expr {$vdd / 2}]]
+    set codes [codes $table $vdd]
     set mean [meas::triangle_mean $codes]
     set plain [meas::plain_mean $codes]
 

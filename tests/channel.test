@@ -80,4 +80,16 @@ test dc-short-run {a run that stops before the counted window ends fails} -body 
     channel::figures $table 0.6 1.8
 } -returnCodes error -match glob -result {*outside the waveform*}
 
+test charge-known {codes of 0.5 at 2.5 uA against 2 uA: 1 pC over 10 cycles} -body {
+    format %.3f [channel::charge_error_pc [lrepeat 10 0.5] [lrepeat 10 2.5e-6] 2e-6]
+} -result 1.000
+
+test charge-range {a full scale of 10 uA counts four times the charge} -body {
+    format %.3f [channel::charge_error_pc {1 0 1 0} {2.5e-6 2.5e-6 10e-6 10e-6} 2e-6]
+} -result 3.400
+
+test charge-lengths {codes and full-scale lists must match} -body {
+    channel::charge_error_pc {1 0} {2.5e-6} 2e-6
+} -returnCodes error -match glob -result {2 codes against 1 full-scale values}
+
 cleanupTests

@@ -1,0 +1,44 @@
+# ============================================================================
+# range_toggle.tcl   charge count across a RANGE change while running
+# ============================================================================
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl channel.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "range_toggle: $name is not set; run this bench through signoff"
+        exit 2
+    }
+    return $::env($name)
+}
+
+set vdd    [setting SIGNOFF_VDD]
+set idiff  2e-6
+set toggle 200
+set fields [dict create root $root header [setting SIGNOFF_HEADER] \
+                netlist [setting SIGNOFF_NETLIST] idiff $idiff]
+
+# RANGE rises 5 ns after clock edge 200, so that cycle is wholly in the
+# +/-10 uA range.
+set rise [expr {[channel::edge $toggle] + 5e-9}]
+set runs [dict create \
+    low    [list "0"                                       {-1}] \
+    high   [list "{vdd}"                                   {-1}] \
+    toggle [list "pwl(0 0 $rise 0 [expr {$rise + 1e-9}] {vdd})" $toggle]]
+
+if {[catch {
+    dict for {name run} $runs {
+        lassign $run wave from
+        set table [channel::simulate [setting SIGNOFF_DIR] $name [dict replace $fields range $wave]]
+        set full {}
+        foreach at [channel::sample_times] {
+            set high [expr {$name eq "high" || ($from >= 0 && $at > $rise)}]
+            lappend full [expr {$high ? 10e-6 : 2.5e-6}]
+        }
+        set error [channel::charge_error_pc [channel::codes $table $vdd] $full $idiff]
+        puts [format "%s_err_pc = %.4g" $name $error]
+    }
+} message]} {
+    puts stderr "range_toggle: $message"
+    exit 1
+}

@@ -1,0 +1,69 @@
+# meeqsense
+
+meeqsense is the battery-current channel of a fuel gauge on SKY130. It
+converts the differential current from the charger's sense mirror into a
+three-level code at 5 MHz, in two ranges (+/-2.5 uA and +/-10 uA), from 1.62
+to 1.98 V and -40 to 85 C. It is a second-order continuous-time current-mode
+delta-sigma modulator. The first integrator is a capacitor around a fully
+differential Miller OTA, and the second is the phase of two ring ICOs read by
+frequency-to-digital converters. A keyed cascode-mirror DAC closes the loop
+and sources an input offset current of three times the range. Coulombs are
+counted by summing the code, so offset and the match of the positive and
+negative paths matter most.
+
+```
+ INP ->-+---------------+        +-----+   +-----+   +-----+   +-----+   OUTP
+        |  offset 3*IFS |  XP    |     |   |     |   | CM1 |-->| ICO |-->FDC--+
+        |   (PMOS) ---->+------->| INT |==>| GM  |==>|     |   +-----+        |   +--------+
+        |   DAC  <------+<--+    | OTA |   |     |   | CM1 |-->| ICO |-->FDC--+-->| decode |--> D1 D0
+ INM ->-+   (NMOS)      |  XM    |     |   +-----+   +-----+   +-----+   OUTM     | + keys |
+        +---------------+        +-----+                                          +---+----+
+              ^   ^  icmfb (input common mode)                                        |
+              |   +-------------------------------------------------------------------+  keys
+```
+
+The whole channel is hand-written SPICE on the kit's devices and standard
+cells. The pins, blocks and simulation settings are in `doc/datasheet.rst`,
+the design failures met on the way in `doc/design_notes.rst`, and the findings
+of the plan's review with the runs that cover them in `doc/design_review.rst`.
+
+## Results
+
+@RESULTS@
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on these machines
+(with ngspice 45 and the SKY130 kit under `$PDK_ROOT`). It runs every bench at
+the typical, slow_cold and fast_hot corners, with fixed-seed mismatch where
+matching matters, and holds each figure to the specification's locked
+limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
+which also lists every part of the specification not built yet.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind. The first
+installs what the project uses and passes the tests (the tcltest suite,
+`signoff run` on every configuration in `signoff/`, then the pending list):
+
+    bash .ci/run
+
+The second runs the main job, the channel at typical with a +60% FS input in
+the +/-2.5 uA range, and prints its mean code and its error (`err_pct`, in %
+of full scale):
+
+    bash .ci/setup && make demo
+
+`make range_toggle` makes the recorded run with RANGE changed at cycle 200.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a block, and the top level `meeqsense.spice` |
+| `benches/` | ngspice decks and the Tcl command benches |
+| `tcl/` | Measurement procedures of the command benches |
+| `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Datasheet, design notes and design review |
