@@ -4,19 +4,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl channel.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "range_toggle: $name is not set; run this bench through signoff"
-        exit 2
-    }
-    return $::env($name)
-}
-
-set vdd    [setting SIGNOFF_VDD]
+set vdd    [channel::setting range_toggle SIGNOFF_VDD]
 set idiff  2e-6
 set toggle 200
-set fields [dict create root $root header [setting SIGNOFF_HEADER] \
-                netlist [setting SIGNOFF_NETLIST] idiff $idiff]
+set fields [dict create root $root header [channel::setting range_toggle SIGNOFF_HEADER] \
+                netlist [channel::setting range_toggle SIGNOFF_NETLIST] idiff $idiff]
 
 # RANGE rises 5 ns after clock edge 200, so that cycle is wholly in the
 # +/-10 uA range.
@@ -29,7 +21,7 @@ set runs [dict create \
 if {[catch {
     dict for {name run} $runs {
         lassign $run wave from
-        set table [channel::simulate [setting SIGNOFF_DIR] $name [dict replace $fields range $wave]]
+        set table [channel::simulate [channel::setting range_toggle SIGNOFF_DIR] $name [dict replace $fields range $wave]]
         set full {}
         foreach at [channel::sample_times] {
             set high [expr {$name eq "high" || ($from >= 0 && $at > $rise)}]

@@ -68,15 +68,16 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - Nominal g is 0.33 and must stay within 0.25 to 0.45 at every corner,
        crossing and range.
      - ``ico_span`` prints ``kgain_mhz_per_v`` and ``f0_mhz`` at each corner;
-       g at the crossings is recorded in the design notes.
+       g at the corners and at two crossings is in the datasheet. The other
+       crossings are later.
    * - DR6
      - With f0 at +10% and a clamp at 1.92 f0 the saturated ICO reached
        2.64 MHz, above half the clock.
      - serious
      - The clamp is at most 1.74 f0 and below 2.4 MHz at every corner and
        crossing.
-     - ``ico_span`` at every corner (``ico_below_half_clock``) and at the
-       crossings; ``dc`` prints ``fico_max_mhz``.
+     - ``ico_span`` at every corner (``ico_below_half_clock``) and at two
+       crossings (section SR1); ``dc`` prints ``fico_max_mhz``.
    * - DR7
      - Offset at 1.5% FS sigma enters the +/-2% DC row in full for one
        mismatch sample, so about one seed in four would miss it.
@@ -117,9 +118,14 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
        with low capacitors f0 reaches about 1.54 MHz and the 1.74 f0 clamp
        allows 2.69 MHz, above half the clock.
      - serious
-     - See the ICO section of the design notes.
-     - ``ico_span`` at 1.62 V with low capacitors and at 1.98 V with high
-       capacitors, recorded in the design notes.
+     - Each ring is fed at its lower rail by its control current, so its
+       own devices set the swing, and its node capacitance is split 2:1
+       between MOS capacitors to the rail and to VSS. f0 moves by 3% between
+       1.62 V and 1.98 V.
+     - The project's rows ``ico_centre_low_supply_low_caps``,
+       ``ico_below_half_clock_low_supply_low_caps`` and
+       ``ico_centre_high_supply_high_caps`` run ``ico_span`` at both
+       crossings in every ``signoff run``.
    * - SR2
      - In the +/-2.5 uA range six idle 10 pF units tie the OTA outputs to
        VCM. An undecoupled poly divider then follows the output common mode
@@ -127,6 +133,9 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
        about 6 degrees of margin, while a bench without the idle units
        passes.
      - serious
-     - See the integrator section of the design notes.
-     - ``ota_loop`` prints ``cm_pm_deg`` with the real divider and the idle
-       units connected, judged by ``ota_cm_phase_margin``.
+     - VCM is decoupled to VSS by 59 pF of lvt MOS capacitance in the bias
+       block.
+     - ``ota_loop`` breaks the CMFB loop at both inputs of its pair with the
+       real divider and the idle units connected, so the path through VCM is
+       inside the measured loop; it is judged by ``ota_cm_phase_margin`` at
+       every corner in both ranges.

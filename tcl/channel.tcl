@@ -12,6 +12,16 @@ namespace eval channel {
     variable counted      400
 }
 
+# A value that signoff passes to a command bench in its environment. A
+# bench run by hand has none, and stops here.
+proc channel::setting {bench name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "$bench: $name is not set; run this bench through signoff"
+        exit 2
+    }
+    return $::env($name)
+}
+
 # Rising clock edge k after reset release; codes settle within the cycle
 # and are read half a period later.
 proc channel::edge {k} {
