@@ -1,5 +1,7 @@
-* ota_loop: differential and CMFB loop gain of the integrator, both ranges
-
+ota_loop: differential and CMFB loop gain of the integrator, both ranges
+* ============================================================================
+* ota_loop.sp   integrator loop gains, differential and CMFB
+* ============================================================================
 .include ../spice/integrator.spice
 .include ../spice/bias.spice
 .include ../spice/gm.spice

@@ -143,3 +143,110 @@ The channel decks (``benches/dc.sp``, ``benches/power.sp``) run with device
 bypass and ``reltol=3e-3``, and mark the simulator's time with breakpoints
 just after each rising clock edge. Section 1 of the design notes gives the
 reasons.
+
+5. Results
+==========
+
+Every figure in this section comes from the schematic. The run that made it
+is named with each table. "CI run" is ``signoff run signoff/meeqsense.toml``
+on a clean clone of the project on 2026-12-21, as ``.ci/run`` calls it.
+
+5.1 DC transfer
+---------------
+
+The table lists the ``dc`` figures of the CI run. The channel starts from
+reset, runs 40 cycles, and averages 400 counted cycles with the triangular
+window. ``err_pct`` is 100 (2 mean - frac); the locked limits are +/-2% FS at
+typical and +/-4% FS at every corner. ``swing_v`` is the peak integrator
+swing a side, against +/-0.35 V of OTA swing, and ``fico_max_mhz`` the
+highest ICO frequency seen.
+
+=========  =====  =====  =========  ==================  =========  ==============
+Corner     frac   RANGE  mean code  err_pct (% FS)      swing_v    fico_max_mhz
+=========  =====  =====  =========  ==================  =========  ==============
+typical    +0.6   0      0.30055     0.11               0.119      1.80
+typical    -0.6   0      -0.29786    0.43               0.130      1.80
+typical    +0.6   1      0.29876    -0.25               0.139      1.78
+typical    -0.6   1      -0.29861    0.28               0.133      1.76
+typical    0      0      0.00124     0.25               0.071      1.42
+typical    0      1      0.00022     0.04               0.059      1.44
+slow_cold  +0.6   0      0.30134     0.27               0.117      1.64
+slow_cold  -0.6   0      -0.30246   -0.49               0.120      1.62
+slow_cold  +0.6   1      0.30124     0.25               0.132      1.64
+slow_cold  -0.6   1      -0.30219   -0.44               0.155      1.65
+fast_hot   +0.6   0      0.29716    -0.57               0.140      1.91
+fast_hot   -0.6   0      -0.29587    0.83               0.130      1.87
+fast_hot   +0.6   1      0.29707    -0.59               0.150      1.88
+fast_hot   -0.6   1      -0.29657    0.69               0.159      1.86
+=========  =====  =====  =========  ==================  =========  ==============
+
+The rows at zero input are run for the model's agreement row, which waits
+for the model. The simulator settings of section 4 were checked against one
+run at the default tolerance without bypass (typical, +60% FS, +/-2.5 uA
+range, ``signoff sim`` with ``reltol=1e-3``): ``err_pct`` was -0.01% there
+and 0.11% with the settings in use.
+
+5.2 Block rows
+--------------
+
+The locked rows on the blocks, from the CI run, are listed below with their
+worst value over the three corners (and both ranges where the row has them).
+
+==================================  ===============  ==================  ==========================
+Row                                 Limit            Result              Bench
+==================================  ===============  ==================  ==========================
+Supply power, +/-10 uA range        at most 1 mW     0.54 mW (typical)   ``power``
+Offset sigma, +/-2.5 uA range       at most 2% FS    0.84% FS            ``offset``, 30 samples
+Ratio of the full scales            3.94 to 4.06     3.9999 to 4.0000    ``ratio``
+OTA differential phase margin       at least 55 deg  70.3 deg            ``ota_loop``
+OTA output CM phase margin          at least 45 deg  109.7 deg           ``ota_loop``
+Input CM loop phase margin          at least 45 deg  61.2 deg            ``icm_loop``
+Highest ICO frequency               at most 2.5 MHz  2.05 MHz            ``ico_span``
+ICO start-up                        at most 2        0.68 periods        ``ico_start``
+==================================  ===============  ==================  ==========================
+
+The offset also meets the 1% FS stretch row. ``ota_loop`` loads XP and XM
+with a 1 pF MIM capacitor a side in place of the array, whose own output
+capacitance is 0.14 pF (+/-2.5 uA range) to 0.26 pF.
+
+5.3 Quantizer path
+------------------
+
+The table gives the ICO centre frequency, the gain d(fP - fM)/dVd of the path
+from the integrator outputs, and the loop coefficient g from that gain with
+Cint moved by the kit's MIM corner. It comes from ``ico_span`` and
+``ico_start`` under ``signoff sim`` at each condition; the CI run repeated
+f0, fmax and the start figure at the three corners and at both crossings
+with the same values.
+
+===============================  =======  ===========  =====  ========  =============
+Condition                        f0 MHz   Gain MHz/V   g      fmax MHz  start periods
+===============================  =======  ===========  =====  ========  =============
+typical (tt, 1.80 V, 27 C)       1.242    8.23         0.33   1.948     -0.41
+slow_cold (ss, 1.62 V, -40 C)    1.171    8.41         0.30   1.857      0.68
+fast_hot (ff, 1.98 V, 85 C)      1.335    8.25         0.37   2.046     -0.29
+fast_hot at 1.62 V               1.297    8.12         0.36   1.999     -0.35
+slow_cold at 1.98 V              1.184    8.41         0.30   1.889      0.43
+===============================  =======  ===========  =====  ========  =============
+
+5.4 RANGE change while running
+------------------------------
+
+``make range_toggle`` (``signoff sim`` at typical) runs the channel three
+times with a 2 uA input: in the +/-2.5 uA range, in the +/-10 uA range, and
+with RANGE raised 5 ns after clock edge 200. Each counted code stands for
+2 IFS over one period. The charge counted less the charge that flowed was
+-2 pC, 0 pC and +1 pC, against a total of 160 pC. One code is 1 pC in the
++/-2.5 uA range, and the loop's own state holds a few codes at any time, so
+the toggled run lies within the spread of the fixed ones.
+
+5.5 Simulation time
+-------------------
+
+The CI run took 1100 s on this machine's 8 cores, with the range-toggle run
+above using a ninth thread for part of it. Its 18 channel runs took 280 to
+457 s each, eight at a time on one thread each. One channel run alone on the
+idle machine (typical, +60% FS, +/-2.5 uA range, ``signoff sim``) took 374 s,
+of which ngspice took 371 s. That is above the plan's 6 minutes, and it
+stands in ``signoff/pending``. Run times on this machine varied by up to 40%
+between identical runs.

@@ -28,8 +28,18 @@ and 88 of 112 and 88 at ``reltol=3e-3``.
 The first whole-channel run took about 13 s of CPU a simulated microsecond
 at typical (``trtol=1``), or about 19 minutes for the 440 cycles of ``dc``.
 Nearly all of it was device evaluation, driven by the ten slow edges of each
-ring every period. Device bypass and ``reltol=3e-3`` with the breakpoint
-marks brought a 5 us probe of the channel from 71 s to 14 to 16 s.
+ring every period. Three settings were tried on the whole run:
+
+1. ``trtol=1``: about 19 minutes (estimated from a 5 us probe).
+2. Device bypass, ``reltol=3e-3`` and the breakpoint marks: 374 s alone at
+   typical, with ``err_pct`` within 0.12% FS of a run at ``reltol=1e-3``
+   without bypass. These settings are in use.
+3. ``reltol=5e-3`` and ``chgtol=1e-13`` on top: 18% fewer iterations on a
+   10 us probe, but the four typical ``dc`` points moved by up to 0.33% FS
+   (0.76% FS at -60% FS in the +/-2.5 uA range, against 0.43%), so it was
+   not taken.
+
+The run stays above the plan's 6 minutes and is listed as open.
 
 1.3 DAC full scale low
 ----------------------

@@ -53,7 +53,8 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
        sub-units.
      - The bench ``range_toggle`` (``make range_toggle``, outside CI): 2 uA
        input, RANGE toggled at cycle 200, charge count against fixed-range
-       runs.
+       runs. At typical the counts were off by +1 pC toggled, against -2 pC
+       and 0 pC in the fixed ranges (datasheet, section 5.4).
    * - DR4
      - The locked row for the model's agreement named a bench that the plan
        did not have.
@@ -94,7 +95,7 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - One 440-cycle channel run must stay under 6 minutes, and circuit
        faults are aimed at block rows.
      - The time of one channel run and of the whole CI on 8 cores, recorded
-       in the datasheet. The run on two cores is later.
+       in the datasheet (section 5.5). The run on two cores is later.
    * - DR9
      - A 24-bit sinc3 word wraps at 107% FS while the loop converts up to
        about 134% FS.

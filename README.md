@@ -29,7 +29,28 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 
 ## Results
 
-@RESULTS@
+The figures below are those of the CI run of 2026-12-21 (`signoff run
+signoff/meeqsense.toml` on a clean clone), all on the schematic, with the
+worst value over the typical, slow_cold and fast_hot corners unless a corner
+is named. Section 5 of the datasheet has every point.
+
+| Row of the specification | Limit | Result | Bench |
+|---|---|---|---|
+| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.25 to +0.43% FS | `dc` |
+| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.59 to +0.83% FS | `dc` |
+| Supply power, +/-10 uA range, typical | 1 mW | 0.54 mW | `power` |
+| Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.84% FS | `offset` |
+| Ratio of the two full scales | 3.94 to 4.06 | 3.9999 to 4.0000 | `ratio` |
+| OTA differential phase margin, both ranges | 55 deg | 70.3 deg | `ota_loop` |
+| OTA output common-mode phase margin, both ranges | 45 deg | 109.7 deg | `ota_loop` |
+| Input common-mode loop phase margin, both ranges | 45 deg | 61.2 deg | `icm_loop` |
+| Highest ICO frequency | 2.5 MHz | 2.05 MHz | `ico_span` |
+| ICO start-up from any state | 2 periods | 0.68 periods | `ico_start` |
+| Model SNDR, model against transistors, decimator rows | | not built yet | listed in `signoff/pending` |
+
+The verdict of that run is SIGNOFF OPEN: every row that was measured is met,
+and the rows of the model and the decimator are open because those parts are
+not built yet.
 
 ## Sign-off
 
