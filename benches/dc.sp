@@ -2,7 +2,8 @@ meeqsense dc transfer, whole channel on transistors
 * ============================================================================
 * dc.sp   whole channel, reset, 40 cycles, then 400 counted cycles
 * ============================================================================
-* Run through channel.tcl, which fills in the @...@ fields and reads dc.dat.
+* Run through channel.tcl, which fills in the @...@ fields and reads the
+* table that wrdata writes.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/integrator.spice
@@ -67,6 +68,6 @@ rmark   mark     0        1k
 save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
 tran 2n @STOP@ 0 20n
 linearize v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
-wrdata dc.dat v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
+wrdata @DATA@ v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
 .endc
 .end

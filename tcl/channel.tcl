@@ -61,7 +61,7 @@ proc channel::simulate {dir name fields} {
     close $handle
     set map [list @HEADER@ [dict get $fields header] @NETLIST@ [dict get $fields netlist] \
                  @ROOT@ $root @IDIFF@ [dict get $fields idiff] @RANGE@ [dict get $fields range] \
-                 @STOP@ [stop_time] dc.dat $name.dat]
+                 @STOP@ [stop_time] @DATA@ $name.dat]
     set deck [string map $map $deck]
     if {[regexp {@[A-Z]+@} $deck field]} {
         error "deck field $field was not filled"
