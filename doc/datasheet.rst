@@ -243,9 +243,8 @@ the toggled run lies within the spread of the fixed ones.
 5.5 Simulation time
 -------------------
 
-The CI run took 1100 s on this machine's 8 cores, with the range-toggle run
-above using a ninth thread for part of it. Its 18 channel runs took 280 to
-457 s each, eight at a time on one thread each. One channel run alone on the
+The CI run took 1087 s on this machine's 8 cores. Its 18 channel runs took
+249 to 454 s each, eight at a time on one thread each. One channel run alone on the
 idle machine (typical, +60% FS, +/-2.5 uA range, ``signoff sim``) took 374 s,
 of which ngspice took 371 s. That is above the plan's 6 minutes, and it
 stands in ``signoff/pending``. Run times on this machine varied by up to 40%
