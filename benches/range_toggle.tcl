@@ -11,12 +11,13 @@ set fields [dict create root $root header [channel::setting range_toggle SIGNOFF
                 netlist [channel::setting range_toggle SIGNOFF_NETLIST] idiff $idiff]
 
 # RANGE rises 5 ns after clock edge 200, so that cycle is wholly in the
-# +/-10 uA range.
+# +/-10 uA range. Each run gives its RANGE waveform and the time from which
+# the +/-10 uA range holds.
 set rise [expr {[channel::edge $toggle] + 5e-9}]
 set runs [dict create \
-    low    [list "0"                                       {-1}] \
-    high   [list "{vdd}"                                   {-1}] \
-    toggle [list "pwl(0 0 $rise 0 [expr {$rise + 1e-9}] {vdd})" $toggle]]
+    low    [list "0"                                            Inf] \
+    high   [list "{vdd}"                                        0] \
+    toggle [list "pwl(0 0 $rise 0 [expr {$rise + 1e-9}] {vdd})" $rise]]
 
 if {[catch {
     dict for {name run} $runs {
@@ -24,8 +25,7 @@ if {[catch {
         set table [channel::simulate [channel::setting range_toggle SIGNOFF_DIR] $name [dict replace $fields range $wave]]
         set full {}
         foreach at [channel::sample_times] {
-            set high [expr {$name eq "high" || ($from >= 0 && $at > $rise)}]
-            lappend full [expr {$high ? 10e-6 : 2.5e-6}]
+            lappend full [expr {$at > $from ? 10e-6 : 2.5e-6}]
         }
         set error [channel::charge_error_pc [channel::codes $table $vdd] $full $idiff]
         puts [format "%s_err_pc = %.4g" $name $error]
