@@ -9,12 +9,10 @@ meeqsense dc transfer, whole channel on transistors
 .include @ROOT@/spice/integrator.spice
 .include @ROOT@/spice/meeqsense.spice
 
-.param idiff   = @IDIFF@
-
-* Device bypass and a relative tolerance of 3e-3 keep one 440-cycle run
-* within minutes; the DC figures were checked against runs without bypass at
-* the default 1e-3.
-.option reltol=3e-3 bypass=1
+* A relative tolerance of 3e-3 keeps one 440-cycle run within minutes; the
+* DC figures were checked against runs at the default 1e-3. Device bypass
+* stays off, because it loses charge on VCM and the integrating nodes.
+.option reltol=3e-3 bypass=0
 
 * ----------------------------------------------------------------------------
 * Supply and reference
@@ -26,12 +24,12 @@ rref    vdd      iref     500Meg
 cref    iref     0        1p
 
 * ----------------------------------------------------------------------------
-* Input: sense-mirror outputs, cascoded, split symmetrically
+* Input: sense-mirror outputs, cascoded
 * ----------------------------------------------------------------------------
-iinp    0        inp      {idiff / 2}
+iinp    0        inp      @INP@
 rinp    inp      0        100Meg
 cinp    inp      0        2p
-iinm    0        inm      {-idiff / 2}
+iinm    0        inm      @INM@
 rinm    inm      0        100Meg
 cinm    inm      0        2p
 
@@ -65,9 +63,9 @@ rmark   mark     0        1k
 .ic v(xdut.xicom.n1)=0 v(xdut.xicom.n2)={vdd} v(xdut.xicom.n3)=0 v(xdut.xicom.n4)={vdd} v(xdut.xicom.n5)=0
 
 .control
-save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
+save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm)
 tran 2n @STOP@ 0 20n
-linearize v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
-wrdata @DATA@ v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom)
+linearize v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm)
+wrdata @DATA@ v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm)
 .endc
 .end

@@ -9,8 +9,8 @@ set hirange [channel::setting dc SIGNOFF_HIRANGE]
 set vdd     [channel::setting dc SIGNOFF_VDD]
 set full    [expr {2.5e-6 * (1 + 3 * $hirange)}]
 set fields  [dict create root $root header [channel::setting dc SIGNOFF_HEADER] \
-                 netlist [channel::setting dc SIGNOFF_NETLIST] idiff [expr {$frac * $full}] \
-                 range "{$hirange * vdd}"]
+                 netlist [channel::setting dc SIGNOFF_NETLIST] range "{$hirange * vdd}"]
+set fields  [channel::input $fields [expr {$frac * $full}]]
 
 if {[catch {
     set table [channel::simulate [channel::setting dc SIGNOFF_DIR] dc $fields]

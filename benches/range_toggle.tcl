@@ -8,7 +8,8 @@ set vdd    [channel::setting range_toggle SIGNOFF_VDD]
 set idiff  2e-6
 set toggle 200
 set fields [dict create root $root header [channel::setting range_toggle SIGNOFF_HEADER] \
-                netlist [channel::setting range_toggle SIGNOFF_NETLIST] idiff $idiff]
+                netlist [channel::setting range_toggle SIGNOFF_NETLIST]]
+set fields [channel::input $fields $idiff]
 
 # RANGE rises 5 ns after clock edge 200, so that cycle is wholly in the
 # +/-10 uA range. Each run gives its RANGE waveform and the time from which

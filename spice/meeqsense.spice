@@ -8,8 +8,10 @@
 * ----------------------------------------------------------------------------
 * Bias and reference
 * ----------------------------------------------------------------------------
+* The sunk output IB_DACP is the fixed part of the PMOS reference current,
+* and icmfb adds the correction on the same line.
 xbias  VDD VSS IREF vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_dacn ib_ncas
-+      ib_dacp ib_pcas bias
++      pref ib_pcas bias
 
 * ----------------------------------------------------------------------------
 * Input node: array, common-mode loop and integrator

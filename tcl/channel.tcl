@@ -52,15 +52,17 @@ proc channel::stop_time {} {
 # ----------------------------------------------------------------------------
 
 # Runs the channel deck benches/dc.sp in dir and returns its waveform table.
-# fields fills the deck: header, netlist, root, idiff (A) and range (a
-# source value or waveform of the RANGE pin).
+# fields fills the deck: header, netlist, root, range (a source value or
+# waveform of the RANGE pin), and inp and inm, the source values or waveforms
+# of the currents into INP and INM (A).
 proc channel::simulate {dir name fields} {
     set root [dict get $fields root]
     set handle [open [file join $root benches dc.sp] r]
     set deck [read $handle]
     close $handle
     set map [list @HEADER@ [dict get $fields header] @NETLIST@ [dict get $fields netlist] \
-                 @ROOT@ $root @IDIFF@ [dict get $fields idiff] @RANGE@ [dict get $fields range] \
+                 @ROOT@ $root @INP@ [dict get $fields inp] @INM@ [dict get $fields inm] \
+                 @RANGE@ [dict get $fields range] \
                  @STOP@ [stop_time] @DATA@ $name.dat]
     set deck [string map $map $deck]
     if {[regexp {@[A-Z]+@} $deck field]} {
@@ -84,7 +86,36 @@ proc channel::simulate {dir name fields} {
     if {[regexp -line {^.*(Error|ERROR|error:|Timestep too small|simulation\(s\) aborted).*$} $log line]} {
         error "ngspice reported in $name.log: $line"
     }
-    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom}]
+    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom xp xm}]
+}
+
+# Source values of a DC input idiff (A) with the given share into INP and the
+# rest drawn from INM.
+proc channel::input {fields idiff {share 0.5}} {
+    dict set fields inp [expr {$share * $idiff}]
+    dict set fields inm [expr {-(1.0 - $share) * $idiff}]
+    return $fields
+}
+
+# Source waveforms of an input that steps from idiff before to idiff after
+# (A) at time at (s), with a 10 ns edge and the same share as input.
+proc channel::step_input {fields before after at {share 0.5}} {
+    foreach {name value} [list before $before after $after at $at share $share] {
+        if {![string is double -strict $value]} {
+            error "step input: $name '$value' is not a number"
+        }
+    }
+    if {$at <= 0} {
+        error "step input: the step must come after time 0, not at $at s"
+    }
+    set low [input {} $before $share]
+    set high [input {} $after $share]
+    set end [expr {$at + 10e-9}]
+    foreach side {inp inm} {
+        dict set fields $side [format "pwl(0 %.6g %.6g %.6g %.6g %.6g)" \
+            [dict get $low $side] $at [dict get $low $side] $end [dict get $high $side]]
+    }
+    return $fields
 }
 
 # The counted codes of one run.
@@ -109,8 +140,8 @@ proc channel::charge_error_pc {codes full idiff} {
     return [expr {($counted - $idiff * [llength $codes] * $period) * 1e12}]
 }
 
-# Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop and
-# icom; frac is the input in full-scale units (mean code frac / 2).
+# Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop, icom,
+# xp and xm; frac is the input in full-scale units (mean code frac / 2).
 proc channel::figures {table frac vdd} {
     variable settle
     variable counted
@@ -131,6 +162,13 @@ proc channel::figures {table frac vdd} {
     set vcm [lrange [dict get $table vcm] $first $last]
     set swing [expr {max([meas::peak_deviation [lrange [dict get $table intp] $first $last] $vcm],
                          [meas::peak_deviation [lrange [dict get $table intm] $first $last] $vcm])}]
+    # input common mode against VCM, on the linearized time grid
+    set offset 0.0
+    foreach p [lrange [dict get $table xp] $first $last] m [lrange [dict get $table xm] $first $last] v $vcm {
+        set offset [expr {$offset + ($p + $m) / 2.0 - $v}]
+    }
+    set xcm [expr {$offset / [llength $vcm]}]
+
     set fmax 0.0
     foreach name {icop icom} {
         set edges [meas::crossings $window [lrange [dict get $table $name] $first $last] [expr {$vdd / 2}] rise]
@@ -141,6 +179,7 @@ proc channel::figures {table frac vdd} {
         err_pct       [expr {100.0 * (2.0 * $mean - $frac)}] \
         plain_err_pct [expr {100.0 * (2.0 * $plain - $frac)}] \
         swing_v       $swing \
+        xcm_mv        [expr {1e3 * $xcm}] \
         fico_max_mhz  [expr {$fmax / 1e6}]]
 }
 

@@ -6,13 +6,14 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. tcl channel.tcl]
 
 # A run of the dc bench's length on a 10 ns grid: the code repeats pattern,
-# the oscillators are triangle waves of the given frequencies, and the
-# integrator outputs sit at fixed offsets from VCM.
-proc synthetic {pattern fp fm offp offm} {
+# the oscillators are triangle waves of the given frequencies, the
+# integrator outputs sit at fixed offsets from VCM, and the inputs at xcm
+# (V) from VCM with 40 mV between them.
+proc synthetic {pattern fp fm offp offm {xcm 0.0}} {
     set vdd 1.8
     set vcm 0.9
     set table [dict create]
-    foreach name {time d1 d0 intp intm vcm_list icop icom} { set $name {} }
+    foreach name {time d1 d0 intp intm vcm_list icop icom xp xm} { set $name {} }
     set steps [expr {int(88.45e-6 / 10e-9)}]
     for {set i 0} {$i <= $steps} {incr i} {
         set t [expr {$i * 10e-9}]
@@ -25,12 +26,14 @@ proc synthetic {pattern fp fm offp offm} {
         lappend intp [expr {$vcm + $offp}]
         lappend intm [expr {$vcm + $offm}]
         lappend vcm_list $vcm
+        lappend xp [expr {$vcm + $xcm + 0.02}]
+        lappend xm [expr {$vcm + $xcm - 0.02}]
         foreach name {icop icom} f [list $fp $fm] {
             set phase [expr {$t * $f - floor($t * $f)}]
             lappend $name [expr {$vdd * 2.0 * abs($phase - 0.5)}]
         }
     }
-    foreach name {time d1 d0 intp intm icop icom} { dict set table $name [set $name] }
+    foreach name {time d1 d0 intp intm icop icom xp xm} { dict set table $name [set $name] }
     dict set table vcm $vcm_list
     return $table
 }
@@ -71,6 +74,41 @@ test swing-both-orders {the larger side gives swing_v in either order} -body {
     list [figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.6 1.8] swing_v] \
          [figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.25 -0.10] 0.6 1.8] swing_v]
 } -result {0.25 0.25}
+
+test xcm-known {inputs 30 mV above VCM give xcm_mv of 30} -body {
+    figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.1 -0.25 0.030] 0.6 1.8] xcm_mv
+} -result 30.00
+
+test xcm-sign {inputs below VCM give a negative xcm_mv} -body {
+    figure [channel::figures [synthetic $plus 1.5e6 1.0e6 0.1 -0.25 -0.045] 0.6 1.8] xcm_mv
+} -result -45.00
+
+test input-split {the share of a DC input into INP, the rest drawn from INM} -body {
+    set fields [channel::input {} 4e-6 0.75]
+    list [format %.2g [dict get $fields inp]] [format %.2g [dict get $fields inm]]
+} -result {3e-06 -1e-06}
+
+test step-known {a step from +150% to +30% FS, split evenly, at 30.4 us} -body {
+    set fields [channel::step_input {} 3.75e-6 0.75e-6 30.4e-6]
+    list [dict get $fields inp] [dict get $fields inm]
+} -result {{pwl(0 1.875e-06 3.04e-05 1.875e-06 3.041e-05 3.75e-07)} {pwl(0 -1.875e-06 3.04e-05 -1.875e-06 3.041e-05 -3.75e-07)}}
+
+test step-negative {a negative burst into INP alone leaves INM at zero} -body {
+    set fields [channel::step_input {} -3.75e-6 0.75e-6 30.4e-6 1.0]
+    list [dict get $fields inp] [dict get $fields inm]
+} -result {{pwl(0 -3.75e-06 3.04e-05 -3.75e-06 3.041e-05 7.5e-07)} {pwl(0 0 3.04e-05 0 3.041e-05 -0)}}
+
+test step-garbled {a step level that is not a number fails} -body {
+    channel::step_input {} 3.75u 0.75e-6 30.4e-6
+} -returnCodes error -result {step input: before '3.75u' is not a number}
+
+test step-missing-time {a step with no time fails} -body {
+    channel::step_input {} 3.75e-6 0.75e-6 {}
+} -returnCodes error -result {step input: at '' is not a number}
+
+test step-at-zero {a step at time 0 leaves no burst and fails} -body {
+    channel::step_input {} 3.75e-6 0.75e-6 0
+} -returnCodes error -match glob -result {*after time 0*}
 
 test dc-short-run {a run that stops before the counted window ends fails} -body {
     set table [synthetic $plus 1.5e6 1.0e6 0.1 -0.25]

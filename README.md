@@ -71,10 +71,15 @@ installs what the project uses and passes the tests (the tcltest suite,
     bash .ci/run
 
 The second runs the main job, the channel at typical with a +60% FS input in
-the +/-2.5 uA range, and prints its mean code and its error (`err_pct`, in %
-of full scale):
+the +/-2.5 uA range, and prints its mean code, its error (`err_pct`, in % of
+full scale) and its input common mode against VCM (`xcm_mv`):
 
     bash .ci/setup && make demo
+
+Until the real-number model exists, this command ends with `make: *** Error
+1` after printing the figures. That is expected and does not mean a broken
+install: `signoff sim` also judges the row that compares the model with the
+transistors, finds no `agree_pct` for it, and exits non-zero.
 
 `make range_toggle` makes the recorded run with RANGE changed at cycle 200.
 
