@@ -3,17 +3,25 @@
 # ============================================================================
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff pending demo range_toggle clean
+.PHONY: all layout test tcltest signoff pending demo range_toggle clean
 
 all:
 	@echo "meeqsense: nothing to compile; circuits and benches are run as written"
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: all tcltest signoff pending
+test: all layout tcltest signoff pending
 
 tcltest:
 	$(TCLSH) tests/all.tcl

@@ -199,17 +199,4 @@ XkeyAM    XM       KAM      unit_a   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4     L
 XkeyBP    XP       KBP      unit_b   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XkeyBM    XM       KBM      unit_b   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Cpref     PREF     VSS      150f     $ wire, est.
-Cnref     NREF     VSS      150f     $ wire, est.
-Cpcas     PCASB    VSS      100f     $ wire, est.
-Cncas     NCASB    VSS      100f     $ wire, est.
-Cxp       XP       VSS      80f      $ wire, est.
-Cxm       XM       VSS      80f      $ wire, est.
-Cdump     dump     VSS      80f      $ wire, est.
-Cunita    unit_a   VSS      20f      $ wire, est.
-Cunitb    unit_b   VSS      20f      $ wire, est.
-
 .ends dac_array
