@@ -7,10 +7,10 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout test tcltest signoff pending demo range_toggle clean
+.PHONY: all layout test tcltest signoff pending demo range_toggle crossings clean
 
-all:
-	@echo "meeqsense: nothing to compile; circuits and benches are run as written"
+# The circuits and benches run as written; the array's GDS is built.
+all: layout
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -21,7 +21,7 @@ layout:
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: all layout tcltest signoff pending
+test: all tcltest signoff pending
 
 tcltest:
 	$(TCLSH) tests/all.tcl
@@ -40,12 +40,16 @@ pending:
 # Runs outside CI
 # ----------------------------------------------------------------------------
 # The channel at typical with a +60% FS input in the +/-2.5 uA range.
-demo:
+demo: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml dc --corner typical --at frac=0.6 --at hirange=0
 
 clean:
 	rm -rf build
 
 # Charge count with RANGE toggled at cycle 200, against fixed-range runs.
-range_toggle:
+range_toggle: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml range_toggle --corner typical
+
+# Block benches and the loop coefficient at the corner crossings.
+crossings: layout
+	bash benches/crossings.sh build/crossings

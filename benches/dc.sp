@@ -9,10 +9,11 @@ meeqsense dc transfer, whole channel on transistors
 .include @ROOT@/spice/integrator.spice
 .include @ROOT@/spice/meeqsense.spice
 
-* A relative tolerance of 3e-3 keeps one 440-cycle run within minutes; the
-* DC figures were checked against runs at the default 1e-3. Device bypass
-* stays off, because it loses charge on VCM and the integrating nodes.
-.option reltol=3e-3 bypass=0
+* A relative tolerance of 3e-3 and the KLU solver keep one 440-cycle run
+* within minutes; the DC figures were checked against runs at the default
+* 1e-3. Device bypass stays off, because it loses charge on VCM and the
+* integrating nodes.
+.option reltol=3e-3 bypass=0 klu
 
 * ----------------------------------------------------------------------------
 * Supply and reference

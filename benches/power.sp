@@ -9,7 +9,7 @@ meeqsense supply power, whole channel on transistors
 .param vdd     = 1.8
 
 * simulator settings as in dc.sp
-.option reltol=3e-3 bypass=0
+.option reltol=3e-3 bypass=0 klu
 
 * ----------------------------------------------------------------------------
 * Supplies

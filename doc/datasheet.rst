@@ -136,13 +136,85 @@ decodes D0 = OUTP xor OUTM and D1 = (not OUTP) and OUTM, keeps the toggle
 flip-flop of the A and B rotation, selects the keys with kit multiplexers and
 drives them with equal buffers on both phases.
 
+3.6 Array layout (``layout/dac_array.tcl``)
+--------------------------------------------
+
+The array is drawn by a Magic Tcl script from the PDK's device generators,
+one generated device for every sub-unit, and measures 184 um by 280 um. The
+PMOS block (top) is a grid of 9 by 6 tiles in one n-well with an n-tap guard
+ring, and the NMOS block (bottom) a grid of 7 by 7 tiles in a p-tap guard
+ring. In each block the outer ring of tiles is dummies with gate, source and
+drain on their rail. Each active tile holds a mirror sub-unit with its
+cascode beside it. The range switches, keys, cascode bias diodes and the
+kit's range inverter are placed in a column east of the two blocks, where
+twelve vertical metal2 straps collect the unit nodes.
+
+The table gives the tile pattern, bottom row first, without the dummy ring.
+A star marks sub-unit 1, which feeds its output in both ranges.
+
+=====  =====================================================
+Block  Rows of active tiles
+=====  =====================================================
+PMOS   pp1 pm1 pp2 pr pm2 pp3 pm3
+       pm3 pp2 pm1* pr pp1* pm2 pp3
+       pp3 pm2 pp1 pr pm1 pp2* pm3*
+       pm3 pp3* pm2* pr pp2 pm1 pp1
+NMOS   np1 nm1 na* np2 nm2
+       np2 nm1 nb* np1* nm2*
+       nb na nr na nb
+       nm2 np1 nb nm1* np2*
+       nm2 np2 na nm1 np1
+=====  =====================================================
+
+Every unit is two pairs of sub-units mirrored through the centre of its
+block, so each unit, both references included, has its centroid at the
+block centre. The starred sub-units of the XP side share a centroid with
+those of the XM side, so the +/-2.5 uA range is centred as well. Units A and
+B have their starred sub-units side by side, and their mismatch is shaped by
+the rotation in any case. A common centroid cancels linear gradients of
+oxide thickness and doping, which the PDK's mismatch model does not contain,
+so its worth does not show in the offset figure of section 5.
+
+XP and XM each have a full-width metal3 track over every row of mirrors, and
+every cascode drain drops on metal2 to the bottom of the track band, so every
+drop has the same length whichever track it lands on. In the extraction, XP
+and XM carry 406.1 fF each and couple to each other by 20.2 fF. The key nodes
+``unit_a`` and ``unit_b``, which switch every clock, run on the outer tracks
+and couple to XP and XM by 3 to 4.5 fF.
+
+.. image:: dac_array.png
+   :width: 60%
+
+The picture is drawn from the built GDS by ``layout/plot.py``.
+
 4. Simulation settings
 ======================
 
-The channel decks (``benches/dc.sp``, ``benches/power.sp``) run with device
-bypass and ``reltol=3e-3``, and mark the simulator's time with breakpoints
-just after each rising clock edge. Section 1 of the design notes gives the
-reasons.
+The channel decks (``benches/dc.sp``, ``benches/power.sp``) run with
+``reltol=3e-3``, the KLU solver and device bypass off, and mark the
+simulator's time with breakpoints just after each rising clock edge. Section
+1 of the design notes gives the reasons.
+
+The tolerance was checked against ``reltol=1e-3`` at two points and two
+corners, on the schematic with its estimated wire loads and the default
+solver, each point one ``signoff sim ... dc --schematic`` run of a copy of
+the project with only the tolerance changed. The table lists ``err_pct`` in
+% FS.
+
+=========  =====  =====  ===============  ===============  ==========
+Corner     frac   RANGE  reltol=3e-3      reltol=1e-3      Difference
+=========  =====  =====  ===============  ===============  ==========
+typical    +0.6   0      -0.03            -0.09            0.05
+typical    -0.6   0      0.36             1.23             0.87
+fast_hot   +0.6   0      -0.62            -0.53            0.09
+fast_hot   -0.6   0      0.76             0.68             0.08
+=========  =====  =====  ===============  ===============  ==========
+
+Three points agree within 0.09% FS. At typical and -60% FS, runs that differ
+only in rounding scatter from 0.18% to 1.23% FS (0.39% FS at
+``reltol=5e-4``), so the difference there lies within the scatter of the
+figure itself (design notes, section 1.7) and not in the tolerance.
+``xcm_mv`` agreed to 0.001 mV at every point.
 
 5. Results
 ==========

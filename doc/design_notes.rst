@@ -39,7 +39,35 @@ ring every period. Three settings were tried on the whole run:
    (0.76% FS at -60% FS in the +/-2.5 uA range, against 0.43%), so it was
    not taken.
 
-The run stays above the plan's 6 minutes and is listed as open.
+Device bypass was later dropped (section 1.5), which cost about 15% of run
+time, and a fourth setting was taken:
+
+4. The KLU sparse solver in place of the default one: a 16 us probe of the
+   channel at typical took 58.7 s of CPU against 83.0 s, the two run side by
+   side. KLU changes only the rounding of each solution, and the figures it
+   gives differ from the default solver's by no more than the scatter of
+   section 1.7.
+
+Section 5.5 of the datasheet gives the run time with these settings.
+
+1.7 Scatter of the 400-cycle mean
+---------------------------------
+
+The triangular mean of 400 codes depends on where the loop's slow state
+wander falls in the window. Its error is about twice the difference of the
+mean integrator state between the two halves of the window, divided by 400.
+At typical, -60% FS, +/-2.5 uA range (schematic), five runs that differ only
+in rounding gave ``err_pct`` of 0.36 (``reltol=3e-3``), 1.23
+(``reltol=1e-3``), 0.39 (``reltol=5e-4``), 0.56 (``reltol=3e-3`` with KLU)
+and 0.18 (``reltol=1e-3`` with KLU). The code streams agree up to cycle 34
+(cycle 160 for the KLU run at ``reltol=3e-3``) and then take different but
+equally valid paths, and the integrator state of the 1.23% run wandered to
+3.5 codes against 2.4 to 3.0 codes in the others.
+The plain mean was exactly -0.3 in every run. A single ``dc`` figure
+therefore carries a scatter of about +/-0.5% FS at this point, which is ten
+times the 0.05% FS of the plan's behavioural runs. The DC rows leave room
+for it, and the tolerance check of section 4 of the datasheet is read
+against it.
 
 1.3 DAC full scale low
 ----------------------
@@ -51,6 +79,113 @@ and that output was 1.8% low (2.455 uA): the mirror that feeds the bias
 block's PMOS master had been drawn 2% narrow to offset a Vds error that the
 longer L of the same mirror had already removed. With equal widths the output
 is 2.49, 2.51 and 2.53 uA at slow_cold, typical and fast_hot.
+
+1.4 PMOS reference short of its fixed share
+-------------------------------------------
+
+The first top level left the bias block's sunk output ``IB_DACP`` on a net
+of its own, while every block bench fed PREF with it. The input common-mode
+loop then supplied the missing 2.5 uA itself and spent most of its range
+doing so. A 12 us channel run at typical, +60% FS, +/-10 uA range, gave a
+mean input common mode of 0.690 V against a VCM of 0.891 V. ``IB_DACP`` now
+drives PREF beside the loop's correction, and the same ``dc`` point gives an
+``xcm_mv`` of -12 mV (``signoff sim ... dc --corner typical``). ``dc`` prints
+``xcm_mv`` at every point, and the project's row ``input_common_mode`` holds
+it within 50 mV at every corner and in both ranges.
+
+1.5 Device bypass on high-impedance nodes
+-----------------------------------------
+
+With device bypass on, VCM fell from 0.900 V to about 0.885 V over the first
+3 us of a channel run and stepped by about 4 mV at key edges, while it held
+0.900000 V with bypass off. Bypass reuses device currents that were computed
+for an older operating point, so charge is not conserved on VCM and on the
+integrating nodes XP and XM, which only capacitors and cascode outputs load.
+The channel decks now set ``bypass=0``. Section 4 of the datasheet gives the
+tolerance check of the remaining setting.
+
+1.6 Block bench stand-ins
+-------------------------
+
+Each block bench stands in for the blocks around its device under test. The
+table compares those stand-ins with what ``spice/meeqsense.spice`` connects
+to the same pins. It was made by reading each bench deck beside the top
+level after the fix of section 1.4, and must be redone when either changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 30 34
+
+   * - Bench
+     - Pin or net
+     - Bench stand-in
+     - Top level, and the verdict
+   * - ``offset``, ``ratio``
+     - PREF
+     - 2.5 uA plus the loop's nominal 7.5 uA, each with 20 MOhm
+     - ``IB_DACP`` (2.5 uA, cascoded sink) plus the ``icmfb`` output. Agrees
+       since section 1.4.
+   * - ``offset``, ``ratio``
+     - NREF, PCASB, NCASB
+     - 2.5 uA each with 20 MOhm
+     - ``IB_DACN``, ``IB_PCAS`` and ``IB_NCAS``, cascoded 2.5 uA outputs of
+       ``bias``. Agrees.
+   * - ``offset``, ``ratio``
+     - XP, XM
+     - VDD/2 through 100 Ohm
+     - The integrator's virtual grounds at VCM (VDD/2 from the divider), with
+       ``xcm_mv`` within 50 mV. Agrees within that margin.
+   * - ``offset``, ``ratio``
+     - KAP to KBM, RANGE
+     - Rail levels through 1 kOhm
+     - Kit buffers of ``keys`` and the RANGE pin. Agrees in level.
+   * - ``icm_loop``
+     - Bias outputs, XP and XM
+     - The real ``bias``, ``integrator``, ``dac_array`` and ``icmfb``; IB_GM,
+       IB_ICOP and IB_ICOM end in nfet_01v8 diodes of W/L = 2/4
+     - Same blocks. The ICO bias diodes equal the bench's, and the
+       transconductor's bias input is an lvt diode stack, which moves only
+       the drain voltage of a cascoded source. Agrees.
+   * - ``ota_loop``
+     - XP, XM load
+     - 1 pF MIM a side in place of the array, 10 MOhm to VCM
+     - The array's extracted 0.41 pF a side. The stand-in is heavier, so the
+       margin it shows is the lower one.
+   * - ``ota_loop``
+     - Bias outputs other than the OTA's and the transconductor's
+     - 200 kOhm to the far rail
+     - Diodes and cascode gates of the other blocks. The sources are cascoded,
+       so the load voltage does not move the OTA's bias. Agrees.
+   * - ``ota_loop``
+     - Transconductor outputs
+     - Tied to VDD
+     - The mirror inputs, lvt PMOS diodes near VDD less 0.4 V. Only the
+       transconductor's input capacitance loads the OTA, and it depends
+       little on the drain voltage. Agrees.
+   * - ``ota_loop``
+     - Integrator amplifier
+     - The integrator's own OTA unbiased (IB at VSS), a second ``ota``
+       closing the loop
+     - One biased OTA. The unbiased copy adds its gate capacitance, which
+       errs toward the lower margin.
+   * - ``ico_span``
+     - Transconductor bias, ICO biases
+     - 2.5 uA each with 100 MOhm
+     - ``IB_GM``, ``IB_ICOP``, ``IB_ICOM``. Agrees.
+   * - ``ico_span``
+     - Transconductor inputs
+     - VCM plus or minus the span, through 10 kOhm
+     - The OTA outputs, low impedance below their loop bandwidth. Agrees.
+   * - ``ico_span``, ``ico_start``
+     - ICO outputs
+     - A kit inverter, and in ``ico_span`` a ``dfrtp_1`` behind it
+     - The converter's kit inverter and two flip-flops. Agrees.
+   * - ``power``, ``dc``
+     - IREF, INP, INM, CLK, D1, D0
+     - 2.5 uA with 500 MOhm; 100 MOhm and 2 pF a side; the clock through a
+       ``clkbuf_4`` and 50 Ohm; a ``dfrtp_1`` on each output
+     - Pins of the whole channel, loaded as the decimator's input register
+       loads them. Agrees.
 
 2. Integrator, OTA and bias
 ===========================

@@ -140,3 +140,42 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
        real divider and the idle units connected, so the path through VCM is
        inside the measured loop; it is judged by ``ota_cm_phase_margin`` at
        every corner in both ranges.
+
+
+2. Findings on the first channel
+================================
+
+The landed schematic channel was read block by block and run at typical and
+beyond its locked points. The table lists what was found, with the fix and
+the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The top level left the bias block's sunk output ``IB_DACP`` on a net
+       of its own, while the block benches and the datasheet fed PREF with
+       it. In a 12 us channel run at typical, +60% FS, +/-10 uA range, the
+       input common mode sat at 0.690 V against a VCM of 0.891 V, because
+       the input common-mode loop supplied the missing current. No bench saw
+       it, since each block bench feeds PREF itself.
+     - serious
+     - ``IB_DACP`` drives PREF. Every block bench's stand-ins were compared
+       with what the top level connects (design notes, section 1.6).
+     - ``dc`` prints ``xcm_mv``, held within 50 mV at every corner and in
+       both ranges by the project's row ``input_common_mode``.
+   * - R5
+     - With device bypass in the channel decks, VCM fell from 0.900 V to
+       about 0.885 V over the first 3 us and stepped by about 4 mV at key
+       edges, in the same 12 us run; with bypass off it held 0.900000 V.
+     - minor
+     - Bypass is off in the channel decks. The remaining ``reltol=3e-3`` was
+       checked against ``reltol=1e-3`` at two points and two corners.
+     - The ``dc`` figures and ``xcm_mv`` without bypass in every
+       ``signoff run``; the tolerance check in the datasheet, section 4.
