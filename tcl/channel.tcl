@@ -97,8 +97,8 @@ proc channel::input {fields idiff {share 0.5}} {
     return $fields
 }
 
-# Source waveforms of an input that steps from idiff before to idiff after
-# (A) at time at (s), with a 10 ns edge and the same share as input.
+# Source waveforms of an input that steps from before to after (A) at time
+# at (s) with a 10 ns edge, split between INP and INM as by channel::input.
 proc channel::step_input {fields before after at {share 0.5}} {
     foreach {name value} [list before $before after $after at $at share $share] {
         if {![string is double -strict $value]} {
