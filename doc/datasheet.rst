@@ -219,89 +219,161 @@ figure itself (design notes, section 1.7) and not in the tolerance.
 5. Results
 ==========
 
-Every figure in this section comes from the schematic. The run that made it
-is named with each table. "CI run" is ``signoff run signoff/meeqsense.toml``
-on a clean clone of the project on 2026-12-21, as ``.ci/run`` calls it.
+Each table names the netlist and the run that made it. "Extracted" means the
+array as extracted from its drawn layout (capacitance only) with every other
+block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
+"Schematic" means every block as its schematic, from ``signoff sim
+signoff/meeqsense.toml dc offset --schematic`` on the same commit; the
+array's schematic no longer carries estimated wire loads. "CI run" is
+``.ci/run`` on a clean clone of the project on 2026-12-21.
 
 5.1 DC transfer
 ---------------
 
-The table lists the ``dc`` figures of the CI run. The channel starts from
-reset, runs 40 cycles, and averages 400 counted cycles with the triangular
-window. ``err_pct`` is 100 (2 mean - frac); the locked limits are +/-2% FS at
-typical and +/-4% FS at every corner. ``swing_v`` is the peak integrator
-swing a side, against +/-0.35 V of OTA swing, and ``fico_max_mhz`` the
-highest ICO frequency seen.
+The table lists the ``dc`` figures. The channel starts from reset, runs 40
+cycles, and averages 400 counted cycles with the triangular window.
+``err_pct`` is 100 (2 mean - frac), held to +/-2% FS at typical and +/-4% FS
+at every corner. ``swing_v`` is the peak integrator swing a side, against
++/-0.35 V of OTA swing, ``xcm_mv`` the mean input common mode less VCM, held
+to +/-50 mV by the project's row ``input_common_mode``, and ``fico`` the
+highest ICO frequency seen. The extracted column and the last three columns
+come from the CI run, and the schematic column from the schematic run.
 
-=========  =====  =====  =========  ==================  =========  ==============
-Corner     frac   RANGE  mean code  err_pct (% FS)      swing_v    fico_max_mhz
-=========  =====  =====  =========  ==================  =========  ==============
-typical    +0.6   0      0.30055     0.11               0.119      1.80
-typical    -0.6   0      -0.29786    0.43               0.130      1.80
-typical    +0.6   1      0.29876    -0.25               0.139      1.78
-typical    -0.6   1      -0.29861    0.28               0.133      1.76
-typical    0      0      0.00124     0.25               0.071      1.42
-typical    0      1      0.00022     0.04               0.059      1.44
-slow_cold  +0.6   0      0.30134     0.27               0.117      1.64
-slow_cold  -0.6   0      -0.30246   -0.49               0.120      1.62
-slow_cold  +0.6   1      0.30124     0.25               0.132      1.64
-slow_cold  -0.6   1      -0.30219   -0.44               0.155      1.65
-fast_hot   +0.6   0      0.29716    -0.57               0.140      1.91
-fast_hot   -0.6   0      -0.29587    0.83               0.130      1.87
-fast_hot   +0.6   1      0.29707    -0.59               0.150      1.88
-fast_hot   -0.6   1      -0.29657    0.69               0.159      1.86
-=========  =====  =====  =========  ==================  =========  ==============
+=========  =====  =====  =========  =========  =======  =======  =====
+Corner     frac   RANGE  err_pct    err_pct    swing_v  xcm_mv   fico
+                         extracted  schematic  V        mV       MHz
+=========  =====  =====  =========  =========  =======  =======  =====
+typical    +0.6   0      -0.42      -0.76      0.107    -12.8    1.76
+typical    -0.6   0      +0.82      +0.39      0.157    -12.8    1.91
+typical    +0.0   0      -0.09      +0.06      0.067    -12.8    1.44
+typical    +0.6   1      -0.21      -0.21      0.137    -12.2    1.80
+typical    -0.6   1      +0.29      +0.19      0.132    -12.2    1.78
+typical    +0.0   1      +0.07      -0.06      0.073    -12.2    1.44
+slow_cold  +0.6   0      +0.10      +0.16      0.101    -26.9    1.63
+slow_cold  -0.6   0      +0.48      -0.13      0.106    -26.9    1.65
+slow_cold  +0.0   0      +0.42      -0.24      0.056    -26.9    1.30
+slow_cold  +0.6   1      -0.03      -0.22      0.110    -26.3    1.68
+slow_cold  -0.6   1      -0.26      -0.30      0.118    -26.3    1.65
+slow_cold  +0.0   1      -0.13      -0.37      0.071    -26.3    1.33
+fast_hot   +0.6   0      -0.82      -0.52      0.138    -9.2     1.89
+fast_hot   -0.6   0      +0.94      +0.96      0.135    -9.2     1.93
+fast_hot   +0.0   0      +0.04      +0.21      0.081    -9.2     1.62
+fast_hot   +0.6   1      -0.52      -0.66      0.156    -8.6     1.87
+fast_hot   -0.6   1      +0.79      +0.60      0.140    -8.6     1.88
+fast_hot   +0.0   1      +0.00      -0.00      0.120    -8.6     1.84
+=========  =====  =====  =========  =========  =======  =======  =====
 
-The rows at zero input are run for the model's agreement row, which waits
-for the model. The simulator settings of section 4 were checked against one
-run at the default tolerance without bypass (typical, +60% FS, +/-2.5 uA
-range, ``signoff sim`` with ``reltol=1e-3``): ``err_pct`` was -0.01% there
-and 0.11% with the settings in use.
+Every point meets its rows in both netlists. The extracted array moves
+``err_pct`` by up to 0.66% FS (slow_cold, zero input, +/-2.5 uA range),
+which is within the scatter of a single 400-cycle figure (design notes, section 1.7),
+and moves ``xcm_mv`` by less than 0.1 mV. The rows at zero input are run for
+the model's agreement row, which waits for the model.
 
 5.2 Block rows
 --------------
 
-The locked rows on the blocks, from the CI run, are listed below with their
-worst value over the three corners (and both ranges where the row has them).
+The locked rows on the blocks are listed below with their worst value over
+the three corners (and both ranges where the row has them), from the CI run.
+Every bench that contains the array simulated it extracted.
 
 ==================================  ===============  ==================  ==========================
 Row                                 Limit            Result              Bench
 ==================================  ===============  ==================  ==========================
-Supply power, +/-10 uA range        at most 1 mW     0.54 mW (typical)   ``power``
-Offset sigma, +/-2.5 uA range       at most 2% FS    0.84% FS            ``offset``, 30 samples
+Supply power, +/-10 uA range        at most 1 mW     0.554 mW (typical)  ``power``
+Offset sigma, +/-2.5 uA range       at most 2% FS    0.762% FS           ``offset``, 30 samples
 Ratio of the full scales            3.94 to 4.06     3.9999 to 4.0000    ``ratio``
 OTA differential phase margin       at least 55 deg  70.3 deg            ``ota_loop``
 OTA output CM phase margin          at least 45 deg  109.7 deg           ``ota_loop``
-Input CM loop phase margin          at least 45 deg  61.2 deg            ``icm_loop``
-Highest ICO frequency               at most 2.5 MHz  2.05 MHz            ``ico_span``
+Input CM loop phase margin          at least 45 deg  65.0 deg            ``icm_loop``
+Highest ICO frequency               at most 2.5 MHz  2.046 MHz           ``ico_span``
 ICO start-up                        at most 2        0.68 periods        ``ico_start``
 ==================================  ===============  ==================  ==========================
 
-The offset also meets the 1% FS stretch row. ``ota_loop`` loads XP and XM
-with a 1 pF MIM capacitor a side in place of the array, whose own output
-capacitance is 0.14 pF (+/-2.5 uA range) to 0.26 pF.
+The offset also meets the 1% FS stretch row. The drawn array's own
+configuration (``signoff/dac_array.toml``) runs ``offset`` on the extracted
+array alone and gave the same 0.762% FS for ``array_offset_sigma``, with no
+DRC error in Magic or KLayout and an LVS match of 138 devices and 13 ports.
+On the schematic (``signoff sim ... offset --schematic``) the sigma is
+0.838% FS. The two differ because the extracted devices are numbered in
+another order, so the same seeds draw other values, and both sets are
+samples of one distribution. ``ota_loop`` loads XP and XM with a 1 pF MIM
+capacitor a side in place of the array, whose extracted capacitance is
+0.41 pF a side.
 
-5.3 Quantizer path
-------------------
+5.3 Quantizer path and loop coefficient
+---------------------------------------
 
-The table gives the ICO centre frequency, the gain d(fP - fM)/dVd of the path
-from the integrator outputs, and the loop coefficient g from that gain with
-Cint moved by the kit's MIM corner. It comes from ``ico_span`` and
-``ico_start`` under ``signoff sim`` at each condition; the CI run repeated
-f0, fmax and the start figure at the three corners and at both crossings
-with the same values.
+The table gives the ICO centre frequency, the gain Kico Gm = d(fP - fM)/dVd
+of the path from the integrator outputs, the highest ICO frequency and the
+start figure, with the loop coefficient g = 4 Kico Gm Iu T^2 / Cint. f0,
+fmax and the start figure come from ``ico_span`` and ``ico_start``, and Kico
+Gm, Iu and Cint from ``loop_coefficient`` in the same runs (``make
+crossings``, ``signoff sim`` at each condition). Kico Gm agrees with
+``ico_span`` within 0.06%. Iu is a quarter of the array's DAC step on ideal
+2.5 uA references (extracted array), and Cint is the capacitance of the
+drawn integrator bank from a 10 kHz AC run, which follows the MIM model
+exactly. The rows of the three corners for f0, fmax and the start figure
+are those of the CI run.
 
-===============================  =======  ===========  =====  ========  =============
-Condition                        f0 MHz   Gain MHz/V   g      fmax MHz  start periods
-===============================  =======  ===========  =====  ========  =============
-typical (tt, 1.80 V, 27 C)       1.242    8.23         0.33   1.948     -0.41
-slow_cold (ss, 1.62 V, -40 C)    1.171    8.41         0.30   1.857      0.68
-fast_hot (ff, 1.98 V, 85 C)      1.335    8.25         0.37   2.046     -0.29
-fast_hot at 1.62 V               1.297    8.12         0.36   1.999     -0.35
-slow_cold at 1.98 V              1.184    8.41         0.30   1.889      0.43
-===============================  =======  ===========  =====  ========  =============
+===============================  ======  ==========  ======  =======  ======  =======  =====
+Condition                        f0      Kico Gm     fmax    start    Iu      Cint     g
+                                 MHz     MHz/V       MHz     periods  uA      pF
+===============================  ======  ==========  ======  =======  ======  =======  =====
+typical (tt, 1.80 V, 27 C)       1.242   8.236       1.948   -0.41    2.553   9.983    0.337
+slow_cold (ss, 1.62 V, -40 C)    1.171   8.412       1.857   0.68     2.542   11.161   0.307
+fast_hot (ff, 1.98 V, 85 C)      1.335   8.249       2.046   -0.29    2.563   8.861    0.382
+slow_cold at 1.98 V              1.184   8.408       1.889   0.43     2.560   11.161   0.309
+fast_hot at 1.62 V               1.297   8.120       1.999   -0.35    2.545   8.861    0.373
+ss, 1.62 V, -40 C, low R and C   1.171   9.771       1.857   0.68     2.542   8.861    0.448
+ff, 1.98 V, 85 C, high R and C   1.335   7.149       2.045   -0.28    2.563   11.161   0.263
+===============================  ======  ==========  ======  =======  ======  =======  =====
 
-5.4 RANGE change while running
+Cint in the +/-10 uA range is exactly four times the value given and Iu four
+times, so g agrees between the ranges to 1e-5 at every condition. Every
+condition lies within the plan's window of 0.25 to 0.45. The same bench swept
+over both supplies and both temperatures at the two passives settings gave
+g from 0.258 (ff, 1.62 V, 85 C, high R and C) to 0.452 (ss, 1.98 V, -40 C,
+low R and C). The high end lies 0.4% above the window, at a combination
+outside the crossings listed here, and stands in ``signoff/pending``. Iu on
+the ideal references is 1.7% to 2.5% above the 2.5 uA that the channel's
+gain implies (section 5.1), so these values of g lean high by up to 2%, and
+the high end is 0.442 with Iu at 2.5 uA.
+
+5.4 Blocks at the crossings
+---------------------------
+
+Each block's shortest bench was run once at the four crossings that the
+supply, temperature and passives ranges allow beyond the sign-off corners
+(``make crossings``). Benches that contain the array used the extracted
+array, and the others the schematic. The table lists the figures that a row
+judges, with both ranges where the bench has them. ``offset`` ran without
+mismatch, where its figure is near zero by symmetry, so it shows only that
+the operating point converged (at most 6e-7% FS).
+
+=================================  ===========  ===========  ============  ============  ============
+Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1.98 V,   Limit
+                                   -40 C        85 C         -40 C, low    85 C, high
+                                   high R, C    low R, C     R and C       R and C
+=================================  ===========  ===========  ============  ============  ============
+``ratio`` fs_ratio                 3.99996      3.99992      3.99988       3.99996       3.94..4.06
+``ota_loop`` pm_deg, RANGE 0 / 1   87.6 / 130   71.5 / 104   98.9 / 112    76.9 / 117    >= 55
+``ota_loop`` cm_pm_deg, 0 / 1      112 / 132    110 / 138    122 / 136     111 / 138     >= 45
+``icm_loop`` pm_deg, 0 / 1         87.9 / 72.2  82.5 / 65.4  86.4 / 65.1   88.1 / 72.4   >= 45
+``ico_span`` f0_mhz                1.184        1.297        1.171         1.335         1.125..1.375
+``ico_span`` fmax_mhz              1.889        1.999        1.857         2.045         <= 2.4
+``ico_start`` start_periods        0.43         -0.35        0.68          -0.28         <= 2
+``power`` p_mw, either range       0.644        0.487        0.498         0.621         <= 1
+=================================  ===========  ===========  ============  ============  ============
+
+No block stopped working and every figure meets its row. The OTA's DC gain
+was 52.8 to 54.9 dB and its differential unity-gain frequency 2.5 to
+7.6 MHz at these points, against the plan's 60 dB and 15 MHz (listed in
+``signoff/pending``). ``power`` saves only the supply current, so it shows
+that bias, converters and keys draw their current at the crossings but not
+that they convert; the channel's conversion is shown by ``dc`` at the three
+corners.
+
+5.5 RANGE change while running
 ------------------------------
 
 ``make range_toggle`` (``signoff sim`` at typical) runs the channel three
@@ -312,12 +384,141 @@ with RANGE raised 5 ns after clock edge 200. Each counted code stands for
 +/-2.5 uA range, and the loop's own state holds a few codes at any time, so
 the toggled run lies within the spread of the fixed ones.
 
-5.5 Simulation time
+5.6 Simulation time
 -------------------
 
-The CI run took 1087 s on this machine's 8 cores. Its 18 channel runs took
-249 to 454 s each, eight at a time on one thread each. One channel run alone on the
-idle machine (typical, +60% FS, +/-2.5 uA range, ``signoff sim``) took 374 s,
-of which ngspice took 371 s. That is above the plan's 6 minutes, and it
-stands in ``signoff/pending``. Run times on this machine varied by up to 40%
-between identical runs.
+One channel run (typical, +60% FS, +/-2.5 uA range, ``signoff sim``,
+extracted array) took 332 s, 322 s and 319 s in three runs side by side,
+each on a core of its own, while other simulations kept the remaining cores
+busy. The median of 322 s lies under the plan's 6 minutes.
+
+The whole ``.ci/run`` on two cores (``taskset -c 0,1``, clean clone, empty
+HOME) took 3266 s, under the 60 minutes that the plan allows there, while
+the other six cores ran other simulations. ``report.json`` gives each
+check's time, listed first below. The split of the ``spec`` check by bench,
+listed second, comes from the times of the files in each run folder, and
+counts run time on either core.
+
+==============================  ===========
+Check (``report.json``)         Time s
+==============================  ===========
+``dac_array`` drc               10.8
+``dac_array`` lvs               13.6
+``dac_array`` pex               13.3
+``dac_array`` spec              24.7
+``dac_array`` faults            5.9
+``meeqsense`` spec              3222.0
+``meeqsense`` faults            10.4
+==============================  ===========
+
+=====================  ====  ============  =============
+``meeqsense`` bench    Runs  Run time s    Longest run s
+=====================  ====  ============  =============
+``dc``                 18    6113          414
+``power``              1     80            80
+``ico_span``           5     82            18
+``ico_start``          3     70            26
+``offset``             30    22            1
+``icm_loop``           3     10            4
+``ota_loop``           3     5             2
+``ratio``              3     2             1
+=====================  ====  ============  =============
+
+The ``dc`` runs take 95% of the time, two at a time. In that run the
+planted fault of the +/-2.5 uA range was not caught, because it was still
+planted in the schematic alone (design notes, section 3.6).
+5.7 Runs beyond the locked points
+---------------------------------
+
+The runs in this section are recorded make targets outside CI, each
+``signoff sim`` on the extracted array. A figure that misses the bound it is
+compared with stays in the table and in ``signoff/pending``.
+
+Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the
+integrator has the least swing. The table gives its figures.
+
+=====  =====  ========  =======  =======  =====
+frac   RANGE  err_pct   swing_v  xcm_mv   fico
+              % FS      V        mV       MHz
+=====  =====  ========  =======  =======  =====
++0.95  0      +0.06     0.136    -26.9    1.81
++0.95  1      -0.11     0.188    -26.3    1.82
+-0.95  0      -0.14     0.134    -26.9    1.81
+-0.95  1      +0.09     0.153    -26.3    1.81
+=====  =====  ========  =======  =======  =====
+
+The peak swing of 0.188 V stays under the OTA's +/-0.35 V, so the switched
+Cint holds a code unit to 0.05 V a side in both ranges.
+
+Further channel cases (``make channel_cases`` at typical, and the same bench
+at slow_cold and fast_hot by ``signoff sim benches/cases.toml cases
+--corner slow_cold,fast_hot --at frac=0.95,-0.95 --at share=1 --at
+hirange=0,1 --at burst=0``) drive one input alone, both inputs near full
+scale, or a burst of +/-150% FS for the first 150 cycles followed by +30% FS,
+counted from 100 cycles after the step. "INP alone" sets the current into
+INP and leaves INM undriven. The table lists every case against the
++/-2% FS and +/-50 mV bounds of the typical DC rows.
+
+==========  ====================  =====  ========  =======  =======
+Corner      Case                  RANGE  err_pct   xcm_mv   swing_v
+                                         % FS      mV       V
+==========  ====================  =====  ========  =======  =======
+typical     INP alone, +90% FS    0      -0.53     +96.0    0.144
+typical     INP alone, -90% FS    0      +0.70     -123.7   0.147
+typical     INM alone, +90% FS    0      -0.92     -123.7   0.154
+typical     INM alone, -90% FS    0      +0.65     +96.0    0.148
+typical     INP alone, +90% FS    1      -0.54     +97.0    0.156
+typical     INP alone, -90% FS    1      +0.35     -123.1   0.154
+typical     INM alone, +90% FS    1      -0.61     -123.1   0.157
+typical     INM alone, -90% FS    1      +0.12     +97.0    0.158
+typical     both, +99% FS         0      -0.63     -12.8    0.153
+typical     both, -99% FS         0      +0.69     -12.8    0.152
+typical     both, +99% FS         1      -0.55     -12.2    0.163
+typical     both, -99% FS         1      +0.72     -12.2    0.198
+typical     +150% to +30% FS      0      -0.21     -12.8    0.088
+typical     -150% to +30% FS      0      -0.20     -12.8    0.087
+typical     +150% to +30% FS      1      -0.20     -12.2    0.115
+typical     -150% to +30% FS      1      -0.21     -12.2    0.108
+slow_cold   INP alone, +95% FS    0      +0.23     +91.3    0.133
+slow_cold   INP alone, -95% FS    0      -0.47     -146.0   0.145
+slow_cold   INP alone, +95% FS    1      -0.01     +92.0    0.174
+slow_cold   INP alone, -95% FS    1      -0.14     -145.6   0.158
+fast_hot    INP alone, +95% FS    0      -1.28     +102.3   0.193
+fast_hot    INP alone, -95% FS    0      +1.56     -120.4   0.324
+fast_hot    INP alone, +95% FS    1      -1.14     +103.4   0.262
+fast_hot    INP alone, -95% FS    1      +0.98     -122.0   0.256
+==========  ====================  =====  ========  =======  =======
+
+Every case converts within +/-2% FS and recovers from the burst. During the
+burst the loop holds a mean code of about +/-0.63 (126% FS) with the
+integrator outputs 0.9 V from VCM, and after the step they return within
+0.06 V of VCM in 40 cycles (read from the waveforms of the +150% FS case in
+the +/-2.5 uA range). With one input driven the input common mode moves
+by up to 146 mV, against the 50 mV bound, because the input common-mode loop
+is proportional (design notes, section 3.9). The swing of 0.324 V at
+fast_hot is reached in the first 10 us of the counted window, while the
+common mode settles from reset, and the swing stays under 0.21 V after it.
+
+Mismatch samples of ``dc`` (``make dc_mismatch``) run five fixed seeds,
+named by their number, at +/-60% FS in the +/-2.5 uA range at typical. The
+table gives each sample with the offset that ``offset`` gives for the same
+seed number.
+
+=======  ===============  ===============  =======  ==========
+Seed     err_pct +60% FS  err_pct -60% FS  xcm_mv   offset_pct
+=======  ===============  ===============  =======  ==========
+none     -0.42            +0.82            -12.8
+1        -0.87            -1.92            -7.1     +0.19
+2        +0.94            -0.01            -1.7     +0.35
+3        -1.21            +0.72            -39.6    +0.45
+4        **-3.70**        -1.12            +13.8    +0.94
+5        -1.95            **+2.90**        -31.3    +0.13
+=======  ===============  ===============  =======  ==========
+
+Two of the ten points (bold) miss the +/-2% FS row, and the ten have a
+sigma of 1.84% FS. The seed number does not give the array the same draws in
+both benches, because the channel deck draws the clock buffer's and the bias
+block's devices before the array's, so the offset column cannot be compared
+point by point. Each sample's pair splits into an offset of -2.6% to +0.3%
+FS and a full-scale error of -1.9% to +3.0%, which comes from the bias chain
+that copies IREF into NREF (design notes, section 3.8).

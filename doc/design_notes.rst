@@ -240,7 +240,7 @@ fast_hot. The NMOS mirror length went from 4 um to 8 um (see also 1.3).
 3.1 PMOS cascodes and switches
 ------------------------------
 
-The kit's pfet_01v8 shows a |Vt| of 1.06 V at typical and 1.17 V at slow_cold
+The kit's pfet_01v8 shows a threshold of -1.06 V at typical and -1.17 V at slow_cold
 for long channels, so a PMOS cascode gate would have to sit below VSS at
 1.62 V, and a PMOS switch with 0.81 V on its source does not turn on. The
 cascodes and switches are lvt; the matched sources stay pfet_01v8.
@@ -275,6 +275,58 @@ An ideal 10 uA source pulling on PREF without a parallel resistor gave an
 operating point with PREF at -950 V at slow_cold. The block benches keep
 20 Mohm across every bias source and check the operating point before they
 print a figure.
+
+3.6 Planted fault lost behind the extraction
+---------------------------------------------
+
+Once the channel benches simulated the extracted array, the planted fault
+that wires a switched sub-unit of unit A to its output changed only the
+schematic, which no bench of ``signoff/meeqsense.toml`` simulates any more.
+The two-core CI run reported that no item of ``range_ratio`` went from pass
+to fail. The fault is now planted where such a slip would be carried, in the
+schematic and in the layout drawn from it (a second star on unit A in the
+NMOS tile pattern), and its ``build`` remakes the GDS. LVS then matches, and
+``ratio`` gives 2.667 at typical against 3.94 to 4.06.
+
+3.7 Wire capacitance of the drawn array
+---------------------------------------
+
+The schematic estimated 80 fF on each of XP and XM and 150 fF on PREF and
+NREF. The extraction gives 406 fF on XP and XM, 616 fF on PREF and 565 fF
+on NREF, because the XP and XM tracks run over every row of mirror gates
+and the bias lines reach every tile. The XP and XM tracks were ordered so
+that the key nodes ``unit_a`` and ``unit_b``, which switch every clock, sit
+on the outer tracks, and their coupling to XP and XM is 3 to 4.5 fF. The
+input common-mode loop's margin moved from 61.2 to 65.0 degrees, and the
+OTA's bench already loads XP and XM with 1 pF.
+
+3.8 Full scale under mismatch
+-----------------------------
+
+Five mismatch samples of ``dc`` in the +/-2.5 uA range (``make
+dc_mismatch``) gave ``err_pct`` with a sigma of 1.84% FS, although
+``offset`` gives 0.84% FS of offset sigma. Each sample's pair of +60% and
+-60% FS points splits into an offset, from -2.6% to +0.3% FS, and a gain
+error of the DAC unit current, from -1.9% to +3.0%. The gain error comes
+from the bias chain that copies IREF into NREF (the 2/8 NMOS copies and the
+4/4 lvt PMOS master and its copy), whose devices are small beside the array
+units, and which ``offset`` replaces with ideal sources. The locked DC rows
+are held without mismatch, and the gain is left to the later gain
+calibration, so the chain was not enlarged. Two of the ten points miss the
++/-2% FS row and stay listed in ``signoff/pending``.
+
+3.9 Input common mode with one input driven
+-------------------------------------------
+
+The input common-mode loop is proportional, with 10.4 uS a side in the
++/-2.5 uA range and 41.8 uS in the +/-10 uA range from XP and XM to the
+current it returns. A single-ended input puts half its current in as common
+mode, so one input driven at +/-90% FS moved the input common mode to
++96 mV and -124 mV (``make channel_cases``), in both ranges alike, against
+about -13 mV with both driven. The conversion is unaffected. Holding such an
+input within 50 mV would take about three times the loop's transconductance
+and would move its crossover, now 110 to 200 kHz, by as much. That was not
+tried, and the case stays listed in ``signoff/pending``.
 
 4. Quantizer path
 =================

@@ -31,8 +31,9 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - serious
      - Cint is four MIM units a side, three of them switched in by RANGE with
        the unit currents, so a code unit is 0.05 V a side in both ranges.
-     - ``dc`` prints ``swing_v`` at every corner in both ranges. The run at
-       +/-95% FS in both ranges at slow_cold is later.
+     - ``dc`` prints ``swing_v`` at every corner in both ranges. ``make
+       overload`` at +/-95% FS in both ranges at slow_cold gave at most
+       0.14% FS of error and 0.188 V of swing (datasheet, section 5.7).
    * - DR2
      - The input common-mode loop injects into a reference that feeds four
        times the sub-units in the +/-10 uA range while its load stayed
@@ -68,9 +69,10 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - serious
      - Nominal g is 0.33 and must stay within 0.25 to 0.45 at every corner,
        crossing and range.
-     - ``ico_span`` prints ``kgain_mhz_per_v`` and ``f0_mhz`` at each corner;
-       g at the corners and at two crossings is in the datasheet. The other
-       crossings are later.
+     - ``loop_coefficient`` prints g in both ranges from the path gain, the
+       DAC unit and the drawn Cint. ``make crossings`` gave 0.263 to 0.448
+       at the three corners and four crossings (datasheet, section 5.3).
+       0.452 at one further combination stands in ``signoff/pending``.
    * - DR6
      - With f0 at +10% and a clamp at 1.92 f0 the saturated ICO reached
        2.64 MHz, above half the clock.
@@ -85,8 +87,9 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - serious
      - The DC rows are held without mismatch; the unit area is set by flicker
        noise, which brings the offset near 0.9% FS sigma.
-     - ``offset`` with 30 samples (``offset_sigma``). The ``dc`` run with
-       mismatch samples is later.
+     - ``offset`` with 30 samples (``offset_sigma``). ``make dc_mismatch``
+       ran five seeds at +/-60% FS: two of the ten points miss the +/-2% FS
+       row and stand in ``signoff/pending`` (datasheet, section 5.7).
    * - DR8
      - Eighteen whole-channel runs plus the block benches came to about 190
        CPU-minutes before faults, and a circuit fault aimed at ``dc`` would
@@ -94,8 +97,8 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - serious
      - One 440-cycle channel run must stay under 6 minutes, and circuit
        faults are aimed at block rows.
-     - The time of one channel run and of the whole CI on 8 cores, recorded
-       in the datasheet (section 5.5). The run on two cores is later.
+     - One channel run took a median of 322 s, and the whole ``.ci/run``
+       took 3266 s on two cores (datasheet, section 5.6).
    * - DR9
      - A 24-bit sinc3 word wraps at 107% FS while the loop converts up to
        about 134% FS.
@@ -179,3 +182,23 @@ the test or run that now covers it.
        checked against ``reltol=1e-3`` at two points and two corners.
      - The ``dc`` figures and ``xcm_mv`` without bypass in every
        ``signoff run``; the tolerance check in the datasheet, section 4.
+   * - R2
+     - Channel cases beyond the locked points: one input driven alone at
+       +/-90% FS (typical) and +/-95% FS (slow_cold, fast_hot), both inputs
+       at +/-99% FS, and recovery after +/-150% FS. Every case converted
+       within +/-2% FS and recovered, but with one input driven the input
+       common mode moved by up to 146 mV.
+     - minor
+     - None yet. The input common-mode loop is proportional, and the
+       conversion is unaffected (design notes, section 3.9).
+     - ``make channel_cases`` and the corner cases of the datasheet,
+       section 5.7; the common-mode miss stands in ``signoff/pending``.
+   * - R6
+     - Once the channel simulated the extracted array, the planted fault of
+       unit A changed only the schematic, and the two-core CI run reported
+       it not caught.
+     - serious
+     - The fault is planted in the schematic and in the layout drawn from
+       it, and its build remakes the GDS.
+     - The ``[[fault]]`` entry of ``signoff/meeqsense.toml`` in every
+       ``signoff run``.

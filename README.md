@@ -29,33 +29,44 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 
 ## Results
 
-The figures below are those of the CI run of 2026-12-21 (`signoff run
-signoff/meeqsense.toml` on a clean clone), all on the schematic, with the
-worst value over the typical, slow_cold and fast_hot corners unless a corner
-is named. Section 5 of the datasheet has every point.
+The figures below are the worst values over the typical, slow_cold and
+fast_hot corners unless a corner is named. "Extracted" figures come from the
+CI run of 2026-12-21 (`.ci/run` on a clean clone, `signoff run` on both
+configurations), in which the DAC and offset array is simulated as extracted
+from its drawn layout (capacitance only) and every other block as its
+schematic. "Schematic" figures come from `signoff sim signoff/meeqsense.toml
+dc offset --schematic` on the same commit. Section 5 of the datasheet has
+every point.
 
-| Row of the specification | Limit | Result | Bench |
-|---|---|---|---|
-| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.25 to +0.43% FS | `dc` |
-| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.59 to +0.83% FS | `dc` |
-| Supply power, +/-10 uA range, typical | 1 mW | 0.54 mW | `power` |
-| Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.84% FS | `offset` |
-| Ratio of the two full scales | 3.94 to 4.06 | 3.9999 to 4.0000 | `ratio` |
-| OTA differential phase margin, both ranges | 55 deg | 70.3 deg | `ota_loop` |
-| OTA output common-mode phase margin, both ranges | 45 deg | 109.7 deg | `ota_loop` |
-| Input common-mode loop phase margin, both ranges | 45 deg | 61.2 deg | `icm_loop` |
-| Highest ICO frequency | 2.5 MHz | 2.05 MHz | `ico_span` |
-| ICO start-up from any state | 2 periods | 0.68 periods | `ico_start` |
-| Model SNDR, model against transistors, decimator rows | | not built yet | listed in `signoff/pending` |
+| Row of the specification | Limit | Extracted | Schematic | Bench |
+|---|---|---|---|---|
+| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.42 to +0.82% FS | -0.76 to +0.39% FS | `dc` |
+| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.82 to +0.94% FS | -0.76 to +0.96% FS | `dc` |
+| Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.762% FS | 0.838% FS | `offset` |
+| Offset sigma of the drawn array alone | 2% FS (stretch 1%) | 0.762% FS | | `offset` in `dac_array.toml` |
+| Supply power, +/-10 uA range, typical | 1 mW | 0.554 mW | | `power` |
+| Ratio of the two full scales | 3.94 to 4.06 | 3.9999 to 4.0000 | | `ratio` |
+| OTA differential phase margin, both ranges | 55 deg | 70.3 deg | | `ota_loop` |
+| OTA output common-mode phase margin, both ranges | 45 deg | 109.7 deg | | `ota_loop` |
+| Input common-mode loop phase margin, both ranges | 45 deg | 65.0 deg | | `icm_loop` |
+| Highest ICO frequency | 2.5 MHz | 2.046 MHz | | `ico_span` |
+| ICO start-up from any state | 2 periods | 0.68 periods | | `ico_start` |
+| Input common mode less VCM (the project's own row) | +/-50 mV | -26.9 to -8.6 mV | -26.8 to -8.6 mV | `dc` |
+| Model SNDR, model against transistors, decimator rows | | not built yet | | listed in `signoff/pending` |
 
-The verdict of that run is SIGNOFF OPEN: every row that was measured is met,
-and the rows of the model and the decimator are open because those parts are
-not built yet.
+The drawn array passes Magic's and KLayout's DRC with no error, and LVS
+matches 138 devices and 13 ports. The verdict of the CI run is SIGNOFF PASS
+for the array and SIGNOFF OPEN for the channel: every row that was measured
+is met, and the rows of the model and the decimator are open because those
+parts are not built yet. The recorded runs outside CI (crossings, overload,
+mismatch samples and further channel cases) are in the datasheet, with the
+misses that `signoff/pending` lists.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on these machines
-(with ngspice 45 and the SKY130 kit under `$PDK_ROOT`). It runs every bench at
+(with ngspice 45, Magic, netgen, KLayout and the SKY130 kit under
+`$PDK_ROOT`). It runs every bench at
 the typical, slow_cold and fast_hot corners, with fixed-seed mismatch where
 matching matters, and holds each figure to the specification's locked
 limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -81,15 +92,20 @@ Until the real-number model exists, this command ends with `make: *** Error
 install: `signoff sim` also judges the row that compares the model with the
 transistors, finds no `agree_pct` for it, and exits non-zero.
 
-`make range_toggle` makes the recorded run with RANGE changed at cycle 200.
+The recorded runs outside CI each have a target: `make range_toggle` (RANGE
+changed at cycle 200), `make crossings` (block benches at the corner
+crossings), `make overload` (+/-95% FS at slow_cold), `make dc_mismatch`
+(five mismatch samples of `dc`) and `make channel_cases` (one input driven,
+inputs near full scale, recovery from overload).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `meeqsense.spice` |
-| `benches/` | ngspice decks and the Tcl command benches |
+| `layout/` | Magic Tcl script of the DAC and offset array, and the script of its picture |
+| `benches/` | ngspice decks, the Tcl command benches, and the configurations of the recorded runs |
 | `tcl/` | Measurement procedures of the command benches |
 | `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations of the channel and of the drawn array, their locked limits and the pending list |
 | `doc/` | Datasheet, design notes and design review |
