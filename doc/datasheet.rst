@@ -223,9 +223,11 @@ Each table names the netlist and the run that made it. "Extracted" means the
 array as extracted from its drawn layout (capacitance only) with every other
 block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 "Schematic" means every block as its schematic, from ``signoff sim
-signoff/meeqsense.toml dc offset --schematic`` on the same commit; the
+signoff/meeqsense.toml dc offset --schematic`` at commit d603a12; the
 array's schematic no longer carries estimated wire loads. "CI run" is
-``.ci/run`` on a clean clone of the project on 2026-12-21.
+``.ci/run`` on a clean clone of the project: once on two cores at commit
+d603a12 and once on eight at commit c5933a2, which gave the same figures to
+the last digit printed.
 
 5.1 DC transfer
 ---------------
@@ -376,13 +378,24 @@ corners.
 5.5 RANGE change while running
 ------------------------------
 
-``make range_toggle`` (``signoff sim`` at typical) runs the channel three
-times with a 2 uA input: in the +/-2.5 uA range, in the +/-10 uA range, and
-with RANGE raised 5 ns after clock edge 200. Each counted code stands for
-2 IFS over one period. The charge counted less the charge that flowed was
--2 pC, 0 pC and +1 pC, against a total of 160 pC. One code is 1 pC in the
-+/-2.5 uA range, and the loop's own state holds a few codes at any time, so
-the toggled run lies within the spread of the fixed ones.
+``make range_toggle`` (``signoff sim`` at typical, extracted array, commit
+fb77444, whose circuits and benches equal those of c5933a2) runs the channel
+three times with a 2 uA input: in the +/-2.5 uA range, in the +/-10 uA
+range, and with RANGE raised 5 ns after clock edge 200. Each counted code
+stands for 2 IFS over one period. The charge counted less the charge that
+flowed was 0 pC in both fixed ranges and +8 pC in the toggled run, against a
+total of 160 pC.
+
+The charge error of a run is the change of the charge held by the integrator
+between the start and the end of the count, which a few codes of loop state
+bound at 1 pC a code in the +/-2.5 uA range and 4 pC a code in the +/-10 uA
+range. The toggle switches in three Cint units whose plates already follow
+the OTA outputs, so the integrator voltage is kept while the charge it
+stands for grows fourfold. With the state at edge 200 at about 1.6 codes
+(-0.163 V between the outputs) and the toggled run ending in the +/-10 uA
+range, +8 pC lies within these bounds, and the error does not accumulate. An
+earlier run of the same bench, before the fix of design review R1, gave -2
+pC, 0 pC and +1 pC.
 
 5.6 Simulation time
 -------------------
@@ -392,8 +405,8 @@ extracted array) took 332 s, 322 s and 319 s in three runs side by side,
 each on a core of its own, while other simulations kept the remaining cores
 busy. The median of 322 s lies under the plan's 6 minutes.
 
-The whole ``.ci/run`` on two cores (``taskset -c 0,1``, clean clone, empty
-HOME) took 3266 s, under the 60 minutes that the plan allows there, while
+The whole ``.ci/run`` on two cores (``taskset -c 0,1``, clean clone of
+commit d603a12, empty HOME) took 3266 s, under the 60 minutes that the plan allows there, while
 the other six cores ran other simulations. ``report.json`` gives each
 check's time, listed first below. The split of the ``spec`` check by bench,
 listed second, comes from the times of the files in each run folder, and
@@ -424,14 +437,18 @@ Check (``report.json``)         Time s
 ``ratio``              3     2             1
 =====================  ====  ============  =============
 
-The ``dc`` runs take 95% of the time, two at a time. In that run the
+The eight-core ``.ci/run`` at commit c5933a2 took 1128 s, with one other
+channel simulation running beside it. The ``dc`` runs take 95% of the time. In that run the
 planted fault of the +/-2.5 uA range was not caught, because it was still
 planted in the schematic alone (design notes, section 3.6).
 5.7 Runs beyond the locked points
 ---------------------------------
 
 The runs in this section are recorded make targets outside CI, each
-``signoff sim`` on the extracted array. A figure that misses the bound it is
+``signoff sim`` on the extracted array with the circuits and channel deck of
+commit d603a12. Six of the single-input cases at typical ran before the KLU
+solver was added to the channel deck, and the cases at slow_cold and
+fast_hot ran at commit fb77444, whose circuits and benches are the same. A figure that misses the bound it is
 compared with stays in the table and in ``signoff/pending``.
 
 Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the

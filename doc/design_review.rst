@@ -54,8 +54,9 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
        sub-units.
      - The bench ``range_toggle`` (``make range_toggle``, outside CI): 2 uA
        input, RANGE toggled at cycle 200, charge count against fixed-range
-       runs. At typical the counts were off by +1 pC toggled, against -2 pC
-       and 0 pC in the fixed ranges (datasheet, section 5.4).
+       runs. At typical, with the extracted array, the count was off by
+       +8 pC toggled and 0 pC in both fixed ranges, within the few codes of
+       loop state that bound any run (datasheet, section 5.5).
    * - DR4
      - The locked row for the model's agreement named a bench that the plan
        did not have.

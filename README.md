@@ -31,12 +31,13 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
-CI run of 2026-12-21 (`.ci/run` on a clean clone, `signoff run` on both
-configurations), in which the DAC and offset array is simulated as extracted
-from its drawn layout (capacitance only) and every other block as its
-schematic. "Schematic" figures come from `signoff sim signoff/meeqsense.toml
-dc offset --schematic` on the same commit. Section 5 of the datasheet has
-every point.
+CI runs of 2026-12-21 and 22 (`.ci/run` on a clean clone, `signoff run` on
+both configurations, on two cores at commit d603a12 and on eight at commit
+c5933a2, with the same figures), in which the DAC and offset array is
+simulated as extracted from its drawn layout (capacitance only) and every
+other block as its schematic. "Schematic" figures come from `signoff sim
+signoff/meeqsense.toml dc offset --schematic` at commit d603a12. Section 5 of
+the datasheet has every point.
 
 | Row of the specification | Limit | Extracted | Schematic | Bench |
 |---|---|---|---|---|
