@@ -3,12 +3,13 @@
 # ============================================================================
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+PYTHON  ?= /usr/bin/python3
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test tcltest signoff pending demo range_toggle crossings channel_cases \
-        overload dc_mismatch clean
+        overload dc_mismatch model_nominal ota_compare plots flow logic clean
 
 # The circuits and benches run as written; the array's GDS is built.
 all: layout
@@ -72,3 +73,40 @@ dc_mismatch: layout
 	    --out build/runs/dc_mismatch -j 3
 	$(SIGNOFF) sim benches/mismatch.toml offset --corner typical --samples 5 --at hirange=0 \
 	    --out build/runs/dc_mismatch_offset -j 1
+
+# Decimator bench against the model at its nominal parameters.
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(TCLSH) benches/logic.tcl
+
+# Decimator through the stock OpenROAD flow, with the flow bench's figures.
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(TCLSH) benches/flow.tcl
+
+# Model parameters of both ranges at typical, for the logic bench.
+model_nominal: layout
+	$(SIGNOFF) sim signoff/meeqsense.toml model_params --corner typical --out build/runs/model_nominal
+	cp build/runs/model_nominal/spec/model_params/typical/model.params model/nominal.params
+
+# Model SNDR at slow_cold with an ideal OTA in place of the measured one.
+ota_compare: layout
+	MEEQSENSE_OTA=ideal $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold --at hirange=0,1 \
+	    --out build/runs/ota_compare_ideal -j 2
+	$(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold --at hirange=0,1 \
+	    --out build/runs/ota_compare_measured -j 2
+
+# Datasheet figures from the last signoff run; python3-matplotlib.
+RUN             ?= build/signoff/meeqsense
+SPECTRUM_CORNER ?= slow_cold
+# folder names carry the range as 0 or 0.0
+sndr_file        = $(firstword $(wildcard $(RUN)/spec/sndr/$(1)_hirange_$(2)*/$(3)) $(RUN)/spec/sndr/$(1)_hirange_$(2)/$(3))
+plots:
+	$(PYTHON) doc/plots/dc_transfer.py doc/dc_transfer.png "dc, extracted array, $(RUN)" $(RUN)
+	$(PYTHON) doc/plots/ico_curve.py doc/ico_curve.png "Ring curves, schematic, sndr runs of $(RUN)" \
+	    typical $(call sndr_file,typical,0,model.params) \
+	    slow_cold $(call sndr_file,slow_cold,0,model.params) \
+	    fast_hot $(call sndr_file,fast_hot,0,model.params)
+	$(PYTHON) doc/plots/spectrum.py doc/spectrum.png "Model output, $(SPECTRUM_CORNER), $(RUN)" \
+	    "+/-2.5 uA range" $(call sndr_file,$(SPECTRUM_CORNER),0,spectrum.dat) \
+	    "+/-10 uA range" $(call sndr_file,$(SPECTRUM_CORNER),1,spectrum.dat)
+	$(PYTHON_EXE) layout/plot.py

@@ -3,18 +3,38 @@
 # ============================================================================
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl channel.tcl]
+source [file join $root tcl model.tcl]
 
+# The model's mean is taken over a record fifty times the transistors', so
+# that its own quantization residue stays near 0.01% FS and the comparison
+# carries only the scatter of the 400-cycle transistor figure.
+set model_cycles 20000
+
+set dir     [channel::setting dc SIGNOFF_DIR]
 set frac    [channel::setting dc SIGNOFF_FRAC]
-set hirange [channel::setting dc SIGNOFF_HIRANGE]
+set hirange [channel::range_index dc [channel::setting dc SIGNOFF_HIRANGE]]
 set vdd     [channel::setting dc SIGNOFF_VDD]
+set corner  [channel::setting dc SIGNOFF_CORNER]
 set full    [expr {2.5e-6 * (1 + 3 * $hirange)}]
+set idiff   [expr {$frac * $full}]
 set fields  [dict create root $root header [channel::setting dc SIGNOFF_HEADER] \
                  netlist [channel::setting dc SIGNOFF_NETLIST] range "{$hirange * vdd}"]
-set fields  [channel::input $fields [expr {$frac * $full}]]
 
 if {[catch {
-    set table [channel::simulate [channel::setting dc SIGNOFF_DIR] dc $fields]
+    # transistors
+    set table [channel::simulate $dir dc [channel::input $fields $idiff]]
     set figures [channel::figures $table $frac $vdd]
+
+    # model from the block simulations of this corner, without noise
+    set parameters [model::parameters $dir $fields $vdd $hirange]
+    model::write_parameters [file join $dir model.params] [list $parameters] $corner
+    set settle $channel::settle
+    set codes [model::simulate $dir dc_model $root [dict create \
+        params [file join $dir model.params] hirange $hirange idiff $idiff \
+        cycles [expr {$settle + $model_cycles}]]]
+    set model_mean [meas::triangle_mean [lrange $codes $settle end]]
+    dict set figures model_mean_code $model_mean
+    dict set figures agree_pct [expr {200.0 * ($model_mean - [dict get $figures mean_code])}]
 } message]} {
     puts stderr "dc: $message"
     exit 1

@@ -22,6 +22,15 @@ proc channel::setting {bench name} {
     return $::env($name)
 }
 
+# The RANGE parameter as 0 or 1; signoff may pass it as 0.0 or 1.0.
+proc channel::range_index {bench value} {
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        puts stderr "$bench: RANGE parameter '$value' is neither 0 nor 1"
+        exit 2
+    }
+    return [expr {int($value)}]
+}
+
 # Rising clock edge k after reset release; codes settle within the cycle
 # and are read half a period later.
 proc channel::edge {k} {

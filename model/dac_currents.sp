@@ -1,0 +1,102 @@
+meeqsense model parameters: array currents and integrating capacitance
+* ============================================================================
+* dac_currents.sp   array currents per key state, and Cint
+* ============================================================================
+* Run through model.tcl, which fills in the @...@ fields.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/integrator.spice
+
+vdd       vdd      0        {vdd}
+
+* ----------------------------------------------------------------------------
+* Bias, as in the channel
+* ----------------------------------------------------------------------------
+iref      vdd      iref     2.5u
+rref      vdd      iref     500Meg
+cref      iref     0        1p
+xbias     vdd 0 iref vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_dacn ib_ncas pref ib_pcas bias
+
+* lines of the other blocks, loaded near their working voltage
+rl_ota    ib_ota   0        200k
+rl_gm     ib_gm    0        200k
+rl_icop   ib_icop  0        200k
+rl_icom   ib_icom  0        200k
+
+* ----------------------------------------------------------------------------
+* Array and input common-mode loop at the virtual ground
+* ----------------------------------------------------------------------------
+* XP and XM are held at VCM by followers, and the current that each side
+* takes from the array is read in the source behind it.
+exp       xp_drv   0        vcm      0        1
+vxp       xp_drv   xp       0
+exm       xm_drv   0        vcm      0        1
+vxm       xm_drv   xm       0
+
+vkap      kap_src  0        {vdd}
+rkap      kap_src  kap      1k
+vkam      kam_src  0        0
+rkam      kam_src  kam      1k
+vkbp      kbp_src  0        {vdd}
+rkbp      kbp_src  kbp      1k
+vkbm      kbm_src  0        0
+rkbm      kbm_src  kbm      1k
+vrange    rng_src  0        {@HIRANGE@*vdd}
+rrange    rng_src  range    1k
+
+xarray    vdd 0 xp xm kap kam kbp kbm range pref ib_dacn ib_pcas ib_ncas dac_array
+xicm      vdd 0 xp xm vcm ib_icm pref icmfb
+
+* ----------------------------------------------------------------------------
+* Integrating capacitance
+* ----------------------------------------------------------------------------
+* The outputs are driven 0.5 V a side in antiphase with the inputs held at
+* VCM, so the current into each virtual ground is that of its bank alone.
+iota      vdd      ibc      2.5u
+rota      vdd      ibc      20Meg
+cota      ibc      0        1p
+vcref     cvcm     0        {vdd/2}
+vcxp      cxp      0        {vdd/2}
+vcxm      cxm      0        {vdd/2}
+vcop      coutp    0        dc {vdd/2} ac 0.5
+vcom      coutm    0        dc {vdd/2} ac 0.5 180
+rcrst     vdd      crstn    1k
+xint      vdd 0 cxp cxm coutp coutm cvcm ibc range crstn integrator
+
+.control
+* key states: both units on XP, both on XM, A on XP, B on XP
+op
+let vsup = v(vdd)
+set vsup = "$&vsup"
+let ip = -i(vxp)
+let im = -i(vxm)
+echo "state plus $&ip $&im"
+alter vkap dc = 0
+alter vkbp dc = 0
+alter vkam dc = $vsup
+alter vkbm dc = $vsup
+op
+let ip = -i(vxp)
+let im = -i(vxm)
+echo "state minus $&ip $&im"
+alter vkap dc = $vsup
+alter vkam dc = 0
+alter vkbp dc = 0
+op
+let ip = -i(vxp)
+let im = -i(vxm)
+echo "state zero_a $&ip $&im"
+alter vkap dc = 0
+alter vkam dc = $vsup
+alter vkbp dc = $vsup
+alter vkbm dc = 0
+op
+let ip = -i(vxp)
+let im = -i(vxm)
+echo "state zero_b $&ip $&im"
+
+ac lin 1 10k 10k
+let cint = (abs(i(vcxp)) + abs(i(vcxm))) / 2 / (2 * pi * 10e3 * 0.5)
+echo "cint $&cint"
+.endc
+.end

@@ -1,0 +1,78 @@
+// ============================================================================
+// model_tb.sv   drives the model with a DC or sine input
+// ============================================================================
+`timescale 1ns / 1ps
+
+module model_tb;
+
+    localparam real PERIOD_NS  = 200.0;
+    localparam real RELEASE_NS = 390.0;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic range_sel;
+    real  i_inp = 0.0;
+    real  i_inm = 0.0;
+    logic d1, d0;
+
+    meeqsense_model dut (.*);
+
+    // ------------------------------------------------------------------------
+    // Run settings
+    // ------------------------------------------------------------------------
+    string  codes_path;
+    int     cycles, hirange, handle;
+    real    idiff, amplitude, frequency;
+
+    initial begin
+        if (!$value$plusargs("codes=%s", codes_path) || !$value$plusargs("cycles=%d", cycles) ||
+            !$value$plusargs("hirange=%d", hirange))
+            $fatal(1, "model_tb: +codes, +cycles and +hirange are needed");
+        if (!$value$plusargs("idiff=%f", idiff))
+            idiff = 0.0;
+        if (!$value$plusargs("amplitude=%f", amplitude))
+            amplitude = 0.0;
+        if (!$value$plusargs("frequency=%f", frequency))
+            frequency = 0.0;
+        range_sel = hirange[0];
+        handle = $fopen(codes_path, "w");
+        if (handle == 0)
+            $fatal(1, "model_tb: cannot write %s", codes_path);
+    end
+
+    // ------------------------------------------------------------------------
+    // Clock, reset and input
+    // ------------------------------------------------------------------------
+    // Rising edges at 100 ns + k 200 ns, as in the channel deck. The input is
+    // split evenly between INP and INM and set once a period.
+    initial begin
+        #(PERIOD_NS / 2.0);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD_NS / 2.0);
+            clk = 1'b0;
+            #(PERIOD_NS / 2.0);
+        end
+    end
+
+    initial #(RELEASE_NS) rst_n = 1'b1;
+
+    int written = 0;
+
+    always @(negedge clk) begin
+        real t, value;
+        t = $realtime * 1.0e-9;
+        value = idiff + amplitude * $sin(2.0 * 3.141592653589793 * frequency * t);
+        i_inp =  value / 2.0;
+        i_inm = -value / 2.0;
+        if (rst_n && $realtime > RELEASE_NS + PERIOD_NS / 2.0) begin
+            $fdisplay(handle, "%0d", d1 ? -1 : (d0 ? 1 : 0));
+            written++;
+            if (written == cycles) begin
+                $fclose(handle);
+                $finish;
+            end
+        end
+    end
+
+endmodule
