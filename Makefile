@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test tcltest signoff pending demo range_toggle crossings channel_cases \
-        overload dc_mismatch model_nominal ota_compare plots flow logic clean
+        overload dc_mismatch model_nominal ota_compare sndr_seeds plots flow logic clean
 
 # The circuits and benches run as written; the array's GDS is built.
 all: layout
@@ -95,18 +95,27 @@ ota_compare: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold --at hirange=0,1 \
 	    --out build/runs/ota_compare_measured -j 2
 
+# Model SNDR at typical, +/-2.5 uA range, with six named noise seeds.
+SEEDS := low_range second third fourth fifth sixth
+sndr_seeds: layout
+	for seed in $(SEEDS); do \
+	    MEEQSENSE_NOISE_SEED=$$seed $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner typical --at hirange=0 \
+	        --out build/runs/sndr_seeds/$$seed || exit 1; \
+	done
+
 # Datasheet figures from the last signoff run; python3-matplotlib.
 RUN             ?= build/signoff/meeqsense
+RUN_NAME        ?= last signoff run
 SPECTRUM_CORNER ?= slow_cold
 # folder names carry the range as 0 or 0.0
 sndr_file        = $(firstword $(wildcard $(RUN)/spec/sndr/$(1)_hirange_$(2)*/$(3)) $(RUN)/spec/sndr/$(1)_hirange_$(2)/$(3))
 plots:
-	$(PYTHON) doc/plots/dc_transfer.py doc/dc_transfer.png "dc, extracted array, $(RUN)" $(RUN)
-	$(PYTHON) doc/plots/ico_curve.py doc/ico_curve.png "Ring curves, schematic, sndr runs of $(RUN)" \
+	$(PYTHON) doc/plots/dc_transfer.py doc/dc_transfer.png "dc, transistors with the extracted array, and model; $(RUN_NAME)" $(RUN)
+	$(PYTHON) doc/plots/ico_curve.py doc/ico_curve.png "Ring curves of the model, schematic blocks; sndr runs of the $(RUN_NAME)" \
 	    typical $(call sndr_file,typical,0,model.params) \
 	    slow_cold $(call sndr_file,slow_cold,0,model.params) \
 	    fast_hot $(call sndr_file,fast_hot,0,model.params)
-	$(PYTHON) doc/plots/spectrum.py doc/spectrum.png "Model output, $(SPECTRUM_CORNER), $(RUN)" \
+	$(PYTHON) doc/plots/spectrum.py doc/spectrum.png "Model output with injected noise, $(SPECTRUM_CORNER), -3 dBFS; $(RUN_NAME)" \
 	    "+/-2.5 uA range" $(call sndr_file,$(SPECTRUM_CORNER),0,spectrum.dat) \
 	    "+/-10 uA range" $(call sndr_file,$(SPECTRUM_CORNER),1,spectrum.dat)
 	$(PYTHON_EXE) layout/plot.py

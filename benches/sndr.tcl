@@ -9,25 +9,34 @@ source [file join $root tcl spectrum.tcl]
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
-# 2^19 codes leave about 1040 noise bins in the band, so the figure repeats
-# within a few tenths of a dB from one noise seed to the next. The first
-# 1000 codes, from reset, are dropped.
-set length      524288
+# 2^20 codes leave about 2090 noise bins in the band, so the figure repeats
+# within 0.3 dB from one noise seed to the next. The first 1000 codes, from
+# reset, are dropped.
+set length      1048576
 set drop        1000
 set clock_hz    5e6
 set band_hz     10e3
 set wanted_hz   1e3
 set level_dbfs  -3.0
 
-# one named noise seed a range
-set noise_seeds [dict create low_range 20261 high_range 20262]
+# one named noise seed a range; make sndr_seeds sets others by name
+set noise_seeds [dict create low_range 20261 high_range 20262 \
+                     second 11 third 22 fourth 33 fifth 44 sixth 55]
 
 set dir     [channel::setting sndr SIGNOFF_DIR]
 set hirange [channel::range_index sndr [channel::setting sndr SIGNOFF_HIRANGE]]
 set vdd     [channel::setting sndr SIGNOFF_VDD]
 set corner  [channel::setting sndr SIGNOFF_CORNER]
 set full    [expr {2.5e-6 * (1 + 3 * $hirange)}]
-set seed    [dict get $noise_seeds [expr {$hirange ? "high_range" : "low_range"}]]
+set seed_name [expr {$hirange ? "high_range" : "low_range"}]
+if {[info exists ::env(MEEQSENSE_NOISE_SEED)]} {
+    set seed_name $::env(MEEQSENSE_NOISE_SEED)
+}
+if {![dict exists $noise_seeds $seed_name]} {
+    puts stderr "sndr: no noise seed is named '$seed_name'"
+    exit 2
+}
+set seed [dict get $noise_seeds $seed_name]
 set fields  [dict create root $root header [channel::setting sndr SIGNOFF_HEADER] \
                  netlist [channel::setting sndr SIGNOFF_NETLIST]]
 

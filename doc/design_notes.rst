@@ -381,3 +381,49 @@ than two periods to leave its balance point at slow_cold (2.7 periods at
 7.5 uA, and no start within 17 us at 2.5 uA). The pull-down of stage 5 was
 widened to 3 um, which skews its trip point, and the worst start in
 ``ico_start`` is now 0.68 periods.
+
+5. Model and decimator
+======================
+
+5.1 Ring curve window at the clamp
+----------------------------------
+
+The model's ring curve first timed every level in a window of at most 8 us
+after a 2 us settle. At slow_cold the slow ring at -0.3 V runs near 0.33 MHz
+and gave only two rising edges, so ``sndr`` stopped there. The windows now
+grow with the level (6, 10 and 14 us), and three edges are found at every
+level and corner.
+
+5.2 String case in Icarus
+-------------------------
+
+The model's parameter reader first chose its action with a ``case`` on a
+``string``. Icarus 13 compiled it without a word and then matched no branch
+(``%cmp/u operand width mismatch`` at run time), so every line looked
+garbled. The reader now uses ``if`` and ``==`` on the strings.
+
+5.3 Plusarg prefix
+------------------
+
+``$test$plusargs("noise")`` is a prefix match, so ``+noise_seed=N`` alone
+would have switched the noise on. The flag is now ``+inject_noise``, which
+no other plusarg starts with. The logic bench's author found it.
+
+5.4 RANGE given as 0.0
+----------------------
+
+``signoff sim ... --at hirange=0`` passes the range to a command bench as
+``0.0``, and the model's code picked the OTA figures of a range with it as a
+list index, which Tcl refused. The benches now turn the value into 0 or 1
+first, and stop on anything else.
+
+5.5 A fault that the model absorbed
+-----------------------------------
+
+The first candidate for the fault aimed at ``model_sndr`` was the
+transconductor's degeneration resistor drawn at a tenth of its length, which
+raises Gm about 2.6 times. The model still gave 66.8 dB at typical against
+67.0 dB, because the loop still converts at that coefficient and the in-band
+noise of the array sets the figure. The planted fault is the mirror output
+device drawn at twice the width of its input device, which puts the rings
+above half the clock during the swing (56.1 dB at typical).

@@ -12,8 +12,7 @@ row says, and no requirement was eased. A second reading of the fixed plan
 added the rows SR1 and SR2, which were worked on paper and then simulated on
 the blocks as they now stand.
 
-The table below lists each finding with the test or run that covers it. A
-run named "later" has not been made yet and stands in ``signoff/pending``.
+The table below lists each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +62,9 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - serious
      - The row reads ``dc.agree_pct``; the ``dc`` command runs the transistor
        deck and the model at the same corner and input.
-     - Later, with the model; the row stands in ``signoff/pending``.
+     - ``model_agreement`` at every corner, both ranges and -60%, 0 and
+       +60% FS: -0.69 to +0.24% FS in the CI run at commit e5b88ca
+       (datasheet, section 5.1).
    * - DR5
      - The loop coefficient g moves with Kico, Gm and Cint, from 0.4 nominal
        to 0.52 at fast_hot and 0.64 at ff, 85 C, 1.62 V.
@@ -73,7 +74,8 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
      - ``loop_coefficient`` prints g in both ranges from the path gain, the
        DAC unit and the drawn Cint. ``make crossings`` gave 0.263 to 0.448
        at the three corners and four crossings (datasheet, section 5.3).
-       0.452 at one further combination stands in ``signoff/pending``.
+       At 0.452, one further combination, ``sndr`` on the model gave 66.9 dB
+       and 71.9 dB, level with the corners (datasheet, section 5.3).
    * - DR6
      - With f0 at +10% and a clamp at 1.92 f0 the saturated ICO reached
        2.64 MHz, above half the clock.
@@ -105,13 +107,17 @@ run named "later" has not been made yet and stands in ``signoff/pending``.
        about 134% FS.
      - minor
      - The decimator word is 25 bits signed.
-     - Later, with the decimator.
+     - ``logic`` feeds the decimator a model stream of mean code +/-0.55 and
+       direct runs of +1 and -1 (``logic_bench``), and the planted 24-bit
+       fault is caught by it (datasheet, section 5.9).
    * - DR10
      - The noise count left out A, B and the DAC reference, and units sized
        only for matching gave about 65 dB.
      - minor
      - Twelve devices are counted and the units are sized for flicker noise.
-     - Later, with the model (``.noise`` of the array feeding ``sndr``).
+     - ``.noise`` of the array, bias, OTA, transconductor and mirrors at
+       every corner feeds ``sndr``: 66.7 to 67.4 dB in the +/-2.5 uA range
+       (datasheet, section 5.8).
    * - DR11
      - The power table summed to 0.66 mW, not 0.64 mW.
      - minor

@@ -80,18 +80,26 @@ module meeqsense_model (
 
     // The rings are read on a uniform grid of the integrator output, which
     // folds the transconductor's clamp and both tables into one look-up.
-    function automatic real ring_frequency(input int side, input real v_out);
+    // Both rings are read at once, into ring_p and ring_m.
+    real ring_p, ring_m;
+
+    task automatic read_rings(input real v_out);
         real position, share;
         int  k;
         position = (v_out - grid_low) / grid_step;
-        if (position <= 0.0)
-            return frequency[side][0];
-        if (position >= POINTS - 1)
-            return frequency[side][POINTS - 1];
-        k = $rtoi(position);
-        share = position - k;
-        return frequency[side][k] + share * (frequency[side][k + 1] - frequency[side][k]);
-    endfunction
+        if (position <= 0.0) begin
+            ring_p = frequency[0][0];
+            ring_m = frequency[1][0];
+        end else if (position >= POINTS - 1) begin
+            ring_p = frequency[0][POINTS - 1];
+            ring_m = frequency[1][POINTS - 1];
+        end else begin
+            k = $rtoi(position);
+            share = position - k;
+            ring_p = frequency[0][k] + share * (frequency[0][k + 1] - frequency[0][k]);
+            ring_m = frequency[1][k] + share * (frequency[1][k + 1] - frequency[1][k]);
+        end
+    endtask
 
     // ------------------------------------------------------------------------
     // Parameter file
@@ -244,7 +252,7 @@ module meeqsense_model (
     task automatic advance(input real span, input bit integrating);
         int  r;
         real i_diff, ramp, dt, a, b, decay, e1, z0, v0;
-        real f_start, f_end_p, f_start_m, f_end_m;
+        real f_start_p, f_start_m;
 
         r  = range_sel ? 1 : 0;
         dt = span / STEPS;
@@ -263,18 +271,19 @@ module meeqsense_model (
         decay = $exp(-a * dt);
         e1    = (1.0 - decay) / a;
 
+        read_rings(v_out);
         for (int k = 0; k < STEPS; k++) begin
-            f_start   = ring_frequency(0, v_out);
-            f_start_m = ring_frequency(1, v_out);
+            f_start_p = ring_p;
+            f_start_m = ring_m;
             z0 = ideal_out;
             v0 = v_out;
             ideal_out = z0 + ramp * dt;
-            if (integrating)
+            if (integrating) begin
                 v_out = decay * v0 + b * (z0 * e1 + ramp * (dt - e1) / a);
-            f_end_p = ring_frequency(0, v_out);
-            f_end_m = ring_frequency(1, v_out);
-            phase_p += (f_start + f_end_p) * dt;
-            phase_m += (f_start_m + f_end_m) * dt;
+                read_rings(v_out);
+            end
+            phase_p += (f_start_p + ring_p) * dt;
+            phase_m += (f_start_m + ring_m) * dt;
         end
     endtask
 

@@ -32,10 +32,13 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
 CI runs of 2026-12-21 and 22 (`.ci/run` on a clean clone, `signoff run` on
-both configurations, on two cores at commit d603a12 and on eight at commit
-c5933a2, with the same figures), in which the DAC and offset array is
-simulated as extracted from its drawn layout (capacitance only) and every
-other block as its schematic. "Schematic" figures come from `signoff sim
+both configurations, on two cores at commit d603a12 and on eight at commits
+c5933a2 and e5b88ca, with the same transistor figures), in which the DAC and
+offset array is simulated as extracted from its drawn layout (capacitance
+only) and every other block as its schematic. "Model" figures come from the
+real-number model, built in each run from block simulations of the same
+corner, and the decimator's from its RTL and its routed layout, all in the
+CI run at commit e5b88ca. "Schematic" figures come from `signoff sim
 signoff/meeqsense.toml dc offset --schematic` at commit d603a12. Section 5 of
 the datasheet has every point.
 
@@ -53,20 +56,29 @@ the datasheet has every point.
 | Highest ICO frequency | 2.5 MHz | 2.046 MHz | | `ico_span` |
 | ICO start-up from any state | 2 periods | 0.68 periods | | `ico_start` |
 | Input common mode less VCM (the project's own row) | +/-50 mV | -26.9 to -8.6 mV | -26.8 to -8.6 mV | `dc` |
-| Model SNDR, model against transistors, decimator rows | | not built yet | | listed in `signoff/pending` |
+| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.69 to +0.24% FS (model less extracted) | | `dc` |
+| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.74 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
+| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.74 dB, missed | | `sndr` |
+| Decimator words in error against a direct sum | 0 | 0 of 266 | | `logic` |
+| Decimator output bits unknown after reset | 0 | 0 | | `logic` |
+| Decimator slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.141 ns (hold, fast) | | `flow` |
+| Decimator routing and DRC violations | 0 | 0 | | `flow` |
 
 The drawn array passes Magic's and KLayout's DRC with no error, and LVS
-matches 138 devices and 13 ports. The verdict of the CI run is SIGNOFF PASS
-for the array and SIGNOFF OPEN for the channel: every row that was measured
-is met, and the rows of the model and the decimator are open because those
-parts are not built yet. The recorded runs outside CI (crossings, overload,
-mismatch samples and further channel cases) are in the datasheet, with the
-misses that `signoff/pending` lists.
+matches 138 devices and 13 ports. Every locked row is met. The stretch row
+of the model's SNDR is missed by about 7 dB, because flicker noise of the
+array's units fills the band, and `signoff/pending` lists it with the
+recorded runs outside CI that missed (crossings, overload, mismatch samples
+and further channel cases are in the datasheet). The four planted faults
+(the unit A fault in schematic and layout, a switch strapped in the array's
+layout, a mirror drawn at twice its width, and a decimator word one bit
+short) are each caught by the row they aim at.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on these machines
-(with ngspice 45, Magic, netgen, KLayout and the SKY130 kit under
+(with ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD,
+OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under
 `$PDK_ROOT`). It runs every bench at
 the typical, slow_cold and fast_hot corners, with fixed-seed mismatch where
 matching matters, and holds each figure to the specification's locked
@@ -83,30 +95,36 @@ installs what the project uses and passes the tests (the tcltest suite,
     bash .ci/run
 
 The second runs the main job, the channel at typical with a +60% FS input in
-the +/-2.5 uA range, and prints its mean code, its error (`err_pct`, in % of
-full scale) and its input common mode against VCM (`xcm_mv`):
+the +/-2.5 uA range, on transistors and as the real-number model built from
+block simulations of the same corner. It prints the transistors' mean code
+(`mean_code`), their error (`err_pct`, in % of full scale), the model's mean
+code less the transistors' (`agree_pct`, in % of full scale) and the input
+common mode against VCM (`xcm_mv`):
 
     bash .ci/setup && make demo
-
-Until the real-number model exists, this command ends with `make: *** Error
-1` after printing the figures. That is expected and does not mean a broken
-install: `signoff sim` also judges the row that compares the model with the
-transistors, finds no `agree_pct` for it, and exits non-zero.
 
 The recorded runs outside CI each have a target: `make range_toggle` (RANGE
 changed at cycle 200), `make crossings` (block benches at the corner
 crossings), `make overload` (+/-95% FS at slow_cold), `make dc_mismatch`
-(five mismatch samples of `dc`) and `make channel_cases` (one input driven,
-inputs near full scale, recovery from overload).
+(five mismatch samples of `dc`), `make channel_cases` (one input driven,
+inputs near full scale, recovery from overload) and `make ota_compare` (the
+model's SNDR at slow_cold with an ideal OTA and with the measured one).
+`make logic` and `make flow` run the decimator's bench and its OpenROAD flow
+into `build/`, `make model_nominal` rebuilds `model/nominal.params` from the
+typical corner, and `make plots` draws the datasheet's figures from the last
+`signoff run` (it needs Debian's `python3-matplotlib`).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `meeqsense.spice` |
+| `model/` | Real-number SystemVerilog model, its testbench, the decks of its block simulations and its nominal parameters |
+| `rtl/` | sinc3 decimator |
+| `flow/` | The decimator's OpenROAD flow settings and timing scripts |
 | `layout/` | Magic Tcl script of the DAC and offset array, and the script of its picture |
 | `benches/` | ngspice decks, the Tcl command benches, and the configurations of the recorded runs |
 | `tcl/` | Measurement procedures of the command benches |
 | `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the channel and of the drawn array, their locked limits and the pending list |
-| `doc/` | Datasheet, design notes and design review |
+| `doc/` | Datasheet, design notes, design review, and the figures with the scripts that draw them (`doc/plots/`) |
