@@ -88,12 +88,17 @@ model_nominal: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml model_params --corner typical --out build/runs/model_nominal
 	cp build/runs/model_nominal/spec/model_params/typical/model.params model/nominal.params
 
-# Model SNDR at slow_cold with an ideal OTA in place of the measured one.
+# Model SNDR at slow_cold with an ideal OTA in place of the measured one,
+# with and without the injected noise.
 ota_compare: layout
 	MEEQSENSE_OTA=ideal $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold --at hirange=0,1 \
 	    --out build/runs/ota_compare_ideal -j 2
 	$(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold --at hirange=0,1 \
 	    --out build/runs/ota_compare_measured -j 2
+	MEEQSENSE_OTA=ideal MEEQSENSE_NOISE=off $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold \
+	    --at hirange=0 --out build/runs/ota_compare_ideal_noiseless
+	MEEQSENSE_NOISE=off $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold \
+	    --at hirange=0 --out build/runs/ota_compare_measured_noiseless
 
 # Model SNDR at typical, +/-2.5 uA range, with six named noise seeds.
 SEEDS := low_range second third fourth fifth sixth

@@ -54,9 +54,14 @@ if {[catch {
     set bin [dict get $tone bin]
     set tone_hz [dict get $tone frequency]
     set amplitude [expr {$full * pow(10.0, $level_dbfs / 20.0)}]
-    set codes [model::simulate $dir sndr_model $root [dict create \
-        params [file join $dir model.params] hirange $hirange amplitude $amplitude \
-        frequency $tone_hz cycles [expr {$drop + $length}] inject_noise "" noise_seed $seed]]
+    set plusargs [dict create params [file join $dir model.params] hirange $hirange \
+        amplitude $amplitude frequency $tone_hz cycles [expr {$drop + $length}] noise_seed $seed]
+
+    # Noise off only for the recorded comparison of make ota_compare.
+    if {!([info exists ::env(MEEQSENSE_NOISE)] && $::env(MEEQSENSE_NOISE) eq "off")} {
+        dict set plusargs inject_noise ""
+    }
+    set codes [model::simulate $dir sndr_model $root $plusargs]
     set record [lrange $codes $drop end]
 
     # Code j of the record follows the input applied 600 ns + (drop + j)

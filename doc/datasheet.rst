@@ -668,12 +668,12 @@ that copies IREF into NREF (design notes, section 3.8).
 --------------
 
 ``sndr`` builds the model at its corner and range from the block
-simulations of section 3.7, drives it with a -3 dBFS sine at 982.28 Hz (bin
-103 of 2^19, coherent), injects the ``.noise`` estimate of the in-band
+simulations of section 3.7, drives it with a -3 dBFS sine at 1006.13 Hz (bin
+211 of 2^20, coherent), injects the ``.noise`` estimate of the in-band
 noise, and drops the first 1000 codes. The spectrum takes the 4-term
-Blackman-Harris window over the 524 288 codes. Bins 0 to 4 count as DC, the
+Blackman-Harris window over the 1 048 576 codes. Bins 0 to 4 count as DC, the
 tone's bin and four either side as signal, and every other bin up to 10 kHz
-(bin 1048) as noise and distortion. A tone read more than 0.5 dB off
+(bin 2097) as noise and distortion. A tone read more than 0.5 dB off
 -3 dBFS, or turned in sign, stops the bench. The table gives the figures of
 the CI run at commit e5b88ca. The noise density is that of Id, referred from
 ``.noise`` of the array, bias, input common-mode loop, OTA, transconductor

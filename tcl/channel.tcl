@@ -77,13 +77,19 @@ proc channel::simulate {dir name fields} {
     if {[regexp {@[A-Z]+@} $deck field]} {
         error "deck field $field was not filled"
     }
+    file delete -force [file join $dir $name.dat]
+    ngspice $dir $name $deck
+    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom xp xm}]
+}
+
+# Writes deck as name.sp in dir, runs it there and returns its log. A log
+# line that reports an error or a failed step fails the run.
+proc channel::ngspice {dir name deck} {
     set handle [open [file join $dir $name.sp] w]
     puts -nonewline $handle $deck
     close $handle
-
     set here [pwd]
     cd $dir
-    file delete -force $name.dat
     set failed [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
     cd $here
     if {$failed} {
@@ -92,10 +98,10 @@ proc channel::simulate {dir name fields} {
     set handle [open [file join $dir $name.log] r]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^.*(Error|ERROR|error:|Timestep too small|simulation\(s\) aborted).*$} $log line]} {
+    if {[regexp -line {^.*(Error|ERROR|error:|Timestep too small|simulation\(s\) aborted|failed).*$} $log line]} {
         error "ngspice reported in $name.log: $line"
     }
-    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom xp xm}]
+    return $log
 }
 
 # Source values of a DC input idiff (A) with the given share into INP and the

@@ -2,7 +2,8 @@
 # model.tcl   parameters and runs of the real-number model
 # ============================================================================
 package require Tcl 8.6
-source [file join [file dirname [info script]] meas.tcl]
+source [file join [file dirname [info script]] channel.tcl]
+source [file join [file dirname [info script]] spectrum.tcl]
 
 namespace eval model {
     # differential integrator outputs of the ring curve, V, in run order
@@ -42,27 +43,6 @@ proc model::fill {template fields} {
     return $deck
 }
 
-# Runs one deck in dir and returns its log.
-proc model::ngspice {dir name deck} {
-    set handle [open [file join $dir $name.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name.sp: $message"
-    }
-    set handle [open [file join $dir $name.log] r]
-    set log [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Error|ERROR|error:|Timestep too small|simulation\(s\) aborted|failed).*$} $log line]} {
-        error "ngspice reported in $name.log: $line"
-    }
-    return $log
-}
-
 # The numbers after a tag at the start of a log line; a missing or garbled
 # line fails.
 proc model::log_values {log tag count} {
@@ -88,7 +68,7 @@ proc model::log_values {log tag count} {
 # Net currents into XP and XM for each key state, and Cint a side.
 proc model::array_currents {dir fields} {
     set deck [fill [file join [dict get $fields root] model dac_currents.sp] $fields]
-    set log [ngspice $dir dac_currents $deck]
+    set log [channel::ngspice $dir dac_currents $deck]
     set result {}
     foreach state {plus minus zero_a zero_b} {
         dict set result $state [log_values $log "state $state" 2]
@@ -122,7 +102,7 @@ proc model::ring_curve {dir fields vdd} {
     dict set fields data ico_curve.dat
     set deck [fill [file join [dict get $fields root] model ico_curve.sp] $fields]
     file delete -force [file join $dir ico_curve.dat]
-    ngspice $dir ico_curve $deck
+    channel::ngspice $dir ico_curve $deck
     set table [meas::read_table [file join $dir ico_curve.dat] {op om ip im dp vcm}]
     set time [dict get $table time]
 
@@ -188,7 +168,7 @@ proc model::ota {dir fields hirange} {
                 ".include $root/spice/integrator.spice"
         }
     }
-    set log [ngspice $dir ota_loop [join $deck \n]]
+    set log [channel::ngspice $dir ota_loop [join $deck \n]]
     set gains [regexp -all -inline -line {^dc_gain_db = (\S+)$} $log]
     set ugfs [regexp -all -inline -line {^ugf_mhz = (\S+)$} $log]
     if {[llength $gains] != 4 || [llength $ugfs] != 4} {
@@ -213,7 +193,7 @@ proc model::noise {dir fields} {
     dict set fields data noise.dat
     set deck [fill [file join [dict get $fields root] model noise.sp] $fields]
     file delete -force [file join $dir noise.dat]
-    set log [ngspice $dir noise $deck]
+    set log [channel::ngspice $dir noise $deck]
     set inband [log_values $log inband 1]
     set result [dict create density [expr {2.0 * $inband / sqrt($band_high - $band_low)}]]
 
@@ -302,28 +282,9 @@ proc model::simulate {dir name root plusargs} {
     if {[catch {exec vvp -n $image {*}$arguments > [file join $dir $name.vvp.log] 2>@1} message]} {
         error "the model's run $name failed: $message (see $name.vvp.log)"
     }
-    return [read_codes $codes_file]
-}
-
-# One code a line: -1, 0 or 1.
-proc model::read_codes {path} {
-    if {![file readable $path]} {
-        error "code record $path is missing"
-    }
-    set handle [open $path r]
-    set codes {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set line [string trim $line]
-        if {$line ni {-1 0 1}} {
-            error "code record $path line $number: '$line' is not a code"
-        }
-        lappend codes $line
-    }
-    close $handle
-    if {[llength $codes] == 0} {
-        error "code record $path holds no codes"
+    set codes [spectrum::read_record $codes_file]
+    if {[dict exists $plusargs cycles] && [llength $codes] != [dict get $plusargs cycles]} {
+        error "the model's run $name wrote [llength $codes] codes of [dict get $plusargs cycles]"
     }
     return $codes
 }
