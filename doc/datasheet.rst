@@ -444,8 +444,8 @@ low R and C). The high end lies 0.4% above the window, at a combination
 outside the crossings listed here. The window is the plan's margin for the
 loop's stability, so the loop was checked there with the model: ``sndr`` at
 that combination (``signoff sim benches/crossings.toml sndr --corner
-slow_low_passives --at vdd=1.98``, commit e5b88ca) gave 66.9 dB in the
-+/-2.5 uA range and 71.9 dB in the +/-10 uA range, level with the corners of
+slow_low_passives --at vdd=1.98``, commit 3c2e955) gave 67.2 dB in the
++/-2.5 uA range and 72.0 dB in the +/-10 uA range, level with the corners of
 section 5.8, so the high end needs no change. Iu on
 the ideal references is 1.7% to 2.5% above the 2.5 uA that the channel's
 gain implies (section 5.1), so these values of g lean high by up to 2%, and
@@ -697,11 +697,11 @@ the array's units sets the figure. At typical the Id noise density is
 31 pA/rtHz at 10 Hz, 11.7 pA/rtHz at 100 Hz, 4.9 pA/rtHz at 1 kHz and
 3.3 pA/rtHz at 5 kHz, so flicker noise dominates the band. The +/-10 uA
 range gains about 4.4 dB because its units carry four sub-units each, whose
-noise adds in power while the full scale grows four times. Five noise seeds
-at typical in the +/-2.5 uA range gave 67.40 to 67.83 dB with the same
-parameters, so the figure repeats within 0.5 dB. Without noise the model
-gives 74.6 dB at slow_cold, set by a third harmonic at -78 dBFS from the
-bend of the ring curve (section 5.3).
+noise adds in power while the full scale grows four times. Six named noise seeds
+at typical in the +/-2.5 uA range (``make sndr_seeds``, commit 3c2e955)
+gave 67.27 to 67.55 dB, so the figure repeats within 0.3 dB. Without noise
+the model gives 74.5 dB at slow_cold, set by a third harmonic near
+-78 dBFS from the bend of the ring curve (section 5.3).
 
 The spectrum at the worst corner is shown below, drawn by
 ``doc/plots/spectrum.py`` from the ``sndr`` runs of the CI run at commit
@@ -713,22 +713,23 @@ e5b88ca.
 The OTA's loop falls short of the plan's targets (unity-gain frequency of
 2.4 to 7.6 MHz against 15 MHz, DC gain of 52.8 to 55 dB against 60 dB), so
 its effect was measured with the model at the worst corner. ``make
-ota_compare`` ran ``sndr`` at slow_cold with the measured OTA and with an
-ideal one (120 dB, 1 GHz) in its place, with the same noise seed, at commit
-e5b88ca.
+ota_compare`` (commit 3c2e955) ran ``sndr`` at slow_cold with the measured
+OTA and with an ideal one (120 dB, 1 GHz) in its place, with the same noise
+seed, and once more in the +/-2.5 uA range without the injected noise.
 
-=========  =====  ================  =============  =========================
-Corner     RANGE  Measured OTA dB   Ideal OTA dB   Without noise, measured
-                                                   and ideal OTA, dB
-=========  =====  ================  =============  =========================
-slow_cold  0      66.74             66.73          74.63 and 74.44
-slow_cold  1      71.19             71.15
-=========  =====  ================  =============  =========================
+=========  =====  ========  ================  =============
+Corner     RANGE  Noise     Measured OTA dB   Ideal OTA dB
+=========  =====  ========  ================  =============
+slow_cold  0      injected  67.01             66.96
+slow_cold  1      injected  71.26             71.22
+slow_cold  0      none      74.45             74.26
+=========  =====  ========  ================  =============
 
-The OTA's figures move the SNDR by 0.04 dB at most, and by 0.2 dB without
-noise, so the plan's targets for its gain and unity-gain frequency are not
-needed for the specification and were dropped. The noiseless pair came from
-the same model parameter files run without ``+inject_noise``.
+The OTA's figures move the SNDR by 0.05 dB with the noise and by 0.2 dB
+without it, so the plan's targets for the OTA's gain and unity-gain
+frequency are not needed for the specification and were dropped. The CI
+figures above differ from these by up to 0.3 dB, because the CI run at
+commit e5b88ca took a record of 2^19 codes.
 
 5.9 Decimator
 -------------
