@@ -45,10 +45,12 @@ if {[catch {
 
     # An ideal OTA (120 dB, 1 GHz) in place of the measured one, for the
     # recorded comparison of make ota_compare.
+    set origin "the block simulations of this run"
     if {[info exists ::env(MEEQSENSE_OTA)] && $::env(MEEQSENSE_OTA) eq "ideal"} {
         dict set parameters ota [dict create gain 1e6 ugf 1e9]
+        append origin ", with an ideal OTA (120 dB, 1 GHz) in place of the measured one"
     }
-    model::write_parameters [file join $dir model.params] [list $parameters] $corner
+    model::write_parameters [file join $dir model.params] [list $parameters] $corner $origin
 
     set tone [spectrum::coherent_tone $length $clock_hz $wanted_hz]
     set bin [dict get $tone bin]

@@ -427,3 +427,13 @@ raises Gm about 2.6 times. The model still gave 66.8 dB at typical against
 noise of the array sets the figure. The planted fault is the mirror output
 device drawn at twice the width of its input device, which puts the rings
 above half the clock during the swing (56.1 dB at typical).
+
+5.6 SNDR record too short
+-------------------------
+
+With 2^19 codes, six named noise seeds gave 67.04 to 67.83 dB at typical in
+the +/-2.5 uA range, a spread of 0.8 dB against the 0.5 dB that the figure
+must repeat to. The in-band noise is then counted in about 1000 bins, whose
+sum scatters by 0.2 to 0.3 dB. The record is now 2^20 codes, and the same
+seeds gave 67.27 to 67.55 dB. Reading both rings in one look-up halved the
+model's run time, so the longer record costs about 35 s a run.

@@ -63,7 +63,7 @@ The table below lists each finding with the test or run that covers it.
      - The row reads ``dc.agree_pct``; the ``dc`` command runs the transistor
        deck and the model at the same corner and input.
      - ``model_agreement`` at every corner, both ranges and -60%, 0 and
-       +60% FS: -0.69 to +0.24% FS in the CI run at commit e5b88ca
+       +60% FS: -0.69 to +0.24% FS in the CI run at commit d4291d3
        (datasheet, section 5.1).
    * - DR5
      - The loop coefficient g moves with Kico, Gm and Cint, from 0.4 nominal
@@ -74,8 +74,8 @@ The table below lists each finding with the test or run that covers it.
      - ``loop_coefficient`` prints g in both ranges from the path gain, the
        DAC unit and the drawn Cint. ``make crossings`` gave 0.263 to 0.448
        at the three corners and four crossings (datasheet, section 5.3).
-       At 0.452, one further combination, ``sndr`` on the model gave 66.9 dB
-       and 71.9 dB, level with the corners (datasheet, section 5.3).
+       At 0.452, one further combination, ``sndr`` on the model gave 67.2 dB
+       and 72.0 dB, level with the corners (datasheet, section 5.3).
    * - DR6
      - With f0 at +10% and a clamp at 1.92 f0 the saturated ICO reached
        2.64 MHz, above half the clock.
@@ -116,7 +116,7 @@ The table below lists each finding with the test or run that covers it.
      - minor
      - Twelve devices are counted and the units are sized for flicker noise.
      - ``.noise`` of the array, bias, OTA, transconductor and mirrors at
-       every corner feeds ``sndr``: 66.7 to 67.4 dB in the +/-2.5 uA range
+       every corner feeds ``sndr``: 67.0 to 67.7 dB in the +/-2.5 uA range
        (datasheet, section 5.8).
    * - DR11
      - The power table summed to 0.66 mW, not 0.64 mW.

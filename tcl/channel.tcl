@@ -65,21 +65,32 @@ proc channel::stop_time {} {
 # waveform of the RANGE pin), and inp and inm, the source values or waveforms
 # of the currents into INP and INM (A).
 proc channel::simulate {dir name fields} {
-    set root [dict get $fields root]
-    set handle [open [file join $root benches dc.sp] r]
-    set deck [read $handle]
-    close $handle
-    set map [list @HEADER@ [dict get $fields header] @NETLIST@ [dict get $fields netlist] \
-                 @ROOT@ $root @INP@ [dict get $fields inp] @INM@ [dict get $fields inm] \
-                 @RANGE@ [dict get $fields range] \
-                 @STOP@ [stop_time] @DATA@ $name.dat]
-    set deck [string map $map $deck]
-    if {[regexp {@[A-Z]+@} $deck field]} {
-        error "deck field $field was not filled"
-    }
+    dict set fields stop [stop_time]
+    dict set fields data $name.dat
+    set deck [fill [file join [dict get $fields root] benches dc.sp] $fields]
     file delete -force [file join $dir $name.dat]
     ngspice $dir $name $deck
     return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom xp xm}]
+}
+
+# Fills the @...@ fields of a deck template from a dict of field names (in
+# lower case) and values.
+proc channel::fill {template fields} {
+    if {![file readable $template]} {
+        error "deck template $template is missing"
+    }
+    set handle [open $template r]
+    set deck [read $handle]
+    close $handle
+    set map {}
+    dict for {name value} $fields {
+        lappend map @[string toupper $name]@ $value
+    }
+    set deck [string map $map $deck]
+    if {[regexp {@[A-Z]+@} $deck field]} {
+        error "deck field $field of $template was not filled"
+    }
+    return $deck
 }
 
 # Writes deck as name.sp in dir, runs it there and returns its log. A log

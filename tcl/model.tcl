@@ -23,26 +23,6 @@ namespace eval model {
 # ngspice
 # ----------------------------------------------------------------------------
 
-# Fills the @...@ fields of a deck template from a dict of field names (in
-# lower case) and values.
-proc model::fill {template fields} {
-    if {![file readable $template]} {
-        error "deck template $template is missing"
-    }
-    set handle [open $template r]
-    set deck [read $handle]
-    close $handle
-    set map {}
-    dict for {name value} $fields {
-        lappend map @[string toupper $name]@ $value
-    }
-    set deck [string map $map $deck]
-    if {[regexp {@[A-Z]+@} $deck field]} {
-        error "deck field $field of $template was not filled"
-    }
-    return $deck
-}
-
 # The numbers after a tag at the start of a log line; a missing or garbled
 # line fails.
 proc model::log_values {log tag count} {
@@ -67,7 +47,7 @@ proc model::log_values {log tag count} {
 
 # Net currents into XP and XM for each key state, and Cint a side.
 proc model::array_currents {dir fields} {
-    set deck [fill [file join [dict get $fields root] model dac_currents.sp] $fields]
+    set deck [channel::fill [file join [dict get $fields root] model dac_currents.sp] $fields]
     set log [channel::ngspice $dir dac_currents $deck]
     set result {}
     foreach state {plus minus zero_a zero_b} {
@@ -100,7 +80,7 @@ proc model::ring_curve {dir fields vdd} {
     dict set fields steps "pwl($points)"
     dict set fields stop $start
     dict set fields data ico_curve.dat
-    set deck [fill [file join [dict get $fields root] model ico_curve.sp] $fields]
+    set deck [channel::fill [file join [dict get $fields root] model ico_curve.sp] $fields]
     file delete -force [file join $dir ico_curve.dat]
     channel::ngspice $dir ico_curve $deck
     set table [meas::read_table [file join $dir ico_curve.dat] {op om ip im dp vcm}]
@@ -191,7 +171,7 @@ proc model::noise {dir fields} {
     variable band_low
     variable band_high
     dict set fields data noise.dat
-    set deck [fill [file join [dict get $fields root] model noise.sp] $fields]
+    set deck [channel::fill [file join [dict get $fields root] model noise.sp] $fields]
     file delete -force [file join $dir noise.dat]
     set log [channel::ngspice $dir noise $deck]
     set inband [log_values $log inband 1]

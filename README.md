@@ -32,13 +32,14 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
 CI runs of 2026-12-21 and 22 (`.ci/run` on a clean clone, `signoff run` on
-both configurations, on two cores at commit d603a12 and on eight at commits
-c5933a2 and e5b88ca, with the same transistor figures), in which the DAC and
+both configurations, on two cores at commit d603a12, on eight at commits
+c5933a2 and e5b88ca and on six at commit d4291d3, with the same transistor
+figures), in which the DAC and
 offset array is simulated as extracted from its drawn layout (capacitance
 only) and every other block as its schematic. "Model" figures come from the
 real-number model, built in each run from block simulations of the same
 corner, and the decimator's from its RTL and its routed layout, all in the
-CI run at commit e5b88ca. "Schematic" figures come from `signoff sim
+CI run at commit d4291d3. "Schematic" figures come from `signoff sim
 signoff/meeqsense.toml dc offset --schematic` at commit d603a12. Section 5 of
 the datasheet has every point.
 
@@ -57,8 +58,8 @@ the datasheet has every point.
 | ICO start-up from any state | 2 periods | 0.68 periods | | `ico_start` |
 | Input common mode less VCM (the project's own row) | +/-50 mV | -26.9 to -8.6 mV | -26.8 to -8.6 mV | `dc` |
 | Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.69 to +0.24% FS (model less extracted) | | `dc` |
-| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.74 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
-| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.74 dB, missed | | `sndr` |
+| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 67.01 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
+| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 67.01 dB, missed | | `sndr` |
 | Decimator words in error against a direct sum | 0 | 0 of 266 | | `logic` |
 | Decimator output bits unknown after reset | 0 | 0 | | `logic` |
 | Decimator slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.141 ns (hold, fast) | | `flow` |
