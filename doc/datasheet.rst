@@ -20,6 +20,12 @@ so full scale is a mean code of +/-0.5. Coulombs are counted by summing the
 code. Offset and the match of the positive and negative paths therefore set
 the accuracy, and the array is built for matching.
 
+A sinc3 decimator by 250 in SystemVerilog turns the code into a 25-bit word
+at 20 kHz (section 3.8). A real-number SystemVerilog model of the modulator,
+built from block simulations at each corner, gives the records that are too
+long for the transistors, such as the SNDR, and is held to the transistors'
+mean code (section 3.7).
+
 2. Pins
 =======
 
@@ -313,8 +319,9 @@ real-number model of section 3.7, built from block simulations of the same
 corner (array extracted, every other block schematic). "CI run" is
 ``.ci/run`` on a clean clone of the project. The transistor figures of
 sections 5.1 to 5.3 came out the same, to the last digit printed, in the CI
-runs at commits d603a12 (two cores), c5933a2 (eight cores) and e5b88ca
-(eight cores). The figures of the model and the decimator come from the CI
+runs at commits d603a12 (two cores), c5933a2 (eight cores), e5b88ca (eight
+cores) and d4291d3 (six cores). The figures of the model and the decimator
+come from the CI run at commit d4291d3, and ``agree_pct`` was the same in the
 run at commit e5b88ca.
 
 5.1 DC transfer
@@ -374,7 +381,7 @@ slow_cold and 2.528 uA at fast_hot in the +/-2.5 uA range, against the
    :width: 90%
 
 The figure is drawn by ``doc/plots/dc_transfer.py`` from the ``dc`` runs of
-the CI run at commit e5b88ca (``make plots``).
+the CI run at commit d4291d3 (``make plots``).
 
 5.2 Block rows
 --------------
@@ -452,7 +459,7 @@ gain implies (section 5.1), so these values of g lean high by up to 2%, and
 the high end is 0.442 with Iu at 2.5 uA.
 
 The model reads the rings through the curves below, taken by
-``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit e5b88ca
+``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit d4291d3
 and drawn by ``doc/plots/ico_curve.py``. The right panel folds in the
 transconductor, whose clamp flattens the curve beyond about 0.25 V.
 
@@ -523,39 +530,39 @@ extracted array) took 332 s, 322 s and 319 s in three runs side by side,
 each on a core of its own, while other simulations kept the remaining cores
 busy. The median of 322 s lies under the plan's 6 minutes.
 
-The whole ``.ci/run`` on eight cores (clean clone of commit e5b88ca, empty
-HOME) took 1446 s and 145 CPU-minutes, while other simulations ran beside
-it for part of the time. ``report.json`` gives each check's time, listed first
-below. The split of the ``spec`` check by bench, listed second, comes from
-the times of the files in each run folder, which start a few seconds after
-a run does.
+The whole ``.ci/run`` on six cores (``taskset -c 2-7``, clean clone of
+commit d4291d3, empty HOME) took 1750 s and 129 CPU-minutes, while the
+two-core run below held the other two cores. ``report.json`` gives each
+check's time, listed first below. The split of the ``spec`` check by bench,
+listed second, comes from the times of the files in each run folder, which
+start a few seconds after a run does.
 
 ==============================  ===========
 Check (``report.json``)         Time s
 ==============================  ===========
-``dac_array`` drc               10.7
-``dac_array`` lvs               6.6
-``dac_array`` pex               6.2
-``dac_array`` spec              11.4
-``dac_array`` faults            8.0
-``meeqsense`` spec              1145.9
-``meeqsense`` faults            276.4
+``dac_array`` drc               20.6
+``dac_array`` lvs               7.8
+``dac_array`` pex               7.1
+``dac_array`` spec              14.2
+``dac_array`` faults            6.1
+``meeqsense`` spec              1418.5
+``meeqsense`` faults            298.5
 ==============================  ===========
 
 =====================  ====  ============  =============
 ``meeqsense`` bench    Runs  Run time s    Longest run s
 =====================  ====  ============  =============
-``dc``                 18    7233          491
-``sndr``               6     443           76
-``flow``               1     377           377
-``power``              1     85            85
-``ico_span``           5     86            19
-``ico_start``          3     70            23
-``offset``             30    22            1
-``icm_loop``           3     11            4
-``ota_loop``           3     7             3
-``logic``              1     5             5
-``ratio``              3     3             1
+``dc``                 18    6057          394
+``sndr``               6     500           85
+``flow``               1     326           326
+``power``              1     59            59
+``ico_span``           5     76            16
+``ico_start``          3     63            21
+``offset``             30    19            1
+``icm_loop``           3     10            4
+``ota_loop``           3     6             2
+``logic``              1     3             3
+``ratio``              3     2             1
 =====================  ====  ============  =============
 
 Each ``dc`` run now also builds and runs the model, which adds about 40 s
@@ -563,7 +570,10 @@ to the channel run. The faults check replays ``model_sndr`` at three corners
 and two ranges for the mirror fault, ``range_ratio`` for the unit A fault and
 ``logic_bench`` for the decimator fault.
 
-@TWO_CORE_RUN@
+The same commit on two cores (``taskset -c 0,1``, clean clone, empty HOME),
+run beside the six-core run, took 4299 s and 129 CPU-minutes: 3684 s for
+the channel's ``spec`` check and 576 s for its faults. That is 72 minutes
+against the 120 minutes that CI must fit on two cores.
 
 5.7 Runs beyond the locked points
 ---------------------------------
@@ -675,7 +685,7 @@ Blackman-Harris window over the 1 048 576 codes. Bins 0 to 4 count as DC, the
 tone's bin and four either side as signal, and every other bin up to 10 kHz
 (bin 2097) as noise and distortion. A tone read more than 0.5 dB off
 -3 dBFS, or turned in sign, stops the bench. The table gives the figures of
-the CI run at commit e5b88ca. The noise density is that of Id, referred from
+the CI run at commit d4291d3. The noise density is that of Id, referred from
 ``.noise`` of the array, bias, input common-mode loop, OTA, transconductor
 and mirrors, and is an estimate, because ngspice's devices are silent in
 transient.
@@ -683,12 +693,12 @@ transient.
 =========  =====  ==========  ==============  ===========  ==================
 Corner     RANGE  SNDR dB     Stretch 74 dB   Noise dBFS   Noise pA/rtHz (Id)
 =========  =====  ==========  ==============  ===========  ==================
-typical    0      67.04       missed          -70.07       4.78
-typical    1      71.38                       -74.42       9.56
-slow_cold  0      66.74       missed          -69.71       5.00
-slow_cold  1      71.19                       -74.16       9.99
-fast_hot   0      67.41       missed          -70.49       4.67
-fast_hot   1      71.98                       -75.10       9.33
+typical    0      67.33       missed          -70.37       4.78
+typical    1      71.47                       -74.51       9.56
+slow_cold  0      67.01       missed          -69.98       5.00
+slow_cold  1      71.26                       -74.23       9.99
+fast_hot   0      67.66       missed          -70.76       4.67
+fast_hot   1      72.14                       -75.24       9.33
 =========  =====  ==========  ==============  ===========  ==================
 
 Every point meets ``model_sndr`` (66 dB), and the stretch row of the
@@ -705,7 +715,7 @@ the model gives 74.5 dB at slow_cold, set by a third harmonic near
 
 The spectrum at the worst corner is shown below, drawn by
 ``doc/plots/spectrum.py`` from the ``sndr`` runs of the CI run at commit
-e5b88ca.
+d4291d3.
 
 .. image:: spectrum.png
    :width: 90%
@@ -727,9 +737,7 @@ slow_cold  0      none      74.45             74.26
 
 The OTA's figures move the SNDR by 0.05 dB with the noise and by 0.2 dB
 without it, so the plan's targets for the OTA's gain and unity-gain
-frequency are not needed for the specification and were dropped. The CI
-figures above differ from these by up to 0.3 dB, because the CI run at
-commit e5b88ca took a record of 2^19 codes.
+frequency are not needed for the specification and were dropped.
 
 5.9 Decimator
 -------------
@@ -742,7 +750,7 @@ instance fed with direct runs of +1 and -1. Every word is checked against a
 direct convolution of the recorded codes with the 748-tap kernel. Reset is
 asserted twice while running, once for seven edges and once for less than a
 clock period, and every bit of ``word`` and ``valid`` is checked for X or Z
-at each edge after each release. The CI run at commit e5b88ca gave 0
+at each edge after each release. The CI run at commit d4291d3 gave 0
 mismatches in 266 words and 0 unknown bits. The direct runs reach exactly
 +/-15 625 000, and the model's words reach -8 558 543 to +8 557 846.
 
@@ -753,7 +761,7 @@ flow's extracted SPEF and a 5% derate on cells and nets. D1 and D0 are
 budgeted 2.0 ns late and 0 ns early after the clock, since the channel's
 path from CLK through the clock buffer, the converters' flip-flops and the
 decode gates takes 1.53 ns at ss and 0.39 ns at ff. The table gives the
-figures of the CI run at commit e5b88ca.
+figures of the CI run at commit d4291d3.
 
 =====================================  =================
 Figure                                 Value

@@ -100,8 +100,9 @@ The table below lists each finding with the test or run that covers it.
      - serious
      - One 440-cycle channel run must stay under 6 minutes, and circuit
        faults are aimed at block rows.
-     - One channel run took a median of 322 s, and the whole ``.ci/run``
-       took 3266 s on two cores (datasheet, section 5.6).
+     - One channel run took a median of 322 s. With the model, the
+       decimator and their faults, the whole ``.ci/run`` took 4299 s on two
+       cores at commit d4291d3 (datasheet, section 5.6).
    * - DR9
      - A 24-bit sinc3 word wraps at 107% FS while the loop converts up to
        about 134% FS.
