@@ -2,7 +2,6 @@
 # dc.tcl   whole-channel DC transfer at one corner and input
 # ============================================================================
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl channel.tcl]
 source [file join $root tcl model.tcl]
 
 # The model's mean is taken over a record fifty times the transistors', so

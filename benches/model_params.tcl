@@ -3,7 +3,6 @@
 # ============================================================================
 # make model_nominal copies the typical corner's file to model/nominal.params.
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl channel.tcl]
 source [file join $root tcl model.tcl]
 
 set dir     [channel::setting model_params SIGNOFF_DIR]
@@ -14,9 +13,12 @@ set fields  [dict create root $root header [channel::setting model_params SIGNOF
 
 if {[catch {
     set ranges {}
+    set curve {}
     foreach hirange {0 1} {
         file mkdir [file join $dir range$hirange]
-        lappend ranges [model::parameters [file join $dir range$hirange] $fields $vdd $hirange]
+        set parameters [model::parameters [file join $dir range$hirange] $fields $vdd $hirange $curve]
+        set curve [dict get $parameters curve]
+        lappend ranges $parameters
     }
     model::write_parameters [file join $dir model.params] $ranges $corner \
         "the block simulations of benches/model_params.tcl (make model_nominal); do not edit"
@@ -25,7 +27,6 @@ if {[catch {
     exit 1
 }
 foreach parameters $ranges {
-    set r [dict get $parameters hirange]
     puts [format "noise_density_pa = %.4g" [expr {1e12 * [dict get $parameters noise density]}]]
     puts [format "cint_pf = %.4g" [expr {1e12 * [dict get $parameters cint]}]]
 }

@@ -2,9 +2,7 @@
 # sndr.tcl   model SNDR with injected noise at one corner and range
 # ============================================================================
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl channel.tcl]
 source [file join $root tcl model.tcl]
-source [file join $root tcl spectrum.tcl]
 
 # ----------------------------------------------------------------------------
 # Record

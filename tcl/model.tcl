@@ -91,10 +91,10 @@ proc model::ring_curve {dir fields vdd} {
         lassign $window level from to
         set first [lsearch -sorted -real -bisect $time $from]
         set last [lsearch -sorted -real -bisect $time $to]
+        set span [lrange $time $first $last]
         set row [list $level]
         set frequencies {}
         foreach ring {op om} current {ip im} {
-            set span [lrange $time $first $last]
             set edges [meas::crossings $span [lrange [dict get $table $ring] $first $last] [expr {$vdd / 2}] rise]
             if {[llength $edges] < 3} {
                 error "ring $ring gave [llength $edges] edges at [format %+.3f $level] V; three are needed"
@@ -185,11 +185,16 @@ proc model::noise {dir fields} {
     return $result
 }
 
-# Every parameter of the model at the run's corner, in one range.
-proc model::parameters {dir fields vdd hirange} {
+# Every parameter of the model at the run's corner, in one range. The ring
+# curve does not depend on the range, so a curve already taken at this
+# corner can be passed in.
+proc model::parameters {dir fields vdd hirange {curve {}}} {
     dict set fields hirange $hirange
     set result [array_currents $dir $fields]
-    dict set result curve [ring_curve $dir $fields $vdd]
+    if {$curve eq ""} {
+        set curve [ring_curve $dir $fields $vdd]
+    }
+    dict set result curve $curve
     dict set result ota [ota $dir $fields $hirange]
     dict set result noise [noise $dir $fields]
     dict set result hirange $hirange
