@@ -17,8 +17,13 @@ all: layout
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
+# Magic exits 0 when its script fails, so the GDS is removed first and must
+# be there afterwards.
+GDS := build/layout/dac_array.gds
 layout:
+	rm -f $(GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl
+	test -s $(GDS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -66,10 +71,10 @@ overload: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml dc --corner slow_cold --at frac=0.95,-0.95 --at hirange=0,1 \
 	    --out build/runs/overload -j 2
 
-# dc with five mismatch samples at +/-60% FS, +/-2.5 uA range, and offset
-# for the same seeds. A missed dc sample must not stop the offset run.
+# dc with five mismatch samples at +/-60% FS in both ranges, chopped, and
+# offset for the same seeds. A missed dc sample must not stop the offset run.
 dc_mismatch: layout
-	-$(SIGNOFF) sim benches/mismatch.toml dc --corner typical --at frac=0.6,-0.6 --at hirange=0 \
+	-$(SIGNOFF) sim benches/mismatch.toml dc --corner typical --at frac=0.6,-0.6 --at hirange=0,1 \
 	    --out build/runs/dc_mismatch -j 3
 	$(SIGNOFF) sim benches/mismatch.toml offset --corner typical --samples 5 --at hirange=0 \
 	    --out build/runs/dc_mismatch_offset -j 1

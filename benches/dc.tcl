@@ -33,6 +33,17 @@ if {[catch {
         cycles [expr {$settle + $model_cycles}]]]
     set model_mean [meas::triangle_mean [lrange $codes $settle end]]
     dict set figures model_mean_code $model_mean
+
+    # charge balance, with the code unit of this corner from the array's
+    # full-scale step (both chop states) and Cint
+    set step 0.0
+    foreach chop {0 1} {
+        lassign [dict get $parameters array $chop plus] plus_p plus_m
+        lassign [dict get $parameters array $chop minus] minus_p minus_m
+        set step [expr {$step + abs(($plus_p - $plus_m) - ($minus_p - $minus_m)) / 4.0}]
+    }
+    set unit_v [expr {$step * $channel::period / [dict get $parameters cint]}]
+    dict set figures count_err_pct [channel::count_error $table [channel::codes $table $vdd] $frac $unit_v]
     dict set figures agree_pct [expr {200.0 * ($model_mean - [dict get $figures mean_code])}]
 } message]} {
     puts stderr "dc: $message"

@@ -1,5 +1,5 @@
 # ============================================================================
-# flow.tcl   decimator through the stock flow, timed and checked
+# flow.tcl   digital top through the stock flow, timed and checked
 # ============================================================================
 package require json
 
@@ -79,7 +79,7 @@ if {![string is integer -strict $cores] || $cores < 1} {
     fail "NUM_CORES '$cores' is not a count"
 }
 
-set design  sinc3_decimator
+set design  meeqsense_logic
 set work    [file join $dir orfs]
 set results [file join $work results sky130hd $design base]
 set reports [file join $work reports sky130hd $design base]
@@ -116,9 +116,9 @@ set gds  [need [file join $results 6_final.gds]]
 # ----------------------------------------------------------------------------
 # Timing, one corner a session
 # ----------------------------------------------------------------------------
-set ::env(FINAL_ODB)     $odb
-set ::env(FINAL_SPEF)    $spef
-set ::env(DECIMATOR_SDC) [need [file join $root flow constraint.sdc]]
+set ::env(FINAL_ODB)  $odb
+set ::env(FINAL_SPEF) $spef
+set ::env(LOGIC_SDC)  [need [file join $root flow constraint.sdc]]
 
 set timing_seconds 0
 foreach {corner condition} $corners {

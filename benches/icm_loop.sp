@@ -15,9 +15,9 @@ Vdd       vdd      0        {vdd}
 * ----------------------------------------------------------------------------
 * Reference and unused bias outputs
 * ----------------------------------------------------------------------------
-Iref      vdd      iref     2.5u
-Rref      vdd      iref     20meg
-Cref      vdd      iref     1p
+Iref      vdd      nref     2.5u
+Rref      vdd      nref     20meg
+Cref      vdd      nref     1p
 
 * Diodes stand in for the transconductor and ICO inputs.
 XloadGm   ib_gm    ib_gm    0        0    sky130_fd_pr__nfet_01v8  W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,13 +40,15 @@ Vrange    rng_src  0        0
 Rrange    rng_src  rng      1k
 Vrst      rst_src  0        {vdd}
 Rrst      rst_src  rst_n    1k
+Vchop     chop_src 0        0
+Rchop     chop_src chop     1k
 
 * ----------------------------------------------------------------------------
 * Channel front end
 * ----------------------------------------------------------------------------
-Xbias     vdd 0 iref vcm ib_ota ib_gm ib_icm ib_icop ib_icom nref ncas pref pcas bias
+Xbias     vdd 0 ibias vcm ib_ota ib_gm ib_icm ib_icop ib_icom ncas pref pcas bias
 Xint      vdd 0 xp xm outp outm vcm ib_ota rng rst_n integrator
-Xdac      vdd 0 xp xm kap kam kbp kbm rng pref nref pcas ncas dac_array
+Xdac      vdd 0 xp xm kap kam kbp kbm rng chop pref nref pcas ncas ibias dac_array
 Xicm      vdd 0 xp xm vcm ib_icm cor icmfb
 
 * ----------------------------------------------------------------------------

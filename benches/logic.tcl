@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.tcl   sinc3 decimator against the model in Icarus
+# logic.tcl   digital top against the model in Icarus
 # ============================================================================
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl channel.tcl]

@@ -1,5 +1,5 @@
 // ============================================================================
-// logic_tb.sv   sinc3 decimator against the model and a direct sum
+// logic_tb.sv   digital top against the model and a direct sum
 // ============================================================================
 `timescale 1ns / 1ps
 
@@ -14,10 +14,12 @@ module logic_checker #(
     input logic               d1,
     input logic               d0,
     input logic signed [24:0] word,
-    input logic               valid
+    input logic               valid,
+    input logic               chop
 );
 
     localparam int RATIO    = 250;
+    localparam int HALF     = 25;
     localparam int TAPS     = 3 * (RATIO - 1) + 1;
     localparam int CAPACITY = 1 << 16;
 
@@ -35,6 +37,8 @@ module logic_checker #(
     int     unknowns   = 0;
     int     words      = 0;
     int     missing    = 0;
+    int     chop_wrong = 0;
+    bit     chop_was_wrong;
     longint lowest     = 0;
     longint highest    = 0;
     longint reference_lowest  = 0;
@@ -83,8 +87,10 @@ module logic_checker #(
     // ------------------------------------------------------------------------
     // A reset pulse can fall between two edges, so the count restarts on the
     // reset edge itself.
-    always @(negedge rst_n)
-        edges = 0;
+    always @(negedge rst_n) begin
+        edges          = 0;
+        chop_was_wrong = 1'b0;
+    end
 
     always @(posedge clk) begin
         longint expected;
@@ -94,7 +100,8 @@ module logic_checker #(
                 $fatal(1, "%s: more than %0d clocks without a reset", NAME, CAPACITY);
 
             // unknown outputs
-            unknowns += $countbits(word, 'x, 'z) + $countbits(valid, 'x, 'z);
+            unknowns += $countbits(word, 'x, 'z) + $countbits(valid, 'x, 'z) +
+                        $countbits(chop, 'x, 'z);
 
             // word on its grid
             if (valid === 1'b1 && edges > 0 && edges % RATIO == 0) begin
@@ -118,6 +125,22 @@ module logic_checker #(
                 mismatches++;
                 missing++;
                 $display("%s word %0d missing at %0d ns", NAME, edges / RATIO, $time);
+            end
+
+            // CHOP period and phase
+            // The logic toggles CHOP at edges HALF - 1, 2 HALF - 1 and so on,
+            // so each edge sees (edges / HALF) mod 2. That is a period of
+            // 2 HALF clocks with a fall at every rise of valid. Every wrong
+            // edge is counted, and the first of each run is printed.
+            if (chop !== 1'(edges / HALF % 2)) begin
+                mismatches++;
+                chop_wrong++;
+                if (!chop_was_wrong)
+                    $display("%s CHOP %b at %0d ns, %0d clocks after release, expected %b",
+                             NAME, chop, $time, edges, 1'(edges / HALF % 2));
+                chop_was_wrong = 1'b1;
+            end else begin
+                chop_was_wrong = 1'b0;
             end
 
             // Code record, two's complement on D1 D0. Unknown bits are counted
@@ -158,11 +181,13 @@ module logic_tb;
     logic               d1, d0;
     logic signed [24:0] word;
     logic               valid;
+    logic               chop;
 
     logic               directed_d1 = 1'b0;
     logic               directed_d0 = 1'b0;
     logic signed [24:0] directed_word;
     logic               directed_valid;
+    logic               directed_chop;
 
     int                 period_clocks = 0;
     int                 planned       = 0;
@@ -170,28 +195,28 @@ module logic_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
-    // Channel and decimators
+    // Channel and digital tops
     // ------------------------------------------------------------------------
     meeqsense_model model (
-        .clk, .rst_n, .range_sel, .i_inp, .i_inm, .d1, .d0
+        .clk, .rst_n, .range_sel, .chop, .i_inp, .i_inm, .d1, .d0
     );
 
-    sinc3_decimator decimator (
-        .clk, .rst_n, .d1, .d0, .word, .valid
+    meeqsense_logic logic_top (
+        .clk, .rst_n, .d1, .d0, .word, .valid, .chop
     );
 
-    sinc3_decimator directed (
+    meeqsense_logic directed (
         .clk, .rst_n, .d1(directed_d1), .d0(directed_d0),
-        .word(directed_word), .valid(directed_valid)
+        .word(directed_word), .valid(directed_valid), .chop(directed_chop)
     );
 
     logic_checker #(.NAME("main")) main_check (
-        .clk, .rst_n, .d1, .d0, .word, .valid
+        .clk, .rst_n, .d1, .d0, .word, .valid, .chop
     );
 
     logic_checker #(.NAME("directed")) directed_check (
         .clk, .rst_n, .d1(directed_d1), .d0(directed_d0),
-        .word(directed_word), .valid(directed_valid)
+        .word(directed_word), .valid(directed_valid), .chop(directed_chop)
     );
 
     // ------------------------------------------------------------------------
@@ -315,6 +340,7 @@ module logic_tb;
 
         $display("directed words span %0d to %0d", directed_check.lowest, directed_check.highest);
         $display("main words span %0d to %0d", main_check.lowest, main_check.highest);
+        $display("CHOP wrong at %0d edges", main_check.chop_wrong + directed_check.chop_wrong);
         $display("mismatches = %0d", main_check.mismatches + directed_check.mismatches);
         $display("unknowns = %0d", main_check.unknowns + directed_check.unknowns);
         $display("words = %0d", main_check.words + directed_check.words);

@@ -65,21 +65,22 @@ Cdacp     pref     vss      1p
 Icor      pref     vss      7.5u
 Rcor      pref     vss      20meg
 Ccor      pref     vss      1p
-Idacn     vdd      nref     2.5u
-Rdacn     vdd      nref     20meg
-Cdacn     vdd      nref     1p
+Iref      vdd      nref     2.5u
+Rref      vdd      nref     20meg
+Cref      vdd      nref     1p
 Ipcas     pcas     vss      2.5u
 Rpcas     pcas     vss      20meg
 Cpcas     pcas     vss      1p
 Incas     vdd      ncas     2.5u
 Rncas     vdd      ncas     20meg
 Cncas     vdd      ncas     1p
+Xmaster   ibias    ibias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4  L=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
 Rkap      kpos     kap      1k
 Rkbp      kpos     kbp      1k
 Rkam      kneg     kam      1k
 Rkbm      kneg     kbm      1k
 Rrange    rangelevel rng    1k
-Xdut      vdd vss xp xm kap kam kbp kbm rng pref nref pcas ncas dac_array
+Xdut      vdd vss xp xm kap kam kbp kbm rng vss pref nref pcas ncas ibias dac_array
 .ends unit_fixture
 
 Vlow      low      0        0

@@ -22,22 +22,24 @@ Rxm       xm_src   xm       100
 * Bias currents
 * ----------------------------------------------------------------------------
 * The icmfb output is stood in for by its nominal 7.5 uA, on top of the
-* 2.5 uA that bias takes from PREF.
+* 2.5 uA that bias takes from PREF. IREF comes from its pin source, and the
+* bias feed sinks from a copy of the bias block's PMOS master diode.
 Idacp     pref     0        2.5u
 Rdacp     pref     0        20meg
 Cdacp     pref     0        1p
 Icor      pref     0        7.5u
 Rcor      pref     0        20meg
 Ccor      pref     0        1p
-Idacn     vdd      nref     2.5u
-Rdacn     vdd      nref     20meg
-Cdacn     vdd      nref     1p
+Iref      vdd      nref     2.5u
+Rref      vdd      nref     20meg
+Cref      vdd      nref     1p
 Ipcas     pcas     0        2.5u
 Rpcas     pcas     0        20meg
 Cpcas     pcas     0        1p
 Incas     vdd      ncas     2.5u
 Rncas     vdd      ncas     20meg
 Cncas     vdd      ncas     1p
+Xmaster   ibias    ibias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4  L=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Keys and range
@@ -52,38 +54,59 @@ Vkbm      kbm_src  0        {vdd}
 Rkbm      kbm_src  kbm      1k
 Vrange    rng_src  0        {hirange*vdd}
 Rrange    rng_src  rng      1k
+Vchop     chop_src 0        0
+Rchop     chop_src chop     1k
 
-Xdut      vdd 0 xp xm kap kam kbp kbm rng pref nref pcas ncas dac_array
+Xdut      vdd 0 xp xm kap kam kbp kbm rng chop pref nref pcas ncas ibias dac_array
 
 .control
-* y = 0 with A on XP and B on XM
+* y = 0 in both rotation states, CHOP low and then high; a converged point
+* leaves each side within 1 uA of balance and XP at its source.
 op
 let vsup = v(vdd)
-let diff = i(vxp) - i(vxm)
-let worst = max(abs(i(vxp)), abs(i(vxm)))
-let drift = abs(v(xp) - vsup/2)
 set vsup = "$&vsup"
-set diff1 = "$&diff"
-set worst1 = "$&worst"
-set drift1 = "$&drift"
+set bad = 0
+foreach chop 0 1
+  if $chop = 1
+    alter vchop dc = $vsup
+  end
 
-* y = 0 with B on XP and A on XM
-alter vkap dc = 0
-alter vkam dc = $vsup
-alter vkbp dc = $vsup
-alter vkbm dc = 0
-op
-let diff = i(vxp) - i(vxm)
-let worst = max(abs(i(vxp)), abs(i(vxm)))
-let drift = abs(v(xp) - v(vdd)/2)
+  * A on XP, B on XM
+  alter vkap dc = $vsup
+  alter vkam dc = 0
+  alter vkbp dc = 0
+  alter vkbm dc = $vsup
+  op
+  let worst = max(abs(i(vxp)), abs(i(vxm)))
+  let drift = abs(v(xp) - v(vdd)/2)
+  if worst > 1e-6 | drift > 1e-3
+    set bad = 1
+  end
+  let diff = i(vxp) - i(vxm)
+  set diff_a = "$&diff"
 
-* A converged point leaves each side within 1 uA of balance and XP at its
-* source.
-if $worst1 > 1e-6 | worst > 1e-6 | $drift1 > 1e-3 | drift > 1e-3
-  echo "error: operating point out of range"
-else
-  let offset_pct = 100*($diff1 + diff)/2/2.5e-6
+  * B on XP, A on XM
+  alter vkap dc = 0
+  alter vkam dc = $vsup
+  alter vkbp dc = $vsup
+  alter vkbm dc = 0
+  op
+  let worst = max(abs(i(vxp)), abs(i(vxm)))
+  let drift = abs(v(xp) - v(vdd)/2)
+  if worst > 1e-6 | drift > 1e-3
+    set bad = 1
+  end
+  let offset = 100*($diff_a + i(vxp) - i(vxm))/2/2.5e-6
+  set offset$chop = "$&offset"
+end
+
+if $bad = 0
+  let offset_pct = $offset0
+  let offset_chopped_pct = ($offset0 + $offset1)/2
   echo "offset_pct = $&offset_pct"
+  echo "offset_chopped_pct = $&offset_chopped_pct"
+else
+  echo "error: operating point out of range"
 end
 .endc
 

@@ -20,16 +20,19 @@ Vdd vdd 0 {vdd}
 * inputs. With dm = 0 the CMFB loop is opened at both inputs of its pair and
 * the differential loop is closed.
 .subckt fixture vdd vss rangelevel params: dm = 1
-Iref    vdd   iref  2.5u
-Rref    vdd   iref  20Meg
-Cref    iref  vss   1p
-XBIAS   vdd   vss   iref  vcm   ibota ibgm  icm   icop  icom  idacn incas idacp ipcas  bias
+* The array's uncascoded sub-unit feeds the bias block. An ideal sink on
+* IBIAS admits a false operating point far below ground, so a copy of the
+* sub-unit stands in.
+Ifeed   vdd   nfeed 2.5u
+Rfeed   vdd   nfeed 20Meg
+Xfeed0  nfeed nfeed vss   vss  sky130_fd_pr__nfet_01v8  W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xfeed1  ibias nfeed vss   vss  sky130_fd_pr__nfet_01v8  W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBIAS   vdd   vss   ibias vcm   ibota ibgm  icm   icop  icom  incas idacp ipcas  bias
 
 * unused bias lines, loaded near their working voltage
 Rl1     icm   vss   200k
 Rl2     icop  vss   200k
 Rl3     icom  vss   200k
-Rl4     idacn vss   200k
 Rl5     incas vss   200k
 Rl6     idacp vdd   200k
 Rl7     ipcas vdd   200k

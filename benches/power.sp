@@ -31,7 +31,7 @@ rinm    inm      0        100Meg
 cinm    inm      0        2p
 
 * ----------------------------------------------------------------------------
-* Clock, reset and range
+* Clock, reset, range and chop
 * ----------------------------------------------------------------------------
 vclk    clk_src  0        pulse(0 {vdd} 99.8n 0.2n 0.2n 99.8n 200n)
 rclk    clk_src  clk_in   50
@@ -40,11 +40,14 @@ vrst    rst_src  0        pwl(0 0 390n 0 391n {vdd})
 rrst    rst_src  rst_n    1k
 vrange  rng_src  0        {hirange * vdd}
 rrange  rng_src  range    1k
+* CHOP turns 0.5 ns after rising edges 24, 49, ... after reset release
+vchop   chop_src 0        pulse(0 {vdd} 5.3005u 0.5n 0.5n 4.9995u 10u)
+rchop   chop_src chop     1k
 
 * ----------------------------------------------------------------------------
 * Channel, loaded by the decimator's input register
 * ----------------------------------------------------------------------------
-xdut    vdd 0 inp inm iref clk rst_n range d1 d0 meeqsense
+xdut    vdd 0 inp inm iref clk rst_n range chop d1 d0 meeqsense
 xreg1   clk d1 rst_n 0 0 vbench vbench q1 sky130_fd_sc_hd__dfrtp_1
 xreg0   clk d0 rst_n 0 0 vbench vbench q0 sky130_fd_sc_hd__dfrtp_1
 

@@ -22,22 +22,24 @@ Rxm       xm_src   xm       100
 * Bias currents
 * ----------------------------------------------------------------------------
 * The icmfb output is stood in for by its nominal 7.5 uA, on top of the
-* 2.5 uA that bias takes from PREF.
+* 2.5 uA that bias takes from PREF. IREF comes from its pin source, and the
+* bias feed sinks from a copy of the bias block's PMOS master diode.
 Idacp     pref     0        2.5u
 Rdacp     pref     0        20meg
 Cdacp     pref     0        1p
 Icor      pref     0        7.5u
 Rcor      pref     0        20meg
 Ccor      pref     0        1p
-Idacn     vdd      nref     2.5u
-Rdacn     vdd      nref     20meg
-Cdacn     vdd      nref     1p
+Iref      vdd      nref     2.5u
+Rref      vdd      nref     20meg
+Cref      vdd      nref     1p
 Ipcas     pcas     0        2.5u
 Rpcas     pcas     0        20meg
 Cpcas     pcas     0        1p
 Incas     vdd      ncas     2.5u
 Rncas     vdd      ncas     20meg
 Cncas     vdd      ncas     1p
+Xmaster   ibias    ibias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4  L=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Keys and range
@@ -53,8 +55,10 @@ Vkbm      kbm_src  0        0
 Rkbm      kbm_src  kbm      1k
 Vrange    rng_src  0        0
 Rrange    rng_src  rng      1k
+Vchop     chop_src 0        0
+Rchop     chop_src chop     1k
 
-Xdut      vdd 0 xp xm kap kam kbp kbm rng pref nref pcas ncas dac_array
+Xdut      vdd 0 xp xm kap kam kbp kbm rng chop pref nref pcas ncas ibias dac_array
 
 .control
 * y = +1 and y = -1 in each range; every point must leave XP and XM at

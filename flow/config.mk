@@ -1,14 +1,16 @@
 # ============================================================================
-# config.mk   sinc3 decimator on the stock sky130hd flow
+# config.mk   digital top on the stock sky130hd flow
 # ============================================================================
-export DESIGN_NAME     = sinc3_decimator
-export DESIGN_NICKNAME = sinc3_decimator
+export DESIGN_NAME     = meeqsense_logic
+export DESIGN_NICKNAME = meeqsense_logic
 export PLATFORM        = sky130hd
 
 export PROJECT_ROOT    = $(abspath $(dir $(DESIGN_CONFIG))/..)
-export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/sinc3_decimator.sv
+export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/sinc3_decimator.sv \
+                         $(PROJECT_ROOT)/rtl/chop_generator.sv \
+                         $(PROJECT_ROOT)/rtl/meeqsense_logic.sv
 export SDC_FILE        = $(PROJECT_ROOT)/flow/constraint.sdc
-export DECIMATOR_SDC   = $(SDC_FILE)
+export LOGIC_SDC       = $(SDC_FILE)
 
 # ----------------------------------------------------------------------------
 # Synthesis

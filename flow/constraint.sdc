@@ -1,5 +1,5 @@
 # ============================================================================
-# constraint.sdc   decimator clock and port budgets
+# constraint.sdc   digital top clock and port budgets
 # ============================================================================
 source /opt/signoff/sdc.tcl
 
@@ -19,6 +19,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__xor2_1   -pin X [get_ports d0]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_load 0.01 [all_outputs]
+
+# CHOP drives about 200 um of wire (40 fF, as in the channel deck) and the
+# inv_1 and nand2_1 of the array's chop decode.
+set_load 0.045 [get_ports chop]
 
 # ----------------------------------------------------------------------------
 # Port budgets
@@ -43,6 +47,12 @@ set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 # the early one lets its tree lag this one by 0.1 ns.
 set_output_delay {*}$outside -max 1.0  [get_ports {word[*] valid}]
 set_output_delay {*}$outside -min -0.1 [get_ports {word[*] valid}]
+
+# The array swaps its units as soon as CHOP changes, with no register of its
+# own, so CHOP must arrive within the first 20 ns of the period. The early
+# budget of zero only keeps it from changing ahead of the edge.
+set_output_delay {*}$outside -max [expr {$clk_period - 20.0}] [get_ports chop]
+set_output_delay {*}$outside -min 0.0                         [get_ports chop]
 
 # ----------------------------------------------------------------------------
 # Derates

@@ -1,5 +1,5 @@
 # ============================================================================
-# final_routing.tcl   antennas, open nets and size of the routed decimator
+# final_routing.tcl   antennas, open nets and size of the routed logic
 # ============================================================================
 foreach name {FINAL_ODB ROUTING_RESULT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

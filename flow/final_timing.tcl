@@ -1,12 +1,12 @@
 # ============================================================================
-# final_timing.tcl   routed decimator timed at one Liberty corner
+# final_timing.tcl   routed digital top timed at one Liberty corner
 # ============================================================================
-foreach name {FINAL_ODB FINAL_SPEF TIMING_LIBERTY DECIMATOR_SDC TIMING_RESULT} {
+foreach name {FINAL_ODB FINAL_SPEF TIMING_LIBERTY LOGIC_SDC TIMING_RESULT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "final_timing: $name is not set"
     }
 }
-foreach name {FINAL_ODB FINAL_SPEF TIMING_LIBERTY DECIMATOR_SDC} {
+foreach name {FINAL_ODB FINAL_SPEF TIMING_LIBERTY LOGIC_SDC} {
     if {![file readable $::env($name)]} {
         error "final_timing: $::env($name) is missing"
     }
@@ -30,7 +30,7 @@ read_liberty $::env(TIMING_LIBERTY)
 read_db $::env(FINAL_ODB)
 
 set ::clock_tree_built 1
-read_sdc $::env(DECIMATOR_SDC)
+read_sdc $::env(LOGIC_SDC)
 set_propagated_clock [all_clocks]
 
 # The row is held to these derates whatever the SDC states.

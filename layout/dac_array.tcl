@@ -129,20 +129,23 @@ set pattern(n) {
     {nm2  np2  na   nm1  np1}
 }
 
-# Tracks over each row of mirrors, bottom first. XP and XM run the whole
-# width of every row, so both sides carry the same metal.
-set tracks(p) {pp1_hi pm1_hi pp2_hi XP PREF XM pm2_hi pp3_hi pm3_hi}
-set tracks(n) {unit_a na_hi np1_hi nm1_hi XP NREF XM np2_hi nm2_hi nb_hi unit_b}
+# Tracks over each row of mirrors, bottom first. Every row carries every
+# track of its block, whichever units sit in it.
+set tracks(p) {pp1_hi pm1_hi pp2_hi pp1_lo pm1_lo pp2_lo PREF pm2_lo pp3_lo pm3_lo pm2_hi pp3_hi pm3_hi}
+set tracks(n) {unit_a na_hi np1_hi nm1_hi np1_lo nm1_lo NREF np2_lo nm2_lo np2_hi nm2_hi nb_hi unit_b}
 
-# Vertical straps east of the arrays, by column
-set straps(p) {PREF PCASB XP XM pp1_hi pm1_hi pp2_hi pm2_hi pp3_hi pm3_hi}
-set straps(n) {NREF NCASB XP XM np1_hi nm1_hi np2_hi nm2_hi na_hi nb_hi unit_a unit_b}
+# Vertical straps east of the arrays, by column. XP and XM take the same
+# columns in both blocks.
+set straps(p) {PREF PCASB XP XM pp1_lo pp1_hi pm1_lo pm1_hi pp2_lo pp2_hi pm2_lo pm2_hi
+               pp3_lo pp3_hi pm3_lo pm3_hi}
+set straps(n) {NREF NCASB XP XM np1_lo np1_hi nm1_lo nm1_hi np2_lo np2_hi nm2_lo nm2_hi
+               na_hi nb_hi unit_a unit_b}
 
 # Block geometry: devices, pitches, centre of the first tile, grid size,
 # cascode offset from its mirror, lowest track, bias nets and taps
 array set block {
     p,mirror pmirror  p,casc pcasc  p,pitch_x 17  p,pitch_y 28
-    p,x0 16.03  p,y0 127  p,cols 9  p,rows 6
+    p,x0 16.03  p,y0 136.25  p,cols 9  p,rows 6
     p,casc_x 8.04   p,casc_y 13.5  p,track0 -7.2
     p,gate PREF  p,cas PCASB  p,tap_x 8.5   p,tap nsd  p,tap_contact nsc
     n,mirror nmirror  n,casc ncasc  n,pitch_x 22  n,pitch_y 16
@@ -151,25 +154,42 @@ array set block {
     n,gate NREF  n,cas NCASB  n,tap_x 11.0  n,tap psd  n,tap_contact psc
 }
 
+# The bias feed takes the middle place of the NMOS block's bottom row of
+# dummies (column, row).
+set feed_tile {3 0}
+
 set track_pitch 0.8
 set strap_x0    162
-set switch_x    175
+set switch_x    179
 
-# Right-hand straps of the switch column
-array set side_x {dump 179 RANGE 180 range_n 181 KAP 182 KAM 183 KBP 184 KBM 185}
+# Gate straps east of the switch column, dump first. Every gate reaches its
+# strap on metal1 and dump on metal2.
+set side {dump RANGE CHOP chop_n range_n home_n swap_n home swap KAP KAM KBP KBM}
+set index 0
+foreach net $side {
+    set side_x($net) [expr {188.5 + $index}]
+    incr index
+}
 
-# Guard ring centre lines
+# Guard ring centre lines; the decode row sits between the two rings
 set ring_left   5.0
-set ring_right  187.5
+set ring_right  203.0
 set n_ring_low  2.0
 set n_ring_high 110.0
-set inv_y       111.0
-set p_ring_low  114.75
-set p_ring_high 279.0
+set cell_y      115.4
+set p_ring_low  124.0
+set p_ring_high 288.25
 
 proc strap_x {side net} {
     global straps strap_x0
     return [expr {$strap_x0 + [lsearch -exact $straps($side) $net]}]
+}
+
+# A strap of either block, found by name
+proc strap_x_any {net} {
+    global straps
+    if {[lsearch -exact $straps(p) $net] >= 0} {return [strap_x p $net]}
+    return [strap_x n $net]
 }
 
 proc col_x {side col} {
@@ -217,17 +237,18 @@ proc tile {side unit sub col row} {
     via via1 $dx $cy 0.26 [expr {$sy_high - $sy_low}]
     vline metal2 $dx [expr {$top - $length}] $sy_high
 
-    # cascode drain to its track
+    # cascode drain to its track: sub-unit 1 of a steered unit goes to the
+    # unit's own swap pair, A and B to their keys, the rest to the unit's
+    # steering stage
     if {$unit eq "pr"} {
         set net PREF
     } elseif {$unit eq "nr"} {
         set net NREF
     } elseif {$sub == 1} {
         switch -glob $unit {
-            pp* - np* {set net XP}
-            pm* - nm* {set net XM}
-            na        {set net unit_a}
-            nb        {set net unit_b}
+            na      {set net unit_a}
+            nb      {set net unit_b}
+            default {set net ${unit}_lo}
         }
     } else {
         set net ${unit}_hi
@@ -258,7 +279,7 @@ proc dummy {side col row} {
 }
 
 proc array_block {side} {
-    global block pattern strip_x strip_h gate_y gate_w tracks strap_x0
+    global block pattern strip_x strip_h gate_y gate_w tracks straps strap_x0 feed_tile
     set cols $block($side,cols)
     set rows $block($side,rows)
     set mirror $block($side,mirror)
@@ -284,9 +305,12 @@ proc array_block {side} {
         incr row
     }
 
-    # dummy ring
+    # dummy ring, less the place of the bias feed
     for {set col 0} {$col < $cols} {incr col} {
         for {set row 0} {$row < $rows} {incr row} {
+            if {$side eq "n" && [list $col $row] eq $feed_tile} {
+                continue
+            }
             if {$col == 0 || $row == 0 || $col == $cols - 1 || $row == $rows - 1} {
                 dummy $side $col $row
             }
@@ -332,7 +356,7 @@ proc array_block {side} {
 
     # gate and cascode bias lines, tracks
     set left [expr {[col_x $side 0] - $strip_x($mirror) - 0.5}]
-    set track_end [expr {$strap_x0 + 11.45}]
+    set track_end [expr {$strap_x0 + [llength $straps($side)] - 0.55}]
     for {set row 1} {$row < $rows - 1} {incr row} {
         set y [row_y $side $row]
         set gate_line [expr {$y - $gate_y($mirror) - 0.425}]
@@ -359,124 +383,224 @@ array_block p
 array_block n
 
 # ----------------------------------------------------------------------------
+# Bias feed
+# ----------------------------------------------------------------------------
+# One more NMOS sub-unit, with no cascode, in its place in the ring of
+# dummies. Its source is on the supply stripe like every other's, its gate
+# line runs under the row to the NREF strap, and its drain drops on metal2
+# to the IBIAS pin.
+lassign $feed_tile col row
+set x [col_x n $col]
+set y [row_y n $row]
+place nmirror nf_m1 $x $y
+set gy [expr {$y - $gate_y(nmirror)}]
+rect metal1 [expr {$x - 1}] [expr {$gy - 0.5}] [expr {$x + 1}] $gy
+hline metal1 [expr {$x - 1}] [strap_x n NREF] [expr {$gy - 0.425}]
+via via1 [strap_x n NREF] [expr {$gy - 0.425}]
+set feed_x [expr {$x + $strip_x(nmirror)}]
+set feed_top [expr {$y - 0.8}]
+via via1 $feed_x [expr {$feed_top - 1.2}] 0.26 2.4
+
+# ----------------------------------------------------------------------------
 # Straps
 # ----------------------------------------------------------------------------
 set p_low  [expr {$p_ring_low + 1.0}]
 set p_high [expr {$p_ring_high - 1.0}]
 set n_low  [expr {$n_ring_low + 1.0}]
 set n_high [expr {$n_ring_high - 1.0}]
-set top    [expr {$p_ring_high + 1.5}]
-set bottom [expr {$n_ring_low - 1.5}]
 
-foreach net {PREF PCASB} {
-    vline metal2 [strap_x p $net] $p_low $top 0.5
+# Straps that leave the array end in leads of their own, one height each,
+# over the PMOS ring or under the NMOS ring, so that the pins stand apart:
+# net, strap, pin position on the edge
+set top    [expr {$p_ring_high + 1.5}]
+set bottom [expr {$n_ring_low - 4.5}]
+set leads_top [list \
+    PREF  [strap_x p PREF]  48 \
+    PCASB [strap_x p PCASB] 76 \
+    XP    [strap_x p XP]    104 \
+    XM    [strap_x p XM]    132 \
+    RANGE $side_x(RANGE)    160 \
+    CHOP  $side_x(CHOP)     188]
+set leads_bottom [list \
+    NREF  [strap_x n NREF]  38 \
+    NCASB [strap_x n NCASB] 62 \
+    KAP   $side_x(KAP)      118 \
+    KAM   $side_x(KAM)      142 \
+    KBP   $side_x(KBP)      166 \
+    KBM   $side_x(KBM)      190]
+set step 0
+foreach {net x pin_x} $leads_top {
+    set lead_y($net) [expr {$top + $step * 0.8}]
+    set lead_x($net) $pin_x
+    incr step
 }
-foreach net {NREF NCASB} {
-    vline metal2 [strap_x n $net] $bottom $n_high 0.5
+set step 0
+foreach {net x pin_x} $leads_bottom {
+    set lead_y($net) [expr {$bottom - $step * 0.8}]
+    set lead_x($net) $pin_x
+    incr step
 }
-foreach net {pp1_hi pm1_hi pp2_hi pm2_hi pp3_hi pm3_hi} {
+
+vline metal2 [strap_x p PREF]  $p_low $lead_y(PREF)  0.5
+vline metal2 [strap_x p PCASB] $p_low $lead_y(PCASB) 0.5
+vline metal2 [strap_x n NREF]  $lead_y(NREF)  $n_high 0.5
+vline metal2 [strap_x n NCASB] $lead_y(NCASB) $n_high 0.5
+foreach net [lrange $straps(p) 4 end] {
     vline metal2 [strap_x p $net] $p_low $p_high 0.5
 }
-foreach net {np1_hi nm1_hi np2_hi nm2_hi na_hi nb_hi unit_a unit_b} {
+foreach net [lrange $straps(n) 4 end] {
     vline metal2 [strap_x n $net] $n_low $n_high 0.5
 }
 foreach net {XP XM} {
-    vline metal2 [strap_x p $net] $n_low $top 0.5
+    vline metal2 [strap_x p $net] $n_low $lead_y($net) 0.5
 }
-vline metal2 $side_x(dump)    $n_low $p_high 0.5
-vline metal2 $side_x(RANGE)   $n_low $top    0.5
-vline metal2 $side_x(range_n) $n_low $p_high 0.5
-foreach net {KAP KAM KBP KBM} {
-    vline metal2 $side_x($net) $bottom $n_high 0.5
+foreach net $side {
+    switch -glob $net {
+        RANGE - CHOP {vline metal2 $side_x($net) $n_low $lead_y($net) 0.5}
+        K*           {vline metal2 $side_x($net) $lead_y($net) $n_high 0.5}
+        default      {vline metal2 $side_x($net) $n_low $p_high 0.5}
+    }
 }
+# the drain of the bias feed, down to its pin
+vline metal2 $feed_x [expr {$bottom - 0.2}] $feed_top
 
 # ----------------------------------------------------------------------------
-# Range switches and keys
+# Taps of the switch column
 # ----------------------------------------------------------------------------
-# A pair is two devices that share the node between them (the unit's switched
-# node, or unit_a or unit_b for the keys). The west device's gate climbs over
-# the east one on its way to the gate straps.
-proc pair {kind west east x y west_drain shared east_drain west_gate east_gate} {
-    global strip_x strip_h gate_y gate_w side_x
+# The switches and diodes lie further than latch-up allows from the taps of
+# the arrays, so a stripe of tap runs west of them from ring to ring of each
+# block, merged with the ring at both ends.
+proc tap_stripe {diff contact x y1 y2} {
+    rect $diff    [expr {$x - 0.25}]  $y1 [expr {$x + 0.25}]  $y2
+    rect locali   [expr {$x - 0.2}]   $y1 [expr {$x + 0.2}]   $y2
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 1.0}] [expr {$x + 0.085}] [expr {$y2 - 1.0}]
+}
+set tap_x [expr {$switch_x - 0.7}]
+tap_stripe nsd nsc $tap_x $p_ring_low $p_ring_high
+tap_stripe psd psc $tap_x $n_ring_low $n_ring_high
+
+# ----------------------------------------------------------------------------
+# Steering switches and keys
+# ----------------------------------------------------------------------------
+# A stage is a row of switches of one kind, west to east, each given as its
+# name, the nets of its west and east strips and its gate net. Facing strips
+# of neighbours on one net share a metal1 bridge. Every node but dump rises
+# or drops on metal2 to its net's level in the stage (levels: net, height
+# over the stage) and runs west on metal3 to its strap; dump, always the east
+# end, runs east on metal2 to its strap. The gates of the first `up` devices
+# leave over the stage and the rest under it, each on its own metal1 line to
+# its gate strap; the further west a device, the further out its line.
+proc stage {kind y devices levels up} {
+    global strip_x gate_y gate_w side_x switch_x
     set gap [expr {$kind eq "pswitch" ? 1.8 : 1.6}]
-    set ex [expr {$x + $gap}]
-    place $kind $west $x $y
-    place $kind $east $ex $y
     set sx $strip_x($kind)
-    set lead [expr {$strip_h($kind) > 1.5 ? 0.8 : 0.4}]
+    set gy $gate_y($kind)
+    set gw $gate_w($kind)
+    set count [expr {[llength $devices] / 4}]
+    set west_end [expr {[strap_x p XP] - 0.45}]
 
-    # west drain and shared node on metal3 to the straps
-    set low [expr {$y - $lead}]
-    set high [expr {$y + ($east_drain eq "dump" ? $lead : 0)}]
-    stack [expr {$x - $sx}] $low
-    hline metal3 [expr {$x - $sx}] [expr {[strap_x p XP] - 0.45}] $low 0.4
-    via via2 [strap_x_any $west_drain] $low
+    set nodes {}
+    set i 0
+    foreach {name west east gate} $devices {
+        set x [expr {$switch_x + 0.8 + $i * $gap}]
+        place $kind $name $x $y
+        if {[llength $nodes] && [lindex $nodes end 1] eq $west} {
+            set wx [lindex $nodes end 0]
+            rect metal1 [expr {$wx - 0.115}] [expr {$y - 0.16}] \
+                [expr {$x - $sx + 0.115}] [expr {$y + 0.16}]
+            lset nodes end [list [expr {($wx + $x - $sx) / 2}] $west]
+        } else {
+            lappend nodes [list [expr {$x - $sx}] $west]
+        }
+        lappend nodes [list [expr {$x + $sx}] $east]
 
-    set inner [expr {$sx - 0.115}]
-    rect metal1 [expr {$x + $inner}] [expr {$high - 0.16}] [expr {$ex - $inner}] [expr {$high + 0.16}]
-    stack [expr {($x + $ex) / 2}] $high
-    hline metal3 [expr {($x + $ex) / 2}] [expr {[strap_x p XP] - 0.45}] $high 0.4
-    via via2 [strap_x_any $shared] $high
-
-    # east drain: dump on metal2, or the other input node on metal3
-    if {$east_drain eq "dump"} {
-        via via1 [expr {$ex + $sx}] $y
-        hline metal2 [expr {$ex + $sx}] $side_x(dump) $y 0.32
-    } else {
-        set far [expr {$y + $lead}]
-        stack [expr {$ex + $sx}] $far
-        hline metal3 [expr {$ex + $sx}] [expr {[strap_x p XP] - 0.45}] $far 0.4
-        via via2 [strap_x_any $east_drain] $far
+        # gate, with the unused contact strip widened to the metal1 minimum area
+        if {$i < $up} {
+            set line [expr {$y + $gy + 0.58 + ($up - 1 - $i) * 0.46}]
+            rect metal1 [expr {$x - $gw}] [expr {$y + $gy}] [expr {$x + $gw}] [expr {$line + 0.115}]
+            hline metal1 [expr {$x - 0.25}] [expr {$x + 0.25}] [expr {$y - $gy}]
+        } else {
+            set line [expr {$y - $gy - 0.58 - ($count - 1 - $i) * 0.46}]
+            rect metal1 [expr {$x - $gw}] [expr {$line - 0.115}] [expr {$x + $gw}] [expr {$y - $gy}]
+            hline metal1 [expr {$x - 0.25}] [expr {$x + 0.25}] [expr {$y + $gy}]
+        }
+        hline metal1 [expr {$x - $gw}] $side_x($gate) $line
+        via via1 $side_x($gate) $line
+        incr i
     }
 
-    # gates, with the unused contact strips widened to the metal1 minimum area
-    set gw $gate_w($kind)
-    hline metal1 [expr {$x - 0.25}] [expr {$x + 0.25}] [expr {$y - $gate_y($kind)}]
-    hline metal1 [expr {$ex - 0.25}] [expr {$ex + 0.25}] [expr {$y + $gate_y($kind)}]
-    set climb [expr {$y + $gate_y($kind) + 0.58}]
-    rect metal1 [expr {$x - $gw}] [expr {$y + $gate_y($kind)}] [expr {$x + $gw}] [expr {$climb + 0.115}]
-    hline metal1 [expr {$x - $gw}] $side_x($west_gate) $climb
-    via via1 $side_x($west_gate) $climb
-    set under [expr {$y - $gate_y($kind)}]
-    hline metal1 [expr {$ex - $gw}] $side_x($east_gate) $under
-    via via1 $side_x($east_gate) $under
+    foreach node $nodes {
+        lassign $node x net
+        via via1 $x $y
+        if {$net eq "dump"} {
+            hline metal2 $x $side_x(dump) $y 0.32
+            continue
+        }
+        set level [expr {$y + [dict get $levels $net]}]
+        if {$level != $y} {
+            vline metal2 $x $y $level
+        }
+        via via2 $x $level
+        hline metal3 $x $west_end $level 0.4
+        via via2 [strap_x_any $net] $level
+    }
 }
 
-# A strap of either block, found by name
-proc strap_x_any {net} {
-    global straps
-    if {[lsearch -exact $straps(p) $net] >= 0} {return [strap_x p $net]}
-    return [strap_x n $net]
+# The five switches of one offset or base unit at height y: the swap pair
+# of sub-unit 1 (S1H, S1S) in the middle, flanked by the home and swap
+# switches of sub-units 2 to 4 (SH, SS), with their dump switch (SD) at the
+# east end. drains: of S1H, S1S, SH and SS; gates: of S1H, S1S, SH, SS, SD.
+proc steer {kind unit drains gates y} {
+    lassign $drains d1h d1s dh ds
+    lassign $gates g1h g1s gh gs gd
+    set lo ${unit}_lo
+    set hi ${unit}_hi
+    stage $kind $y [list \
+        ${unit}_sh  $hi  $dh  $gh \
+        ${unit}_s1h $d1h $lo  $g1h \
+        ${unit}_s1s $lo  $d1s $g1s \
+        ${unit}_ss  $ds  $hi  $gs \
+        ${unit}_sd  $hi  dump $gd] \
+        [list XP -1.2 XM -0.4 $lo 0.4 $hi 1.2] 2
 }
 
-# unit, node fed in the +/-10 uA range, height above the first active row
-set x [expr {$switch_x + 0.8}]
+# unit, drains of its switches S1H, S1S, SH and SS, height of its stage over
+# the first active row. Each stage's levels lie between the tracks of two rows.
 set y [row_y p 1]
-foreach {unit output height} {
-    pp1  XP       3.5
-    pm1  XM      12
-    pp2  XP      31.5
-    pm2  XM      40
-    pp3  XP      59.5
-    pm3  XM      68
+foreach {unit d1h d1s dh ds height} {
+    pp1  XP  XM  XP  XM   7.1
+    pm1  XM  XP  XM  XP  16.1
+    pp2  XP  XM  XP  XM  35.1
+    pm2  XM  XP  XM  XP  44.1
+    pp3  XP  XM  XP  XM  63.1
+    pm3  XM  XP  XM  XP  72.1
 } {
-    pair pswitch ${unit}_so ${unit}_sd $x [expr {$y + $height}] \
-        $output ${unit}_hi dump range_n RANGE
+    steer pswitch $unit [list $d1h $d1s $dh $ds] {CHOP chop_n home_n swap_n RANGE} \
+        [expr {$y + $height}]
 }
 set y [row_y n 1]
-foreach {unit output height} {
-    np1  XP       6
-    nm1  XM       9.8
-    np2  XP      22
-    nm2  XM      25.8
-    na   unit_a  38
-    nb   unit_b  41.8
+foreach {unit d1h d1s dh ds height} {
+    np1  XP  XM  XP  XM   8.8
+    nm1  XM  XP  XM  XP  24.8
+    np2  XP  XM  XP  XM  40.8
+    nm2  XM  XP  XM  XP  56.8
 } {
-    pair nswitch ${unit}_so ${unit}_sd $x [expr {$y + $height}] \
-        $output ${unit}_hi dump RANGE range_n
+    steer nswitch $unit [list $d1h $d1s $dh $ds] {chop_n CHOP home swap range_n} \
+        [expr {$y + $height}]
 }
-pair nkey key_ap key_am $x [expr {[row_y n 4] + 8}] XP unit_a XM KAP KAM
-pair nkey key_bp key_bm $x [expr {[row_y n 5] + 8}] XP unit_b XM KBP KBM
+
+# Units A and B switch sub-units 2 to 4 between their key node and dump; the
+# keys hand the key node to either side. A sits over the last row of tracks,
+# B under the first.
+set y [row_y n 0]
+stage nswitch [expr {$y + 96}] {na_so unit_a na_hi RANGE  na_sd na_hi dump range_n} \
+    {unit_a -0.4 na_hi 0.4} 1
+stage nkey    [expr {$y + 90}] {key_ap XP unit_a KAP  key_am unit_a XM KAM} \
+    {XP -0.8 unit_a 0 XM 0.8} 1
+stage nswitch [expr {$y + 8}]  {nb_so unit_b nb_hi RANGE  nb_sd nb_hi dump range_n} \
+    {unit_b -0.4 nb_hi 0.4} 1
+stage nkey    [expr {$y + 2}]  {key_bp XP unit_b KBP  key_bm unit_b XM KBM} \
+    {XP -0.8 unit_b 0 XM 0.8} 1
 
 # ----------------------------------------------------------------------------
 # Cascode bias diodes
@@ -494,29 +618,63 @@ proc diode {kind name net x y} {
     hline metal1 [expr {$x + $sx - 0.115}] $ring_right $y
 }
 diode pbias pcas PCASB [expr {$switch_x + 1.5}] [expr {[row_y p 4] + 5}]
-diode nbias ncas NCASB [expr {$switch_x + 3.0}] [expr {[row_y n 0] + 6}]
+diode nbias ncas NCASB [expr {$switch_x + 3.0}] [expr {[row_y n 0] - 3.5}]
 
 # ----------------------------------------------------------------------------
-# Range inverter
+# Range and chop decode
 # ----------------------------------------------------------------------------
-# The kit cell sits between the two guard rings. Its well is joined to the
-# PMOS block well, and its rails run to the rings.
-set inv_x [expr {$switch_x + 0.5}]
-box values [at $inv_x] [at $inv_y] [at $inv_x] [at $inv_y]
-getcell sky130_fd_sc_hd__inv_1 child 0 0
-identify range_inv
+# Six kit cells abut in a row between the two guard rings. Their well is
+# joined to the PMOS block well, and their rails run to the rings. Every
+# input drops on metal2 to its net's level under the row, every output
+# rises to its level over it, and the levels run east on metal3 to the gate
+# straps, which carry the decoded nets to the switches.
+# kit cell, instance, inputs (pin, net), output net
+set decode {
+    inv_1    range_inv  {A RANGE}           range_n
+    inv_1    chop_inv   {A CHOP}            chop_n
+    nand2_1  home_nand  {A RANGE B chop_n}  home_n
+    nand2_1  swap_nand  {A RANGE B CHOP}    swap_n
+    inv_1    home_inv   {A home_n}          home
+    inv_1    swap_inv   {A swap_n}          swap
+}
+# contact on each pin's local interconnect, from the cell's origin
+array set access {
+    inv_1,A   {0.485 1.195}  inv_1,Y   {0.935 1.785}
+    nand2_1,A {1.105 1.195}  nand2_1,B {0.265 1.195}  nand2_1,Y {0.70 1.90}
+}
+set under {RANGE CHOP chop_n home_n swap_n}
+set over  {range_n chop_n home_n swap_n home swap}
 
-rect nwell [expr {$inv_x - 0.19}] [expr {$inv_y + 1.305}] [expr {$inv_x + 1.57}] [expr {$p_ring_low}]
-rect metal1 [expr {$inv_x + 0.2}] [expr {$inv_y + 2.9}] [expr {$inv_x + 1.18}] $p_ring_low
-rect metal1 [expr {$inv_x + 0.2}] $n_ring_high [expr {$inv_x + 1.18}] [expr {$inv_y - 0.2}]
+proc decode_pin {x y net level} {
+    global side_x
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via via1 $x $y
+    vline metal2 $x $y $level 0.2
+    via via2 $x $level
+    hline metal3 $x $side_x($net) $level 0.4
+    via via2 $side_x($net) $level
+}
 
-# input A and output Y
-rect mcon   [expr {$inv_x + 0.40}] [expr {$inv_y + 1.11}] [expr {$inv_x + 0.57}] [expr {$inv_y + 1.28}]
-rect metal1 [expr {$inv_x + 0.34}] [expr {$inv_y + 1.08}] $side_x(RANGE) [expr {$inv_y + 1.31}]
-via via1 $side_x(RANGE) [expr {$inv_y + 1.195}]
-rect mcon   [expr {$inv_x + 0.85}] [expr {$inv_y + 1.70}] [expr {$inv_x + 1.02}] [expr {$inv_y + 1.87}]
-rect metal1 [expr {$inv_x + 0.79}] [expr {$inv_y + 1.67}] $side_x(range_n) [expr {$inv_y + 1.90}]
-via via1 $side_x(range_n) [expr {$inv_y + 1.785}]
+set cell_x [expr {$switch_x + 0.2}]
+set x $cell_x
+foreach {library name inputs output} $decode {
+    box values [at $x] [at $cell_y] [at $x] [at $cell_y]
+    getcell sky130_fd_sc_hd__$library child 0 0
+    identify $name
+    foreach {pin net} $inputs {
+        lassign $access($library,$pin) px py
+        set level [expr {$n_ring_high + 1.2 + [lsearch -exact $under $net] * 0.8}]
+        decode_pin [expr {$x + $px}] [expr {$cell_y + $py}] $net $level
+    }
+    lassign $access($library,Y) px py
+    set level [expr {$cell_y + 3.6 + [lsearch -exact $over $output] * 0.8}]
+    decode_pin [expr {$x + $px}] [expr {$cell_y + $py}] $output $level
+
+    rect metal1 [expr {$x + 0.2}] [expr {$cell_y + 2.9}] [expr {$x + 1.18}] $p_ring_low
+    rect metal1 [expr {$x + 0.2}] $n_ring_high [expr {$x + 1.18}] [expr {$cell_y - 0.2}]
+    set x [expr {$x + 1.38}]
+}
+rect nwell [expr {$cell_x - 0.19}] [expr {$cell_y + 1.305}] [expr {$x + 0.19}] $p_ring_low
 
 # ----------------------------------------------------------------------------
 # Guard rings
@@ -549,30 +707,46 @@ ring psd psc $ring_left $n_ring_low $ring_right $n_ring_high
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [at $x1] [at $y1] [at $x2] [at $y2]
+proc pin {name index layer x y} {
+    box values [at [expr {$x - 0.15}]] [at [expr {$y - 0.15}]] \
+        [at [expr {$x + 0.15}]] [at [expr {$y + 0.15}]]
     label $name c $layer
     port make $index
 }
 
-set pin_top    [expr {$top - 0.5}]
-set pin_bottom [expr {$bottom + 0.5}]
+# leads from the straps to their pins
+foreach {net x pin_x} [concat $leads_top $leads_bottom] {
+    via via2 $x $lead_y($net)
+    hline metal3 $x $pin_x $lead_y($net) 0.4
+    rect metal3 [expr {$pin_x - 0.2}] [expr {$lead_y($net) - 0.2}] \
+        [expr {$pin_x + 0.2}] [expr {$lead_y($net) + 0.2}]
+}
+
+# supply tabs out of the rings, so that their pins stand by the others
+set vdd_x 20
+set vss_x 14
+rect metal1 [expr {$vdd_x - 0.5}] $p_ring_high [expr {$vdd_x + 0.5}] [expr {$top + 0.2}]
+rect metal1 [expr {$vss_x - 0.5}] [expr {$bottom - 0.2}] [expr {$vss_x + 0.5}] $n_ring_low
+
+# in the order of the schematic's ports
 set index 1
 foreach {name layer x y} [list \
-    VDD   metal1 [expr {($ring_left + $ring_right) / 2}] [expr {$p_ring_high + 0.2}] \
-    VSS   metal1 [expr {($ring_left + $ring_right) / 2}] [expr {$n_ring_low + 0.2}] \
-    XP    metal2 [strap_x p XP]    $pin_top \
-    XM    metal2 [strap_x p XM]    $pin_top \
-    KAP   metal2 $side_x(KAP)      $pin_bottom \
-    KAM   metal2 $side_x(KAM)      $pin_bottom \
-    KBP   metal2 $side_x(KBP)      $pin_bottom \
-    KBM   metal2 $side_x(KBM)      $pin_bottom \
-    RANGE metal2 $side_x(RANGE)    $pin_top \
-    PREF  metal2 [strap_x p PREF]  $pin_top \
-    NREF  metal2 [strap_x n NREF]  $pin_bottom \
-    PCASB metal2 [strap_x p PCASB] $pin_top \
-    NCASB metal2 [strap_x n NCASB] $pin_bottom] {
-    pin $name $index $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    VDD   metal1 $vdd_x         $top \
+    VSS   metal1 $vss_x         $bottom \
+    XP    metal3 $lead_x(XP)    $lead_y(XP) \
+    XM    metal3 $lead_x(XM)    $lead_y(XM) \
+    KAP   metal3 $lead_x(KAP)   $lead_y(KAP) \
+    KAM   metal3 $lead_x(KAM)   $lead_y(KAM) \
+    KBP   metal3 $lead_x(KBP)   $lead_y(KBP) \
+    KBM   metal3 $lead_x(KBM)   $lead_y(KBM) \
+    RANGE metal3 $lead_x(RANGE) $lead_y(RANGE) \
+    CHOP  metal3 $lead_x(CHOP)  $lead_y(CHOP) \
+    PREF  metal3 $lead_x(PREF)  $lead_y(PREF) \
+    NREF  metal3 $lead_x(NREF)  $lead_y(NREF) \
+    PCASB metal3 $lead_x(PCASB) $lead_y(PCASB) \
+    NCASB metal3 $lead_x(NCASB) $lead_y(NCASB) \
+    IBIAS metal2 $feed_x        $bottom] {
+    pin $name $index $layer $x $y
     incr index
 }
 

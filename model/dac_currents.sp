@@ -12,10 +12,10 @@ vdd       vdd      0        {vdd}
 * ----------------------------------------------------------------------------
 * Bias, as in the channel
 * ----------------------------------------------------------------------------
-iref      vdd      iref     2.5u
-rref      vdd      iref     500Meg
-cref      iref     0        1p
-xbias     vdd 0 iref vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_dacn ib_ncas pref ib_pcas bias
+iref      vdd      nref     2.5u
+rref      vdd      nref     500Meg
+cref      nref     0        1p
+xbias     vdd 0 ibias vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_ncas pref ib_pcas bias
 
 * lines of the other blocks, loaded near their working voltage
 rl_ota    ib_ota   0        200k
@@ -43,8 +43,10 @@ vkbm      kbm_src  0        0
 rkbm      kbm_src  kbm      1k
 vrange    rng_src  0        {@HIRANGE@*vdd}
 rrange    rng_src  range    1k
+vchop     chop_src 0        0
+rchop     chop_src chop     1k
 
-xarray    vdd 0 xp xm kap kam kbp kbm range pref ib_dacn ib_pcas ib_ncas dac_array
+xarray    vdd 0 xp xm kap kam kbp kbm range chop pref nref ib_pcas ib_ncas ibias dac_array
 xicm      vdd 0 xp xm vcm ib_icm pref icmfb
 
 * ----------------------------------------------------------------------------
@@ -64,36 +66,50 @@ rcrst     vdd      crstn    1k
 xint      vdd 0 cxp cxm coutp coutm cvcm ibc range crstn integrator
 
 .control
-* key states: both units on XP, both on XM, A on XP, B on XP
+* key states (both units on XP, both on XM, A on XP, B on XP) with CHOP low
+* and then high
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"
-let ip = -i(vxp)
-let im = -i(vxm)
-echo "state plus $&ip $&im"
-alter vkap dc = 0
-alter vkbp dc = 0
-alter vkam dc = $vsup
-alter vkbm dc = $vsup
-op
-let ip = -i(vxp)
-let im = -i(vxm)
-echo "state minus $&ip $&im"
-alter vkap dc = $vsup
-alter vkam dc = 0
-alter vkbp dc = 0
-op
-let ip = -i(vxp)
-let im = -i(vxm)
-echo "state zero_a $&ip $&im"
-alter vkap dc = 0
-alter vkam dc = $vsup
-alter vkbp dc = $vsup
-alter vkbm dc = 0
-op
-let ip = -i(vxp)
-let im = -i(vxm)
-echo "state zero_b $&ip $&im"
+foreach chop 0 1
+  if $chop = 1
+    alter vchop dc = $vsup
+  end
+
+  alter vkap dc = $vsup
+  alter vkam dc = 0
+  alter vkbp dc = $vsup
+  alter vkbm dc = 0
+  op
+  let ip = -i(vxp)
+  let im = -i(vxm)
+  echo "state $chop plus $&ip $&im"
+
+  alter vkap dc = 0
+  alter vkam dc = $vsup
+  alter vkbp dc = 0
+  alter vkbm dc = $vsup
+  op
+  let ip = -i(vxp)
+  let im = -i(vxm)
+  echo "state $chop minus $&ip $&im"
+
+  alter vkap dc = $vsup
+  alter vkam dc = 0
+  op
+  let ip = -i(vxp)
+  let im = -i(vxm)
+  echo "state $chop zero_a $&ip $&im"
+
+  alter vkap dc = 0
+  alter vkam dc = $vsup
+  alter vkbp dc = $vsup
+  alter vkbm dc = 0
+  op
+  let ip = -i(vxp)
+  let im = -i(vxm)
+  echo "state $chop zero_b $&ip $&im"
+end
 
 ac lin 1 10k 10k
 let cint = (abs(i(vcxp)) + abs(i(vcxm))) / 2 / (2 * pi * 10e3 * 0.5)

@@ -10,17 +10,19 @@ meeqsense model parameters: oscillator frequency against control current
 vdd       vdd      0        {vdd}
 
 * ----------------------------------------------------------------------------
-* Bias, as in the channel
+* Bias, fed as by the array's uncascoded sub-unit
 * ----------------------------------------------------------------------------
-iref      vdd      iref     2.5u
-rref      vdd      iref     500Meg
-cref      iref     0        1p
-xbias     vdd 0 iref vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_dacn ib_ncas pref ib_pcas bias
+* An ideal sink on IBIAS admits a false operating point far below ground,
+* so a copy of the array's NMOS sub-unit stands in.
+ifeed     vdd      nfeed    2.5u
+rfeed     vdd      nfeed    500Meg
+xfeed0    nfeed    nfeed    0        0    sky130_fd_pr__nfet_01v8  W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed1    ibias    nfeed    0        0    sky130_fd_pr__nfet_01v8  W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias     vdd 0 ibias vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_ncas pref ib_pcas bias
 
 * lines of the other blocks, loaded near their working voltage
 rl_ota    ib_ota   0        200k
 rl_icm    ib_icm   0        200k
-rl_dacn   ib_dacn  0        200k
 rl_ncas   ib_ncas  0        200k
 rl_pref   pref     vdd      200k
 rl_pcas   ib_pcas  vdd      200k

@@ -7,6 +7,7 @@ module meeqsense_model (
     input  logic clk,
     input  logic rst_n,
     input  logic range_sel,
+    input  logic chop,
     input  real  i_inp,
     input  real  i_inm,
     output logic d1,
@@ -17,7 +18,8 @@ module meeqsense_model (
     // Parameters from the block simulations
     // ------------------------------------------------------------------------
     // Index 0 and 1 are the two ranges. Array currents are the net currents
-    // into XP and XM for the key states plus, minus, zero_a and zero_b.
+    // into XP and XM for each CHOP level and the key states plus, minus,
+    // zero_a and zero_b.
     localparam int STATES = 4;
     localparam int POINTS = 64;
     localparam int STEPS  = 5;
@@ -27,8 +29,8 @@ module meeqsense_model (
     real ota_ugf   [2];
     real noise_a   [2];
     bit  have_range[2];
-    real array_p   [2][STATES];
-    real array_m   [2][STATES];
+    real array_p   [2][2][STATES];
+    real array_m   [2][2][STATES];
 
     // Tables as read: the control current of each ring against the
     // integrator output, and each ring's frequency against its current.
@@ -117,7 +119,7 @@ module meeqsense_model (
     endfunction
 
     task automatic read_parameters(input string path);
-        int    handle, count, line_number, range_index, state;
+        int    handle, count, line_number, range_index, chop_index, state;
         string line, key, name;
         real   a, b, c;
         int    seen_array [2];
@@ -151,13 +153,14 @@ module meeqsense_model (
                 else
                     noise_a[range_index] = a;
             end else if (key == "array") begin
-                if ($sscanf(line, "%s %d %s %f %f", key, range_index, name, a, b) != 5 ||
-                    range_index < 0 || range_index > 1 || state_index(name) < 0)
+                if ($sscanf(line, "%s %d %d %s %f %f", key, range_index, chop_index, name, a, b) != 6 ||
+                    range_index < 0 || range_index > 1 || chop_index < 0 || chop_index > 1 ||
+                    state_index(name) < 0)
                     $fatal(1, "meeqsense_model: %s line %0d is garbled", path, line_number);
                 state = state_index(name);
-                array_p[range_index][state] = a;
-                array_m[range_index][state] = b;
-                seen_array[range_index] |= 1 << state;
+                array_p[range_index][chop_index][state] = a;
+                array_m[range_index][chop_index][state] = b;
+                seen_array[range_index] |= 1 << (STATES * chop_index + state);
             end else if (key == "curve") begin
                 if ($sscanf(line, "%s %f %f %f", key, a, b, c) != 4)
                     $fatal(1, "meeqsense_model: %s line %0d is garbled", path, line_number);
@@ -174,8 +177,8 @@ module meeqsense_model (
         $fclose(handle);
 
         for (int k = 0; k < 2; k++)
-            have_range[k] = seen_array[k] == 15 && cint[k] > 0.0 && ota_gain[k] > 1.0 &&
-                            ota_ugf[k] > 0.0 && noise_a[k] >= 0.0;
+            have_range[k] = seen_array[k] == 2 ** (2 * STATES) - 1 && cint[k] > 0.0 &&
+                            ota_gain[k] > 1.0 && ota_ugf[k] > 0.0 && noise_a[k] >= 0.0;
         if (!have_range[0] && !have_range[1])
             $fatal(1, "meeqsense_model: %s holds no complete range", path);
         if (table_rows[CURVE_P] < 3 || table_rows[RING_P] < 3 || table_rows[RING_M] < 3)
@@ -194,6 +197,7 @@ module meeqsense_model (
     bit     outp, outm;
     bit     turn;
     int     key_state;
+    int     chop_state;
     bit     running;
 
     initial begin
@@ -230,14 +234,15 @@ module meeqsense_model (
     end
 
     task automatic clear();
-        level_p   = 1'b0;
-        level_m   = 1'b0;
-        outp      = 1'b0;
-        outm      = 1'b0;
-        turn      = 1'b0;
-        key_state = 2;
-        ideal_out = 0.0;
-        v_out     = 0.0;
+        level_p    = 1'b0;
+        level_m    = 1'b0;
+        outp       = 1'b0;
+        outm       = 1'b0;
+        turn       = 1'b0;
+        key_state  = 2;
+        chop_state = 0;
+        ideal_out  = 0.0;
+        v_out      = 0.0;
         d1 <= 1'b0;
         d0 <= 1'b0;
     endtask
@@ -259,7 +264,8 @@ module meeqsense_model (
         if (!have_range[r])
             $fatal(1, "meeqsense_model: RANGE = %0d, whose parameters were not given", r);
         if (integrating) begin
-            i_diff = (i_inp + array_p[r][key_state]) - (i_inm + array_m[r][key_state]);
+            i_diff = (i_inp + array_p[r][chop_state][key_state]) -
+                     (i_inm + array_m[r][chop_state][key_state]);
             if (noise_on)
                 i_diff += noise_a[r] * $sqrt(0.5 / span) * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
             ramp = -i_diff / cint[r];
@@ -286,6 +292,15 @@ module meeqsense_model (
             phase_m += (f_start_m + ring_m) * dt;
         end
     endtask
+
+    // ------------------------------------------------------------------------
+    // Chop state
+    // ------------------------------------------------------------------------
+    // CHOP turns just after a rising edge, so its level at the falling edge
+    // is the one the array holds over the period. An unknown CHOP counts as
+    // low.
+    always @(negedge clk)
+        chop_state = (chop === 1'b1) ? 1 : 0;
 
     // ------------------------------------------------------------------------
     // Converters, decode and keys

@@ -11,6 +11,7 @@ module model_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic range_sel;
+    logic chop = 1'b0;
     real  i_inp = 0.0;
     real  i_inm = 0.0;
     logic d1, d0;
@@ -23,6 +24,7 @@ module model_tb;
     string  codes_path;
     int     cycles, hirange, handle;
     real    idiff, amplitude, frequency;
+    bit     unchopped;
 
     initial begin
         if (!$value$plusargs("codes=%s", codes_path) || !$value$plusargs("cycles=%d", cycles) ||
@@ -34,6 +36,7 @@ module model_tb;
             amplitude = 0.0;
         if (!$value$plusargs("frequency=%f", frequency))
             frequency = 0.0;
+        unchopped = $test$plusargs("unchopped");
         range_sel = hirange[0];
         handle = $fopen(codes_path, "w");
         if (handle == 0)
@@ -58,6 +61,16 @@ module model_tb;
     initial #(RELEASE_NS) rst_n = 1'b1;
 
     int written = 0;
+    int edges   = 0;
+
+    // CHOP has the phase of the logic's generator. With edge 0 the first
+    // rising edge after release, the logic toggles CHOP at edges 24, 49, 74
+    // and so on, so it is high from edge 24 to edge 49.
+    always @(posedge clk)
+        if (rst_n) begin
+            edges++;
+            chop <= !unchopped && (edges / 25) % 2 == 1;
+        end
 
     always @(negedge clk) begin
         real t, value;

@@ -13,10 +13,10 @@ vdd       vdd      0        {vdd}
 * ----------------------------------------------------------------------------
 * Bias, as in the channel
 * ----------------------------------------------------------------------------
-iref      vdd      iref     2.5u
-rref      vdd      iref     500Meg
-cref      iref     0        1p
-xbias     vdd 0 iref vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_dacn ib_ncas pref ib_pcas bias
+iref      vdd      nref     2.5u
+rref      vdd      nref     500Meg
+cref      nref     0        1p
+xbias     vdd 0 ibias vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_ncas pref ib_pcas bias
 rl_icop   ib_icop  0        200k
 rl_icom   ib_icom  0        200k
 
@@ -33,8 +33,10 @@ vrange    rng_src  0        {@HIRANGE@*vdd}
 rrange    rng_src  range    1k
 vrst      rst_src  0        {vdd}
 rrst      rst_src  rst_n    1k
+vchop     chop_src 0        0
+rchop     chop_src chop     1k
 
-xarray    vdd 0 inp inm kap kam kbp kbm range pref ib_dacn ib_pcas ib_ncas dac_array
+xarray    vdd 0 inp inm kap kam kbp kbm range chop pref nref ib_pcas ib_ncas ibias dac_array
 xicm      vdd 0 inp inm vcm ib_icm pref icmfb
 xint      vdd 0 inp inm intp intm vcm ib_ota range rst_n integrator
 

@@ -7,12 +7,13 @@ module sinc3_decimator #(
     parameter int RATIO = 250,
     parameter int WIDTH = 25
 ) (
-    input  logic                    clk,
-    input  logic                    rst_n,
-    input  logic                    d1,
-    input  logic                    d0,
-    output logic signed [WIDTH-1:0] word,
-    output logic                    valid
+    input  logic                     clk,
+    input  logic                     rst_n,
+    input  logic                     d1,
+    input  logic                     d0,
+    output logic signed [WIDTH-1:0]  word,
+    output logic                     valid,
+    output logic [$clog2(RATIO)-1:0] count
 );
 
     // ------------------------------------------------------------------------
@@ -44,9 +45,9 @@ module sinc3_decimator #(
     // ------------------------------------------------------------------------
     // Decimation count
     // ------------------------------------------------------------------------
+    // The count is a port, because the chop generator takes its phase from it.
     localparam int COUNT_WIDTH = $clog2(RATIO);
-    logic [COUNT_WIDTH-1:0] count;
-    logic                   take;
+    logic take;
 
     assign take = (count == COUNT_WIDTH'(RATIO - 1));
 

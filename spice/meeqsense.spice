@@ -3,22 +3,24 @@
 * ============================================================================
 * Instantiates the leaf blocks and the integrator; it includes none of them,
 * so the netlister of each bench decides which views are simulated.
-.subckt meeqsense VDD VSS INP INM IREF CLK RST_N RANGE D1 D0
+.subckt meeqsense VDD VSS INP INM IREF CLK RST_N RANGE CHOP D1 D0
 
 * ----------------------------------------------------------------------------
 * Bias and reference
 * ----------------------------------------------------------------------------
-* The sunk output IB_DACP is the fixed part of the PMOS reference current,
-* and icmfb adds the correction on the same line.
-xbias  VDD VSS IREF vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_dacn ib_ncas
-+      pref ib_pcas bias
+* IREF enters the array's NMOS reference diode, and the bias block takes
+* its own 2.5 uA from the array at ibias. The sunk output IB_DACP is the
+* fixed part of the PMOS reference current, and icmfb adds the correction
+* on the same line.
+xbias  VDD VSS ibias vcm ib_ota ib_gm ib_icm ib_icop ib_icom ib_ncas pref
++      ib_pcas bias
 
 * ----------------------------------------------------------------------------
 * Input node: array, common-mode loop and integrator
 * ----------------------------------------------------------------------------
 * INP and INM are the integrator's virtual grounds XP and XM.
-xarray VDD VSS INP INM kap kam kbp kbm RANGE pref ib_dacn ib_pcas ib_ncas
-+      dac_array
+xarray VDD VSS INP INM kap kam kbp kbm RANGE CHOP pref IREF ib_pcas ib_ncas
++      ibias dac_array
 xicm   VDD VSS INP INM vcm ib_icm pref icmfb
 xint   VDD VSS INP INM intp intm vcm ib_ota RANGE RST_N integrator
 
@@ -58,5 +60,8 @@ cw_intm intm     VSS 20f
 * Bias lines from the bias block to each block, about 300 um each
 cw_vcm  vcm      VSS 60f
 cw_pref pref     VSS 40f
+cw_bias ibias    VSS 40f
+cw_iref IREF     VSS 40f
+cw_chop CHOP     VSS 40f
 cw_clk  clk_tree VSS 30f
 .ends meeqsense

@@ -10,6 +10,10 @@ namespace eval channel {
     variable first_edge   500e-9
     variable settle       40
     variable counted      400
+    # CHOP turns at every 25th rising edge after reset release, starting
+    # at edge 24, as the logic's generator does from the decimator's count
+    variable chop_half    25
+    variable chop_first   24
 }
 
 # A value that signoff passes to a command bench in its environment. A
@@ -50,6 +54,17 @@ proc channel::sample_times {} {
     return $times
 }
 
+# Source waveform of the CHOP pin: a flip-flop's output turning 0.5 ns
+# after the edges given by chop_first and chop_half, with 0.5 ns edges.
+proc channel::chop_source {} {
+    variable period
+    variable chop_half
+    variable chop_first
+    set delay [expr {[edge $chop_first] + 0.5e-9}]
+    set width [expr {$chop_half * $period - 0.5e-9}]
+    return [format "pulse(0 {vdd} %.6g 0.5n 0.5n %.6g %.6g)" $delay $width [expr {2 * $chop_half * $period}]]
+}
+
 proc channel::stop_time {} {
     variable settle
     variable counted
@@ -66,6 +81,7 @@ proc channel::stop_time {} {
 # of the currents into INP and INM (A).
 proc channel::simulate {dir name fields} {
     dict set fields stop [stop_time]
+    dict set fields chop [chop_source]
     dict set fields data $name.dat
     set deck [fill [file join [dict get $fields root] benches dc.sp] $fields]
     file delete -force [file join $dir $name.dat]
@@ -164,6 +180,36 @@ proc channel::charge_error_pc {codes full idiff} {
         set counted [expr {$counted + 2.0 * $code * $scale * $period}]
     }
     return [expr {($counted - $idiff * [llength $codes] * $period) * 1e12}]
+}
+
+# Error of the count by the charge balance, in % FS. The counted codes sum
+# to N Id / (2 IFS) less the change of the integrator state u across the
+# window, and u is minus the differential voltage across Cint (output less
+# input node, a side) in units of unit_v, the step of that voltage for one
+# code over one period.
+proc channel::count_error {table codes frac unit_v} {
+    variable settle
+    variable counted
+    if {![string is double -strict $unit_v] || $unit_v <= 0} {
+        error "code unit '$unit_v' V is not a positive number"
+    }
+    if {[llength $codes] != $counted} {
+        error "[llength $codes] codes where $counted were counted"
+    }
+    set time [dict get $table time]
+    set state {}
+    foreach at [list [edge $settle] [edge [expr {$settle + $counted}]]] {
+        set across 0.0
+        foreach {output input sign} {intp xp 1.0 intm xm -1.0} {
+            set across [expr {$across + $sign * ([meas::interpolate $time [dict get $table $output] $at] -
+                                                 [meas::interpolate $time [dict get $table $input] $at])}]
+        }
+        lappend state [expr {-$across / $unit_v}]
+    }
+    set sum 0
+    foreach code $codes { incr sum $code }
+    set mean [expr {($sum + [lindex $state 1] - [lindex $state 0]) / double($counted)}]
+    return [expr {100.0 * (2.0 * $mean - $frac)}]
 }
 
 # Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop, icom,

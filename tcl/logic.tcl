@@ -1,10 +1,11 @@
 # ============================================================================
-# logic.tcl   decimator testbench run and its figures
+# logic.tcl   digital top testbench run and its figures
 # ============================================================================
 package require Tcl 8.6
 
 namespace eval logic {
-    variable sources      {model/meeqsense_model.sv rtl/sinc3_decimator.sv benches/logic_tb.sv}
+    variable sources      {model/meeqsense_model.sv rtl/sinc3_decimator.sv rtl/chop_generator.sv
+                           rtl/meeqsense_logic.sv benches/logic_tb.sv}
     variable params       model/nominal.params
     variable top          logic_tb
     variable noise_seed   1

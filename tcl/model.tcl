@@ -45,13 +45,15 @@ proc model::log_values {log tag count} {
 # Block simulations
 # ----------------------------------------------------------------------------
 
-# Net currents into XP and XM for each key state, and Cint a side.
+# Net currents into XP and XM for each chop and key state, and Cint a side.
 proc model::array_currents {dir fields} {
     set deck [channel::fill [file join [dict get $fields root] model dac_currents.sp] $fields]
     set log [channel::ngspice $dir dac_currents $deck]
     set result {}
-    foreach state {plus minus zero_a zero_b} {
-        dict set result $state [log_values $log "state $state" 2]
+    foreach chop {0 1} {
+        foreach state {plus minus zero_a zero_b} {
+            dict set result array $chop $state [log_values $log "state $chop $state" 2]
+        }
     }
     dict set result cint [log_values $log cint 1]
     return $result
@@ -220,9 +222,11 @@ proc model::write_parameters {path ranges corner {origin "the block simulations 
         puts $handle [format "%-10s %d %.6e" ota_gain $r [dict get $parameters ota gain]]
         puts $handle [format "%-10s %d %.6e" ota_ugf $r [dict get $parameters ota ugf]]
         puts $handle [format "%-10s %d %.6e" noise $r [dict get $parameters noise density]]
-        foreach state {plus minus zero_a zero_b} {
-            lassign [dict get $parameters $state] ip im
-            puts $handle [format "%-10s %d %-7s %.9e %.9e" array $r $state $ip $im]
+        foreach chop {0 1} {
+            foreach state {plus minus zero_a zero_b} {
+                lassign [dict get $parameters array $chop $state] ip im
+                puts $handle [format "%-10s %d %d %-7s %.9e %.9e" array $r $chop $state $ip $im]
+            }
         }
     }
     set curve [dict get [lindex $ranges 0] curve]

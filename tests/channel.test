@@ -14,7 +14,7 @@ proc synthetic {pattern fp fm offp offm {xcm 0.0}} {
     set vcm 0.9
     set table [dict create]
     foreach name {time d1 d0 intp intm vcm_list icop icom xp xm} { set $name {} }
-    set steps [expr {int(88.45e-6 / 10e-9)}]
+    set steps [expr {int(88.55e-6 / 10e-9)}]
     for {set i 0} {$i <= $steps} {incr i} {
         set t [expr {$i * 10e-9}]
         set cycle [expr {int(floor(($t - 500e-9) / 200e-9))}]
@@ -129,5 +129,54 @@ test charge-range {a full scale of 10 uA counts four times the charge} -body {
 test charge-lengths {codes and full-scale lists must match} -body {
     channel::charge_error_pc {1 0} {2.5e-6} 2e-6
 } -returnCodes error -match glob -result {2 codes against 1 full-scale values}
+
+# ----------------------------------------------------------------------------
+# Charge balance and chop waveform
+# ----------------------------------------------------------------------------
+# One side's integrator output ramped by slope (V/s) over the whole run.
+proc ramped {table side slope} {
+    dict set table $side [lmap t [dict get $table time] v [dict get $table $side] {
+        expr {$v + $slope * $t}
+    }]
+    return $table
+}
+
+proc count_error {table frac unit_v} {
+    format %.2f [channel::count_error $table [channel::codes $table 1.8] $frac $unit_v]
+}
+
+test count-flat {a constant integrator state leaves the plain mean} -body {
+    count_error [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.6 0.1
+} -result 0.00
+
+test count-both-sides {0.4 V across the window is four codes of state, either side} -body {
+    set table [synthetic $plus 1.5e6 1.0e6 0.10 -0.25]
+    list [count_error [ramped $table intp [expr {0.4 / 80e-6}]] 0.6 0.1] \
+         [count_error [ramped $table intm [expr {0.4 / 80e-6}]] 0.6 0.1]
+} -result {-2.00 2.00}
+
+test count-unit {a code unit twice as large halves the correction} -body {
+    count_error [ramped [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] intp [expr {0.4 / 80e-6}]] 0.6 0.2
+} -result -1.00
+
+test count-input-node {a virtual ground that moves with its output leaves Cint's charge alone} -body {
+    set table [synthetic $plus 1.5e6 1.0e6 0.10 -0.25]
+    set table [ramped [ramped $table intp [expr {0.4 / 80e-6}]] xp [expr {0.4 / 80e-6}]]
+    count_error $table 0.6 0.1
+} -result 0.00
+
+test count-garbled-unit {a code unit that is no positive number fails} -body {
+    list [catch {count_error [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.6 abc} message] $message \
+         [catch {count_error [synthetic $plus 1.5e6 1.0e6 0.10 -0.25] 0.6 -0.1}]
+} -result {1 {code unit 'abc' V is not a positive number} 1}
+
+test count-short {fewer codes than the counted window fails} -body {
+    set table [synthetic $plus 1.5e6 1.0e6 0.10 -0.25]
+    channel::count_error $table [lrange [channel::codes $table 1.8] 1 end] 0.6 0.1
+} -returnCodes error -result {399 codes where 400 were counted}
+
+test chop-source {CHOP turns after edge 24, then every 25 periods} -body {
+    channel::chop_source
+} -result {pulse(0 {vdd} 5.3005e-06 0.5n 0.5n 4.9995e-06 1e-05)}
 
 cleanupTests

@@ -32,6 +32,10 @@ test figures-unfinished {a transcript without the end marker fails} -body {
     logic::figures [transcript logic_unfinished.txt]
 } -returnCodes error -result {the testbench did not reach 'logic_tb: end of run'}
 
+test figures-chop {CHOP lines are no figures, and CHOP errors count as mismatches} -body {
+    logic::figures [transcript logic_chop.txt]
+} -result {mismatches 34000 unknowns 0 words 266}
+
 test figures-twice {a figure printed twice fails} -body {
     logic::figures [transcript logic_twice.txt]
 } -returnCodes error -result {mismatches is printed twice}
@@ -54,5 +58,17 @@ test tool-missing {a simulator that is not installed fails} -body {
 test run-missing-source {a tree without the model fails before compiling} -body {
     logic::run [file join [temporaryDirectory] no_such_tree] [file join [temporaryDirectory] no_such_run]
 } -returnCodes error -result {model/meeqsense_model.sv is missing}
+
+test run-missing-chop {a tree without the chop generator fails before compiling} -setup {
+    set tree [makeDirectory no_chop_tree]
+    foreach name {model/meeqsense_model.sv rtl/sinc3_decimator.sv} {
+        file mkdir [file join $tree [file dirname $name]]
+        close [open [file join $tree $name] w]
+    }
+} -body {
+    logic::run $tree [file join [temporaryDirectory] no_chop_run]
+} -cleanup {
+    removeDirectory no_chop_tree
+} -returnCodes error -result {rtl/chop_generator.sv is missing}
 
 cleanupTests
