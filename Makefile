@@ -79,12 +79,12 @@ dc_mismatch: layout
 	$(SIGNOFF) sim benches/mismatch.toml offset --corner typical --samples 5 --at hirange=0 \
 	    --out build/runs/dc_mismatch_offset -j 1
 
-# Decimator bench against the model at its nominal parameters.
+# Digital top bench against the model at its nominal parameters.
 logic:
 	mkdir -p build/logic
 	SIGNOFF_DIR=build/logic $(TCLSH) benches/logic.tcl
 
-# Decimator through the stock OpenROAD flow, with the flow bench's figures.
+# Digital top through the stock OpenROAD flow, with the flow bench's figures.
 flow:
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(TCLSH) benches/flow.tcl
 

@@ -13,7 +13,9 @@ a fully differential two-stage Miller OTA. The second is the phase of two
 ring ICOs, each read by a frequency-to-digital converter of two kit
 flip-flops and an XOR gate. The feedback DAC is an array of keyed cascode
 mirrors that also sources an input offset current of three times the range,
-so that every current in the loop keeps one direction.
+so that every current in the loop keeps one direction. The offset and base
+units of the array are chopped: CHOP swaps each pair between the two inputs
+every 25 clocks, so their mismatch averages out of every decimated word.
 
 The mean code is Id / (2 IFS), with IFS = 2.5 uA or 10 uA chosen by RANGE,
 so full scale is a mean code of +/-0.5. Coulombs are counted by summing the
@@ -21,7 +23,8 @@ code. Offset and the match of the positive and negative paths therefore set
 the accuracy, and the array is built for matching.
 
 A sinc3 decimator by 250 in SystemVerilog turns the code into a 25-bit word
-at 20 kHz (section 3.8). A real-number SystemVerilog model of the modulator,
+at 20 kHz, and the same digital top generates CHOP from the decimator's
+count (section 3.8). A real-number SystemVerilog model of the modulator,
 built from block simulations at each corner, gives the records that are too
 long for the transistors, such as the SNDR, and is held to the transistors'
 mean code (section 3.7).
@@ -39,10 +42,13 @@ VDD     supply     1.62 to 1.98 V
 VSS     supply     ground
 INP     analog in  Input current, at the integrator's virtual ground (XP)
 INM     analog in  Input current, at the integrator's virtual ground (XM)
-IREF    analog in  2.5 uA reference current, sunk by the channel
+IREF    analog in  2.5 uA reference current, sunk by the array's NMOS
+                   reference diode
 CLK     in         5 MHz clock; rising edges sample the ICOs
 RST_N   in         Low resets the flip-flops and shorts the integrator
 RANGE   in         0 selects +/-2.5 uA, 1 selects +/-10 uA
+CHOP    in         Swaps the offset and base unit pairs between XP and XM;
+                   driven by the digital top, low holds the unchopped mode
 D1, D0  out        Code in two's complement: 01 is +1, 00 is 0, 11 is -1
 ======  =========  ==========================================================
 
@@ -56,14 +62,18 @@ included by the benches.
 3.1 Bias (``bias``)
 -------------------
 
-IREF enters an NMOS diode and is mirrored into seven cascoded PMOS sources
-(OTA, transconductor, input common-mode loop, both ICOs, the array's NMOS
-reference and its NMOS cascode bias) and two cascoded NMOS sinks (the array's
-PMOS reference and its PMOS cascode bias), each of 2.5 uA. The PMOS master is
-a wide-swing cascode. No bias depends on itself, so there is no zero-current
-state and no start-up circuit. VCM is a 200 kOhm plus 200 kOhm high_po
-divider, decoupled by 59 pF of lvt MOS capacitance so that it holds against
-the idle integrating capacitors.
+IREF enters the array's NMOS reference diode directly (section 3.3), so the
+full scale is set by one mirror stage. The bias block takes its own 2.5 uA
+from an uncascoded sub-unit of the array into its PMOS master, a wide-swing
+cascode, and mirrors it into six cascoded PMOS sources (OTA, transconductor,
+input common-mode loop, both ICOs and the array's NMOS cascode bias) and, by
+an uncascoded PMOS copy and an NMOS diode, into two cascoded NMOS sinks (the
+array's PMOS reference and its PMOS cascode bias), each of 2.5 uA. No copy
+that feeds a master or a cascode stack is cascoded, and the array's feed
+conducts while NCASB is still low, so there is no zero-current state and no
+start-up circuit (``startup``, section 5.2). VCM is a 50 kOhm plus 50 kOhm
+high_po divider, decoupled by 59 pF of lvt MOS capacitance so that it holds
+against the idle integrating capacitors.
 
 3.2 Integrator (``integrator``, ``ota``)
 ----------------------------------------
@@ -86,13 +96,33 @@ RST_N shorts each capacitor in use.
 -----------------------------------------------------------------
 
 The array holds six PMOS offset units (three a side), four NMOS base units
-and the steered NMOS units A and B. Every unit is four cascoded sub-units of
-2.5 uA that are always biased. Sub-unit 1 always feeds the unit output, and
-sub-units 2 to 4 share one pair of range switches that send them to the
-output in the +/-10 uA range and to a dump node shared by the parked PMOS and
-NMOS sub-units otherwise. The array therefore draws one current in both
-ranges, and a RANGE change moves no gate charge. The table gives the device
-sizes.
+and the steered NMOS units A and B, with the PMOS reference (one unit as a
+diode), the NMOS reference (one sub-unit as a diode, fed by IREF) and the
+bias block's feed (one uncascoded NMOS sub-unit). Every unit is four
+cascoded sub-units of 2.5 uA that are always biased. In each offset and base
+unit, sub-unit 1 feeds an input node in both ranges through a swap pair, and
+sub-units 2 to 4 share one steering stage of three switches (own side,
+other side, dump), so every sub-unit has exactly one switch in series. In
+the +/-2.5 uA range sub-units 2 to 4 go to a dump node shared by the parked
+PMOS and NMOS sub-units. The array therefore draws one current in both
+ranges, and a RANGE change moves no gate charge. Six kit cells decode RANGE
+and CHOP into the switch gates. The table lists where each unit goes.
+
+=====================  =========  =========  ===========================
+Unit                   CHOP low   CHOP high  Sub-units 2 to 4, RANGE low
+=====================  =========  =========  ===========================
+PP1, PP2, PP3 (PMOS)   XP         XM         dump
+PM1, PM2, PM3 (PMOS)   XM         XP         dump
+NP1, NP2 (NMOS)        XP         XM         dump
+NM1, NM2 (NMOS)        XM         XP         dump
+A, B (NMOS)            keyed      keyed      dump
+=====================  =========  =========  ===========================
+
+Pair k of each kind (PPk with PMk, NPk with NMk) changes sides together.
+Their nominal currents are equal, so a chop moves neither the signal nor the
+common mode, while their mismatch, and their flicker noise, turn into a
+square wave at 100 kHz that the decimator's nulls remove. The table gives
+the device sizes.
 
 ========================  ====================  ===================================
 Device                    Size (W/L, um)        Reason
@@ -101,6 +131,8 @@ PMOS sub-unit             pfet_01v8 20/15       300 um2, three times the matchin
 NMOS sub-unit             nfet_01v8 8/20        160 um2; NREF is outside the loop
 PMOS cascode, switches    pfet_01v8_lvt         the regular PMOS has no headroom
 NMOS switches and keys    nfet_01v8_lvt         gate drive with 0.8 V on the source
+Switches                  4/0.35 PMOS, 2/0.15   25 mV (PMOS) and 12 mV (NMOS) at
+                          NMOS                  2.5 uA and 1.62 V
 ========================  ====================  ===================================
 
 Units A and B are keyed by complementary full-swing keys. A code of +1
@@ -146,17 +178,22 @@ drives them with equal buffers on both phases.
 --------------------------------------------
 
 The array is drawn by a Magic Tcl script from the PDK's device generators,
-one generated device for every sub-unit, and measures 184 um by 280 um. The
-PMOS block (top) is a grid of 9 by 6 tiles in one n-well with an n-tap guard
-ring, and the NMOS block (bottom) a grid of 7 by 7 tiles in a p-tap guard
-ring. In each block the outer ring of tiles is dummies with gate, source and
-drain on their rail. Each active tile holds a mirror sub-unit with its
-cascode beside it. The range switches, keys, cascode bias diodes and the
-kit's range inverter are placed in a column east of the two blocks, where
-twelve vertical metal2 straps collect the unit nodes.
+one generated device for every sub-unit, and measures about 200 um by
+301 um. The PMOS block (top) is a grid of 9 by 6 tiles in one n-well with an
+n-tap guard ring, and the NMOS block (bottom) a grid of 7 by 7 tiles in a
+p-tap guard ring. In each block the outer ring of tiles is dummies with
+gate, source and drain on their rail. Each active tile holds a mirror
+sub-unit with its cascode beside it, and its cascode drain drops on metal2
+to the metal3 track of its node (13 tracks over every row). The bias
+block's feed sub-unit takes the middle tile of the NMOS block's bottom dummy
+row, on the block's axis, with its drain straight to the IBIAS pin. The
+steering switches, keys, cascode bias diodes and the six decode cells are
+placed in a column east of the two blocks, where 16 vertical metal2 straps a
+block collect the unit nodes and 13 more carry the gate lines. Tap strips
+west of the switch column keep every switch within 15 um of a tap.
 
 The table gives the tile pattern, bottom row first, without the dummy ring.
-A star marks sub-unit 1, which feeds its output in both ranges.
+A star marks sub-unit 1, which feeds an input node in both ranges.
 
 =====  =====================================================
 Block  Rows of active tiles
@@ -181,12 +218,13 @@ the rotation in any case. A common centroid cancels linear gradients of
 oxide thickness and doping, which the PDK's mismatch model does not contain,
 so its worth does not show in the offset figure of section 5.
 
-XP and XM each have a full-width metal3 track over every row of mirrors, and
-every cascode drain drops on metal2 to the bottom of the track band, so every
-drop has the same length whichever track it lands on. In the extraction, XP
-and XM carry 406.1 fF each and couple to each other by 20.2 fF. The key nodes
-``unit_a`` and ``unit_b``, which switch every clock, run on the outer tracks
-and couple to XP and XM by 3 to 4.5 fF.
+Every cascode drain drops on metal2 to the bottom of the track band, so every
+drop has the same length whichever track it lands on. No cascode drains to
+XP or XM any more, so those two run only in the switch column and carry
+116.8 fF and 122.5 fF of wiring in the extraction (against 406 fF before the
+chop switches), with 38.0 fF between them. The key nodes ``unit_a`` and
+``unit_b``, which switch every clock, couple to XP and XM by 3.3 to 5.8 fF,
+and CHOP and its inverse by 0.7 to 0.8 fF each, in opposite senses.
 
 .. image:: dac_array.png
    :width: 60%
@@ -197,8 +235,8 @@ The picture is drawn from the built GDS by ``layout/plot.py``.
 ----------------------------------------------------
 
 The model is a SystemVerilog module with the channel's pins (``clk``,
-``rst_n``, ``range_sel``, the input currents ``i_inp`` and ``i_inm`` as
-reals, ``d1``, ``d0``). Every figure it takes comes from a block
+``rst_n``, ``range_sel``, ``chop``, the input currents ``i_inp`` and
+``i_inm`` as reals, ``d1``, ``d0``). Every figure it takes comes from a block
 simulation of the same corner, run by the bench itself through the corner's
 models and the run's own netlists. The model is never fitted to a channel
 run. Its parameters are written to a plain text file in the run folder
@@ -223,8 +261,9 @@ Converters             1 when the ring's level at a rising edge differs     none
                        from that at the edge before
 Decode and keys        D0 = OUTP xor OUTM, D1 = (not OUTP) and OUTM, T      none (logic)
                        toggled after every zero, A on XP while T is low
-Array                  Net currents into XP and XM in the four key          ``model/dac_currents.sp``, four
-                       states, offset and mismatch included                 operating points
+Array                  Net currents into XP and XM in the four key          ``model/dac_currents.sp``, eight
+                       states and both CHOP levels, offset and mismatch     operating points
+                       included; CHOP read at the falling clock edge
 Noise                  White Id noise of the in-band density, seeded        ``model/noise.sp``, ``.noise``
 =====================  ===================================================  ===============================
 
@@ -247,16 +286,20 @@ array at the virtual ground, the OTA's slewing and its second pole,
 metastability of the converters, flicker noise as a spectrum (only its
 in-band power), the rings' phase noise, and supply and substrate coupling.
 
-3.8 Decimator (``rtl/sinc3_decimator.sv``)
-------------------------------------------
+3.8 Digital top (``rtl/meeqsense_logic.sv``)
+--------------------------------------------
 
-The decimator is a sinc3 filter by 250 in synthesisable SystemVerilog, built
+The digital top holds the decimator (``rtl/sinc3_decimator.sv``) and the chop
+generator (``rtl/chop_generator.sv``). The decimator is a sinc3 filter by 250 in synthesisable SystemVerilog, built
 as three integrators at the clock rate and three combs at the output rate. It
 takes D1 and D0 on the rising edge of the channel's clock and gives a 25-bit
 signed word at 20 kHz. One code unit of mean gives 250^3 = 15 625 000 LSB, so
 full scale (a mean code of 0.5) is 7 812 500 LSB and the word holds every
 mean code up to 1.07 in size, more than any code stream reaches. The sums wrap
-modulo 2^25, and the combs undo the wrap. Its ports are listed below.
+modulo 2^25, and the combs undo the wrap. The chop generator is one
+register that toggles when the decimator's count (0 to 249) reaches 24, 49,
+..., 249, so CHOP has a period of 50 clocks and every word spans five whole
+chop periods at the same phase. The top's ports are listed below.
 
 ======  =========  =====  =========================================================
 Port    Direction  Width  Function
@@ -267,6 +310,7 @@ d1      in         1      Channel pin D1; a high level is a code of -1
 d0      in         1      Channel pin D0; high with D1 low is a code of +1
 word    out        25     Filtered code, signed, 250^3 LSB a code unit
 valid   out        1      High for one clock when a new word is out
+chop    out        1      Channel pin CHOP; low out of reset
 ======  =========  =====  =========================================================
 
 The timing is fixed by the register chain. Count as edge 0 the first rising
@@ -275,7 +319,10 @@ high valid are registered at edge 250 m - 1, so a host register on the same
 clock takes them at edge 250 m. Word m equals the sum over k of
 h[k] x[250 m - 4 - k], where h is the 748-tap sinc3 kernel (three rectangles
 of 250 convolved) and x is zero before x[0]. The first two words after reset
-are partial sums of the kernel.
+are partial sums of the kernel. CHOP rises at edge 24 and turns at every
+25th edge after it, so it falls at edge 250 m - 1 together with valid. The
+channel decks drive CHOP with the same phase from a source 0.5 ns after
+those edges, and the model's testbench from its own count of edges.
 
 4. Simulation settings
 ======================

@@ -110,7 +110,9 @@ tolerance check of the remaining setting.
 Each block bench stands in for the blocks around its device under test. The
 table compares those stand-ins with what ``spice/meeqsense.spice`` connects
 to the same pins. It was made by reading each bench deck beside the top
-level after the fix of section 1.4, and must be redone when either changes.
+level after the fix of section 1.4, made again after the gain path and
+chopping were added (sections 3.10 and 3.11), and must be redone when either
+changes.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +127,38 @@ level after the fix of section 1.4, and must be redone when either changes.
      - 2.5 uA plus the loop's nominal 7.5 uA, each with 20 MOhm
      - ``IB_DACP`` (2.5 uA, cascoded sink) plus the ``icmfb`` output. Agrees
        since section 1.4.
+   * - ``offset``, ``ratio``, ``gain``
+     - NREF
+     - 2.5 uA with 20 MOhm (500 MOhm in ``gain``)
+     - The IREF pin, a cascoded 2.5 uA source. Agrees.
    * - ``offset``, ``ratio``
-     - NREF, PCASB, NCASB
+     - PCASB, NCASB
      - 2.5 uA each with 20 MOhm
-     - ``IB_DACN``, ``IB_PCAS`` and ``IB_NCAS``, cascoded 2.5 uA outputs of
-       ``bias``. Agrees.
+     - ``IB_PCAS`` and ``IB_NCAS``, cascoded 2.5 uA outputs of ``bias``.
+       Agrees.
+   * - ``offset``, ``ratio``
+     - IBIAS
+     - An lvt PMOS diode of 4/4 to VDD
+     - The master of ``bias``, the same device with a cascode. Agrees in
+       level; the feed's current does not reach XP or XM.
+   * - ``offset``, ``ratio``, ``gain``
+     - CHOP
+     - A rail level through 1 kOhm
+     - The logic's CHOP register, a kit flip-flop. Agrees in level.
+   * - ``gain``, ``startup``
+     - Bias block
+     - The real ``bias``, fed by the array; ``icmfb`` stood in for by 7.5 uA
+       in ``gain`` and real in ``startup``; the other outputs on 200 kOhm
+     - Same blocks. Agrees.
+   * - ``startup``
+     - IREF
+     - An lvt PMOS mirror on the ramped supply, fed by an ideal 2.5 uA
+     - The charger's reference output, which cannot drive its pin above
+       VDD. Agrees.
+   * - ``ota_loop``, ``model/ico_curve.sp``
+     - IBIAS
+     - An nfet_01v8 8/20 mirrored from an ideal 2.5 uA (section 3.11)
+     - The array's uncascoded feed sub-unit, the same device. Agrees.
    * - ``offset``, ``ratio``
      - XP, XM
      - VDD/2 through 100 Ohm
@@ -181,9 +210,10 @@ level after the fix of section 1.4, and must be redone when either changes.
      - A kit inverter, and in ``ico_span`` a ``dfrtp_1`` behind it
      - The converter's kit inverter and two flip-flops. Agrees.
    * - ``power``, ``dc``
-     - IREF, INP, INM, CLK, D1, D0
+     - IREF, INP, INM, CLK, CHOP, D1, D0
      - 2.5 uA with 500 MOhm; 100 MOhm and 2 pF a side; the clock through a
-       ``clkbuf_4`` and 50 Ohm; a ``dfrtp_1`` on each output
+       ``clkbuf_4`` and 50 Ohm; CHOP turning 0.5 ns after its clock edges
+       with 0.5 ns edges, through 1 kOhm; a ``dfrtp_1`` on each output
      - Pins of the whole channel, loaded as the decimator's input register
        loads them. Agrees.
 
@@ -327,6 +357,53 @@ about -13 mV with both driven. The conversion is unaffected. Holding such an
 input within 50 mV would take about three times the loop's transconductance
 and would move its crossover, now 110 to 200 kHz, by as much. That was not
 tried, and the case stays listed in ``signoff/pending``.
+
+3.10 Full scale set by the bias chain
+-------------------------------------
+
+IREF reached the array's NMOS reference through the bias block, an NMOS
+copy (2/8) into the PMOS master and a PMOS copy (lvt 4/4) into NREF. Those
+devices are small beside the 160 um2 array sub-units, and thirty samples of
+the ``gain`` deck at typical gave a full-scale sigma of 2.73% (circuit of
+commit 480dea1, schematic). IREF now enters the NREF diode in the array, so
+the full scale is one mirror stage inside the NMOS common centroid, and the
+bias block takes its own 2.5 uA from an extra uncascoded sub-unit of the
+array (XnfM1). The same deck gives 0.31% on the schematic and 0.34% on the
+extracted array (``signoff sim ... gain --corner typical``).
+
+3.11 Ideal sink on the PMOS master
+----------------------------------
+
+With the array's bias feed stood in for by an ideal 2.5 uA sink with
+500 Mohm, the operating point of ``model/ico_curve.sp`` at slow_cold put
+IBIAS at -33 V, the copies gave 1.9 uA instead of 2.5 uA, and the ring ran
+at 0.93 MHz instead of 1.17 MHz, so the model's ring curve had too few
+edges in its windows and ``dc`` stopped. The master's gate and the cascode
+stack then sit on a branch that no transistor sink can reach. The decks
+that stand in for the feed (``ota_loop``, ``model/ico_curve.sp``) now use
+a copy of the sub-unit, an nfet_01v8 8/20 mirrored from an ideal 2.5 uA,
+and the benches that hold the array load IBIAS with a copy of the master
+diode.
+
+3.12 Slow start on the VCM divider
+----------------------------------
+
+The first ``startup`` run (2 us VDD ramp, IREF on, every node at zero,
+schematic) settled in 26.7 us at typical, 26.2 us at slow_cold and 25.6 us
+at fast_hot, against the 20 us row. The units were up within about 12 us,
+but VCM, a 200 kOhm plus 200 kOhm divider with 59 pF of decoupling, took
+6 us a time constant to follow the supply, and the input common-mode loop
+held the PMOS units short of their current while XP and XM sat above it.
+The parked PMOS sub-units then fed the dump node too little, so it sat near
+0.2 V with the parked NMOS sub-units in triode and drifted up over 15 us,
+and the NMOS reference line moved by about 1.5 mV with it. Holding dump at
+0.9 V in a copy of the array settled every current by 12 us, and so did
+cutting the decoupling to 12 pF. The divider is now 50 kOhm plus 50 kOhm,
+which settles VCM in about 7 us and costs 14 uA more at 1.8 V, and the
+decoupling is kept for the CMFB loop (section 2.3). ``startup`` then gave
+14.5 us at typical, 17.4 us at slow_cold and 14.6 us at fast_hot on the
+schematic.
+
 
 4. Quantizer path
 =================

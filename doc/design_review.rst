@@ -210,3 +210,124 @@ the test or run that now covers it.
        it, and its build remakes the GDS.
      - The ``[[fault]]`` entry of ``signoff/meeqsense.toml`` in every
        ``signoff run``.
+
+
+3. Findings on the gain path, chopping, trim and calibration
+============================================================
+
+The plan's later work (gain path, chopping of the input mirrors, offset
+trim and gain calibration) was read before design by one reviewer with no
+part in it, against the requirements, the plan and the landed circuit. The
+reviewer worked cases by hand and checked the sinc3 block weights and the
+``dc`` window sums numerically, but simulated no circuit. R7 was found
+earlier by a 30-sample run of the DAC's full-scale step. The plan was fixed
+as each row says, and no requirement was eased. The trim DAC and the
+calibration mode are not built yet, so the rows N1, N2, N3 and N7 name the
+runs that will cover them, and ``signoff/pending`` lists both parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7
+     - IREF reached the array's NMOS reference through two small mirror pairs
+       in ``bias`` (nfet_01v8 2/8 and pfet_01v8_lvt 4/4). Thirty samples of
+       the DAC's full-scale step at typical (the ``gain`` deck, ported to
+       the circuit of commit 480dea1, schematic array) gave a gain sigma of
+       2.73% (-3.3% to +7.0%), so the full scale of the count moved by
+       several percent between chips.
+     - serious
+     - IREF enters the array's NREF diode directly, so one mirror stage
+       inside the NMOS common centroid sets the full scale. ``bias`` takes
+       its own 2.5 uA from one more NMOS sub-unit of the array, and every
+       other bias is made as before.
+     - ``gain`` (``gain_pct``, 30 samples at typical), judged by the
+       project's rows ``gain_sigma`` (schematic array) and
+       ``array_gain_sigma`` (extracted array), at most 0.4%.
+   * - N1
+     - A calibration current on alternate decimated words: a sinc3 word
+       spans three 250-cycle blocks weighted 1/6, 2/3 and 1/6, so the
+       difference of the words reads -1/3 of the step, and the gain
+       coefficient is wrong by three times or in sign.
+     - serious
+     - Each calibration state is held for four words, the first two after
+       every change are dropped, and pairs run on, off, off, on.
+     - Not built. The logic bench will check a calibration step against the
+       direct 748-tap convolution, and ``cal`` will run at every corner.
+   * - N2
+     - A trim code found unchopped and applied as a fixed current with
+       chopping on: the chopped mismatch averages out but the trim current
+       stays, so the chopped offset is minus the raw offset.
+     - serious
+     - The trim sign is XOR-ed with CHOP, so the trim current swaps sides
+       with the unit pairs.
+     - Not built. ``trim`` will print the offset after trim unchopped and
+       chopped over 30 samples.
+   * - N3
+     - A calibration current of +50% FS with an input of the same sign runs
+       the loop into its clamp, so the step reads 26% instead of 50% and the
+       coefficient is off 1.9 times. In the +/-2.5 uA range 50% FS is half a
+       sub-unit, not a whole device.
+     - serious
+     - The calibration sign is opposite to the sign of the last word and held
+       through the calibration, and the current is a matched split of array
+       devices.
+     - Not built. ``cal`` with inputs of +60% and -60% FS at every corner,
+       and the model's calibrated gain at +/-95% FS.
+   * - N4
+     - A chop period of 250 clocks against the ``dc`` window (two boxcars of
+       200 and 201 cycles) leaves up to 6.1% of the chopped offset in
+       ``err_pct``, and a 20 kHz chop tone sits on the edge of a 20 kHz
+       band. The 400-cycle figure itself scatters by +/-0.5% FS with
+       rounding alone, more than any chopped offset.
+     - serious
+     - CHOP toggles every 25 clocks (100 kHz), a period that divides 200 and
+       250. Chopping is judged by ``offset`` in both chop states, and
+       ``dc`` prints ``count_err_pct``, the count corrected by the change of
+       the integrator state across the window.
+     - ``offset_chopped_sigma`` and ``array_offset_chopped_sigma`` (at most
+       0.1% FS, 30 samples) in every ``signoff run``; ``make dc_mismatch``,
+       chopped, five seeds, both ranges, judged on ``count_err_pct``
+       against +/-1% FS (datasheet, section 5.7). The logic bench checks
+       CHOP's period and its phase against every word boundary.
+   * - N5
+     - With chopping alone the stretch SNDR stays out of reach: the
+       noiseless model gives 74.5 dB at slow_cold, and the array's white
+       noise alone limits the figure to about 72.5 dB.
+     - serious
+     - A more linear quantizer path (noiseless at least 80 dB at every
+       corner) and a white floor of at most 2.0 pA/rtHz, with the flicker
+       chopped.
+     - Not built beyond chopping. ``sndr`` prints ``sndr_db`` at every
+       corner; the stretch row ``model_sndr_stretch`` stays listed in
+       ``signoff/pending``.
+   * - N6
+     - The NREF diode is cascoded by NCASB, which is made in ``bias``. Fed
+       from a sub-unit that NCASB also cascodes, the gain path would allow a
+       state with no current anywhere while IREF is on.
+     - serious
+     - The sub-unit that feeds ``bias`` has no cascode, so it conducts while
+       NCASB is low.
+     - ``startup``: VDD ramped from 0 in 2 us with IREF on and every node at
+       zero, judged by the project's row ``startup`` (at most 20 us) at
+       every corner.
+   * - N7
+     - A trim range of +/-3% FS with a step of at most 0.05% FS in 7 bits
+       left a step tolerance of -4.8% on a current divided about 2000 times,
+       and the top code was only 3.8 sigma of the offset.
+     - minor
+     - Nominal step 0.075% FS and range +/-4.7% FS; a step within 20% leaves
+       at most 0.045% FS after trim.
+     - Not built. ``trim_dnl`` at every corner.
+   * - N8
+     - The plan said that the swap of sub-unit 1 adds no switch in series; it
+       adds one.
+     - minor
+     - Every sub-unit has exactly one switch in series, about 25 mV at
+       2.5 uA.
+     - ``dc`` at slow_cold in both ranges (``dc_error``) and ``offset``.

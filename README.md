@@ -9,7 +9,10 @@ differential Miller OTA, and the second is the phase of two ring ICOs read by
 frequency-to-digital converters. A keyed cascode-mirror DAC closes the loop
 and sources an input offset current of three times the range. Coulombs are
 counted by summing the code, so offset and the match of the positive and
-negative paths matter most.
+negative paths matter most. IREF sets the full scale through one mirror
+stage inside the array, and the array's input mirrors are chopped at
+100 kHz by a CHOP pin that the digital top drives from the decimator's
+count.
 
 ```
  INP ->-+---------------+        +-----+   +-----+   +-----+   +-----+   OUTP
@@ -100,17 +103,18 @@ the +/-2.5 uA range, on transistors and as the real-number model built from
 block simulations of the same corner. It prints the transistors' mean code
 (`mean_code`), their error (`err_pct`, in % of full scale), the model's mean
 code less the transistors' (`agree_pct`, in % of full scale) and the input
-common mode against VCM (`xcm_mv`):
+common mode against VCM (`xcm_mv`), with `count_err_pct`, the error of the
+count corrected by the change of the integrator state across the window:
 
     bash .ci/setup && make demo
 
 The recorded runs outside CI each have a target: `make range_toggle` (RANGE
 changed at cycle 200), `make crossings` (block benches at the corner
 crossings), `make overload` (+/-95% FS at slow_cold), `make dc_mismatch`
-(five mismatch samples of `dc`), `make channel_cases` (one input driven,
+(five mismatch samples of `dc` in both ranges, chopped), `make channel_cases` (one input driven,
 inputs near full scale, recovery from overload) and `make ota_compare` (the
 model's SNDR at slow_cold with an ideal OTA and with the measured one).
-`make logic` and `make flow` run the decimator's bench and its OpenROAD flow
+`make logic` and `make flow` run the digital top's bench and its OpenROAD flow
 into `build/`, `make model_nominal` rebuilds `model/nominal.params` from the
 typical corner, and `make plots` draws the datasheet's figures from the last
 `signoff run` (it needs Debian's `python3-matplotlib`).
@@ -121,8 +125,8 @@ typical corner, and `make plots` draws the datasheet's figures from the last
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `meeqsense.spice` |
 | `model/` | Real-number SystemVerilog model, its testbench, the decks of its block simulations and its nominal parameters |
-| `rtl/` | sinc3 decimator |
-| `flow/` | The decimator's OpenROAD flow settings and timing scripts |
+| `rtl/` | Digital top: sinc3 decimator and chop generator |
+| `flow/` | The digital top's OpenROAD flow settings and timing scripts |
 | `layout/` | Magic Tcl script of the DAC and offset array, and the script of its picture |
 | `benches/` | ngspice decks, the Tcl command benches, and the configurations of the recorded runs |
 | `tcl/` | Measurement procedures of the command benches |
