@@ -26,9 +26,9 @@ corners=(
 # ----------------------------------------------------------------------------
 # One signoff sim call a line, each in its own folder
 # ----------------------------------------------------------------------------
-# signoff refuses --samples 1, so offset runs without mismatch, and
-# --samples 0 also drops the row that sets its range, so hirange is given on
-# the command line. power runs in both ranges.
+# signoff refuses --samples 1, so offset and gain run without mismatch, and
+# --samples 0 also drops the row that sets their range, so hirange is given
+# on the command line. power runs in both ranges.
 run_one() {
     local condition=$1 bench=$2
     shift 2
@@ -60,6 +60,8 @@ export config out
             echo "$condition $bench $arguments"
         done
         echo "$condition offset $arguments --samples 0 --at hirange=0"
+        echo "$condition gain $arguments --samples 0 --at hirange=0"
+        echo "$condition startup $arguments"
     done
     for line in "${corners[@]}"; do
         read -r condition arguments <<<"$line"
