@@ -359,107 +359,136 @@ figure itself (design notes, section 1.7) and not in the tolerance.
 Each table names the netlist and the run that made it. "Extracted" means the
 array as extracted from its drawn layout (capacitance only) with every other
 block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
-"Schematic" means every block as its schematic, from ``signoff sim
-signoff/meeqsense.toml dc offset --schematic`` at commit d603a12; the
-array's schematic no longer carries estimated wire loads. "Model" means the
-real-number model of section 3.7, built from block simulations of the same
-corner (array extracted, every other block schematic). "CI run" is
-``.ci/run`` on a clean clone of the project. The transistor figures of
-sections 5.1 to 5.3 came out the same, to the last digit printed, in the CI
-runs at commits d603a12 (two cores), c5933a2 (eight cores), e5b88ca (eight
-cores) and d4291d3 (six cores). The figures of the model and the decimator
-come from the CI run at commit d4291d3, and ``agree_pct`` was the same in the
-run at commit e5b88ca.
+"Schematic" means every block as its schematic, from ``signoff sim ...
+--schematic``; the array's schematic no longer carries estimated wire loads.
+"Model" means the real-number model of section 3.7, built from block
+simulations of the same corner (array extracted, every other block
+schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
+figures of sections 5.1, 5.2, 5.6, 5.8 and 5.9 come from the CI run at
+commit 4c1f2f9, whose circuits are those of the gain path and the chopped
+array; older runs are named where they are still quoted.
 
 5.1 DC transfer
 ---------------
 
-The table lists the ``dc`` figures. The channel starts from reset, runs 40
-cycles, and averages 400 counted cycles with the triangular window.
-``err_pct`` is 100 (2 mean - frac), held to +/-2% FS at typical and +/-4% FS
-at every corner. ``swing_v`` is the peak integrator swing a side, against
-+/-0.35 V of OTA swing, ``xcm_mv`` the mean input common mode less VCM, held
-to +/-50 mV by the project's row ``input_common_mode``, and ``fico`` the
-highest ICO frequency seen. The extracted column and the last three columns
-come from the CI run, and the schematic column from the schematic run.
+The table lists the ``dc`` figures of the CI run at commit 4c1f2f9, with the
+array extracted. The channel starts from reset, runs 40 cycles, and counts
+400 cycles with CHOP toggling every 25 clocks, as the product runs.
+``err_pct`` is 100 (2 mean - frac) with the triangular window of the plan,
+held to +/-2% FS at typical and +/-4% FS at every corner. ``count_err`` is
+``count_err_pct``, the plain sum of the counted codes corrected by the change
+of the integrator state across the window (the charge balance), with the
+integrator state read from the voltage across Cint and the code unit of that
+corner taken from the array's full-scale step and Cint. ``swing_v`` is the
+peak integrator swing a side, against +/-0.35 V of OTA swing, ``xcm_mv`` the
+mean input common mode less VCM, held to +/-50 mV by the project's row
+``input_common_mode``, and ``fico`` the highest ICO frequency seen.
 
 =========  =====  =====  =========  =========  =======  =======  =====  =========
-Corner     frac   RANGE  err_pct    err_pct    swing_v  xcm_mv   fico   agree_pct
-                         extracted  schematic  V        mV       MHz    model
+Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct
+                         % FS       % FS       V        mV       MHz    model
 =========  =====  =====  =========  =========  =======  =======  =====  =========
-typical    +0.6   0      -0.42      -0.76      0.107    -12.8    1.76   +0.16
-typical    -0.6   0      +0.82      +0.39      0.157    -12.8    1.91   -0.55
-typical    +0.0   0      -0.09      +0.06      0.067    -12.8    1.44   +0.09
-typical    +0.6   1      -0.21      -0.21      0.137    -12.2    1.80   -0.05
-typical    -0.6   1      +0.29      +0.19      0.132    -12.2    1.78   -0.03
-typical    +0.0   1      +0.07      -0.06      0.073    -12.2    1.44   -0.07
-slow_cold  +0.6   0      +0.10      +0.16      0.101    -26.9    1.63   +0.11
-slow_cold  -0.6   0      +0.48      -0.13      0.106    -26.9    1.65   -0.69
-slow_cold  +0.0   0      +0.42      -0.24      0.056    -26.9    1.30   -0.42
-slow_cold  +0.6   1      -0.03      -0.22      0.110    -26.3    1.68   +0.24
-slow_cold  -0.6   1      -0.26      -0.30      0.118    -26.3    1.65   +0.05
-slow_cold  +0.0   1      -0.13      -0.37      0.071    -26.3    1.33   +0.13
-fast_hot   +0.6   0      -0.82      -0.52      0.138    -9.2     1.89   +0.14
-fast_hot   -0.6   0      +0.94      +0.96      0.135    -9.2     1.93   -0.26
-fast_hot   +0.0   0      +0.04      +0.21      0.081    -9.2     1.62   -0.04
-fast_hot   +0.6   1      -0.52      -0.66      0.156    -8.6     1.87   -0.16
-fast_hot   -0.6   1      +0.79      +0.60      0.140    -8.6     1.88   -0.11
-fast_hot   +0.0   1      +0.00      -0.00      0.120    -8.6     1.84   +0.00
+typical    +0.6   0      -0.45      -0.37      0.116    +4.6     1.79   +0.40
+typical    -0.6   0      +0.18      +0.41      0.114    +4.6     1.78   -0.12
+typical    +0.0   0      -0.19      -0.22      0.069    +4.6     1.42   +0.19
+typical    +0.6   1      -0.19      -0.22      0.126    +5.3     1.82   +0.14
+typical    -0.6   1      +0.07      +0.07      0.122    +5.3     1.75   -0.02
+typical    +0.0   1      -0.21      -0.18      0.081    +5.3     1.46   +0.21
+slow_cold  +0.6   0      -0.32      -0.45      0.102    -15.0    1.67   +0.28
+slow_cold  -0.6   0      +0.17      +0.17      0.104    -15.0    1.71   -0.13
+slow_cold  +0.0   0      -0.16      -0.34      0.064    -15.0    1.38   +0.16
+slow_cold  +0.6   1      -0.36      -0.17      0.124    -14.5    1.68   +0.32
+slow_cold  -0.6   1      +0.05      +0.05      0.119    -14.5    1.68   -0.01
+slow_cold  +0.0   1      +0.56      +0.64      0.091    -14.5    1.38   -0.56
+fast_hot   +0.6   0      -0.40      -0.37      0.130    +13.3    1.87   +0.33
+fast_hot   -0.6   0      +0.12      +0.10      0.125    +13.3    1.86   -0.05
+fast_hot   +0.0   0      -0.19      -0.03      0.085    +13.3    1.60   +0.19
+fast_hot   +0.6   1      -0.45      -0.43      0.223    +14.0    2.08   +0.38
+fast_hot   -0.6   1      +0.12      +0.32      0.186    +14.0    2.08   -0.06
+fast_hot   +0.0   1      -0.08      -0.05      0.088    +14.0    1.60   +0.08
 =========  =====  =====  =========  =========  =======  =======  =====  =========
 
-Every point meets its rows in both netlists. The extracted array moves
-``err_pct`` by up to 0.66% FS (slow_cold, zero input, +/-2.5 uA range),
-which is within the scatter of a single 400-cycle figure (design notes, section 1.7),
-and moves ``xcm_mv`` by less than 0.1 mV.
+Every point meets its rows. The DC figures of the schematic were not rerun
+since the gain path and chopping were added. ``count_err_pct`` carries no
+quantization residue, and at +/-60% FS it shows the loop's own gain error of
+-0.2% to -0.45%, which the later gain calibration is meant to remove. At
+zero input it lies between -0.34% and +0.64% FS (slow_cold, +/-10 uA
+range), against an offset of the nominal array below 0.001% FS, so about
+one code in 400 cycles comes from the channel's dynamics at zero input
+(key and chop edges, the converters); its cause was not traced.
 
 ``agree_pct`` is the model's mean code less the transistors', in % FS, held
 to +/-1% FS by ``model_agreement`` at -60%, 0 and +60% FS. ``dc`` builds the
 model at its own corner and input from the block simulations of section 3.7
-and runs it without noise, from reset, for 40 cycles and then 20 000 counted
-cycles with the same triangular window. The model's long record keeps its
-own quantization residue below 0.01% FS, so ``agree_pct`` carries the scatter
-of the 400-cycle transistor figure and whatever the model leaves out. It
-lies within -0.69 to +0.24% FS. The model shares the part of the transistors'
-gain error that comes from the DAC unit (2.511 uA at typical, 2.491 uA at
-slow_cold and 2.528 uA at fast_hot in the +/-2.5 uA range, against the
-2.5 uA of the input's full scale). The figure below plots both errors.
+and runs it without noise, chopped in step with the transistors, from reset,
+for 40 cycles and then 20 000 counted cycles with the same triangular
+window. The model's long record keeps its own quantization residue below
+0.01% FS, so ``agree_pct`` carries the scatter of the 400-cycle transistor
+figure and whatever the model leaves out. It lies within -0.56 to +0.40% FS.
+The figure below plots both errors.
 
 .. image:: dc_transfer.png
    :width: 90%
 
 The figure is drawn by ``doc/plots/dc_transfer.py`` from the ``dc`` runs of
-the CI run at commit d4291d3 (``make plots``).
+the CI run at commit 4c1f2f9 (``make plots``).
 
 5.2 Block rows
 --------------
 
 The locked rows on the blocks are listed below with their worst value over
-the three corners (and both ranges where the row has them), from the CI run.
-Every bench that contains the array simulated it extracted.
+the three corners (and both ranges where the row has them), from the CI run
+at commit 4c1f2f9. Every bench that contains the array simulated it
+extracted, and every other block as its schematic.
 
 ==================================  ===============  ==================  ==========================
 Row                                 Limit            Result              Bench
 ==================================  ===============  ==================  ==========================
-Supply power, +/-10 uA range        at most 1 mW     0.554 mW (typical)  ``power``
-Offset sigma, +/-2.5 uA range       at most 2% FS    0.762% FS           ``offset``, 30 samples
+Supply power, +/-10 uA range        at most 1 mW     0.588 mW (typical)  ``power``
+Offset sigma, +/-2.5 uA range       at most 2% FS    0.773% FS           ``offset``, 30 samples
 Ratio of the full scales            3.94 to 4.06     3.9999 to 4.0000    ``ratio``
-OTA differential phase margin       at least 55 deg  70.3 deg            ``ota_loop``
-OTA output CM phase margin          at least 45 deg  109.7 deg           ``ota_loop``
-Input CM loop phase margin          at least 45 deg  65.0 deg            ``icm_loop``
+OTA differential phase margin       at least 55 deg  70.4 deg            ``ota_loop``
+OTA output CM phase margin          at least 45 deg  107.6 deg           ``ota_loop``
+Input CM loop phase margin          at least 45 deg  63.5 deg            ``icm_loop``
 Highest ICO frequency               at most 2.5 MHz  2.046 MHz           ``ico_span``
 ICO start-up                        at most 2        0.68 periods        ``ico_start``
 ==================================  ===============  ==================  ==========================
 
-The offset also meets the 1% FS stretch row. The drawn array's own
-configuration (``signoff/dac_array.toml``) runs ``offset`` on the extracted
-array alone and gave the same 0.762% FS for ``array_offset_sigma``, with no
-DRC error in Magic or KLayout and an LVS match of 138 devices and 13 ports.
-On the schematic (``signoff sim ... offset --schematic``) the sigma is
-0.838% FS. The two differ because the extracted devices are numbered in
-another order, so the same seeds draw other values, and both sets are
-samples of one distribution. ``ota_loop`` loads XP and XM with a 1 pF MIM
-capacitor a side in place of the array, whose extracted capacitance is
-0.41 pF a side.
+The offset also meets the 1% FS stretch row. ``offset_pct`` is the raw
+figure with CHOP held low. The project's own rows on the gain path, the
+start-up and the chopped offset are listed below, from the same run.
+
+==================================  ===============  ==================  ==========================
+Row (project's own)                 Limit            Result              Bench
+==================================  ===============  ==================  ==========================
+Full-scale step sigma from IREF     at most 0.4%     0.336%              ``gain``, 30 samples
+Chopped offset sigma                at most 0.1% FS  0.00004% FS         ``offset``, 30 samples
+Start-up from a 2 us VDD ramp       at most 20 us    17.9 us             ``startup``
+==================================  ===============  ==================  ==========================
+
+``gain`` runs the bias block (schematic) and the extracted array with IREF
+from its pin source, and prints the error of the DAC's full-scale step
+(y = +1 against y = -1) in %. ``startup`` ramps VDD from 0 in 2 us with
+IREF on and every node at zero, with the bias block, the input common-mode
+loop and the array, and prints the time from the start of the ramp until
+the DAC's differential current and the current each side takes are within
+1% of their final values: 14.6 us at typical, 17.9 us at slow_cold and
+14.9 us at fast_hot. The chopped offset is the mean of the offsets with CHOP
+low and high, and is left by the output resistance of the units alone,
+because every pair swaps exactly. Its planted fault, pair 2 wired to its own
+sides in both chop states, gave 0.477% FS in the same CI run.
+
+The drawn array's own configuration (``signoff/dac_array.toml``) runs
+``offset`` and ``gain`` on the extracted array alone and gave the same
+0.773% FS for ``array_offset_sigma``, 0.00004% FS for
+``array_offset_chopped_sigma`` and 0.336% for ``array_gain_sigma``, with no
+DRC error in Magic or KLayout and an LVS match of 183 devices and 15 ports.
+On the schematic (``signoff sim ... --schematic``) the sigmas are 0.972% FS
+of offset and 0.313% of gain. The two differ because the extracted devices
+are numbered in another order, so the same seeds draw other values, and
+both sets are samples of one distribution. ``ota_loop`` loads XP and XM with
+a 1 pF MIM capacitor a side in place of the array, whose extracted wiring
+is 0.12 pF a side.
 
 5.3 Quantizer path and loop coefficient
 ---------------------------------------
@@ -469,7 +498,7 @@ of the path from the integrator outputs, the highest ICO frequency and the
 start figure, with the loop coefficient g = 4 Kico Gm Iu T^2 / Cint. f0,
 fmax and the start figure come from ``ico_span`` and ``ico_start``, and Kico
 Gm, Iu and Cint from ``loop_coefficient`` in the same runs (``make
-crossings``, ``signoff sim`` at each condition). Kico Gm agrees with
+crossings`` at commit 2802761, ``signoff sim`` at each condition). Kico Gm agrees with
 ``ico_span`` within 0.06%. Iu is a quarter of the array's DAC step on ideal
 2.5 uA references (extracted array), and Cint is the capacitance of the
 drawn integrator bank from a 10 kHz AC run, which follows the MIM model
@@ -480,20 +509,20 @@ are those of the CI run.
 Condition                        f0      Kico Gm     fmax    start    Iu      Cint     g
                                  MHz     MHz/V       MHz     periods  uA      pF
 ===============================  ======  ==========  ======  =======  ======  =======  =====
-typical (tt, 1.80 V, 27 C)       1.242   8.236       1.948   -0.41    2.553   9.983    0.337
-slow_cold (ss, 1.62 V, -40 C)    1.171   8.412       1.857   0.68     2.542   11.161   0.307
-fast_hot (ff, 1.98 V, 85 C)      1.335   8.249       2.046   -0.29    2.563   8.861    0.382
-slow_cold at 1.98 V              1.184   8.408       1.889   0.43     2.560   11.161   0.309
-fast_hot at 1.62 V               1.297   8.120       1.999   -0.35    2.545   8.861    0.373
+typical (tt, 1.80 V, 27 C)       1.242   8.224       1.948   -0.41    2.553   9.983    0.336
+slow_cold (ss, 1.62 V, -40 C)    1.171   8.414       1.857   0.68     2.542   11.161   0.307
+fast_hot (ff, 1.98 V, 85 C)      1.335   8.248       2.046   -0.28    2.563   8.861    0.382
+slow_cold at 1.98 V              1.184   8.405       1.889   0.43     2.560   11.161   0.308
+fast_hot at 1.62 V               1.297   8.119       1.999   -0.35    2.545   8.861    0.373
 ss, 1.62 V, -40 C, low R and C   1.171   9.771       1.857   0.68     2.542   8.861    0.448
-ff, 1.98 V, 85 C, high R and C   1.335   7.149       2.045   -0.28    2.563   11.161   0.263
+ff, 1.98 V, 85 C, high R and C   1.335   7.150       2.045   -0.28    2.563   11.161   0.263
 ===============================  ======  ==========  ======  =======  ======  =======  =====
 
 Cint in the +/-10 uA range is exactly four times the value given and Iu four
 times, so g agrees between the ranges to 1e-5 at every condition. Every
 condition lies within the plan's window of 0.25 to 0.45. The same bench swept
 over both supplies and both temperatures at the two passives settings gave
-g from 0.258 (ff, 1.62 V, 85 C, high R and C) to 0.452 (ss, 1.98 V, -40 C,
+g from 0.257 (ff, 1.62 V, 85 C, high R and C) to 0.452 (ss, 1.98 V, -40 C,
 low R and C). The high end lies 0.4% above the window, at a combination
 outside the crossings listed here. The window is the plan's margin for the
 loop's stability, so the loop was checked there with the model: ``sndr`` at
@@ -506,7 +535,7 @@ gain implies (section 5.1), so these values of g lean high by up to 2%, and
 the high end is 0.442 with Iu at 2.5 uA.
 
 The model reads the rings through the curves below, taken by
-``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit d4291d3
+``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit 4c1f2f9
 and drawn by ``doc/plots/ico_curve.py``. The right panel folds in the
 transconductor, whose clamp flattens the curve beyond about 0.25 V.
 
@@ -518,11 +547,13 @@ transconductor, whose clamp flattens the curve beyond about 0.25 V.
 
 Each block's shortest bench was run once at the four crossings that the
 supply, temperature and passives ranges allow beyond the sign-off corners
-(``make crossings``). Benches that contain the array used the extracted
-array, and the others the schematic. The table lists the figures that a row
-judges, with both ranges where the bench has them. ``offset`` ran without
-mismatch, where its figure is near zero by symmetry, so it shows only that
-the operating point converged (at most 6e-7% FS).
+(``make crossings`` at commit 2802761). Benches that contain the array used
+the extracted array, and the others the schematic. The table lists the
+figures that a row judges, with both ranges where the bench has them.
+``offset`` and ``gain`` ran without mismatch, where their figures are near
+zero by symmetry, so they show only that the operating point converged
+(``offset_pct`` and ``offset_chopped_pct`` at most 4e-7% FS, ``gain_pct``
+0.07% to 0.12%).
 
 =================================  ===========  ===========  ============  ============  ============
 Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1.98 V,   Limit
@@ -530,19 +561,25 @@ Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1
                                    high R, C    low R, C     R and C       R and C
 =================================  ===========  ===========  ============  ============  ============
 ``ratio`` fs_ratio                 3.99996      3.99992      3.99988       3.99996       3.94..4.06
-``ota_loop`` pm_deg, RANGE 0 / 1   87.6 / 130   71.5 / 104   98.9 / 112    76.9 / 117    >= 55
-``ota_loop`` cm_pm_deg, 0 / 1      112 / 132    110 / 138    122 / 136     111 / 138     >= 45
-``icm_loop`` pm_deg, 0 / 1         87.9 / 72.2  82.5 / 65.4  86.4 / 65.1   88.1 / 72.4   >= 45
+``ota_loop`` pm_deg, RANGE 0 / 1   87.8 / 131   71.6 / 104   99.0 / 112    77.0 / 117    >= 55
+``ota_loop`` cm_pm_deg, 0 / 1      110 / 132    107 / 138    120 / 136     108 / 138     >= 45
+``icm_loop`` pm_deg, 0 / 1         68.5 / 70.2  68.7 / 64.0  67.3 / 63.4   69.9 / 70.4   >= 45
 ``ico_span`` f0_mhz                1.184        1.297        1.171         1.335         1.125..1.375
 ``ico_span`` fmax_mhz              1.889        1.999        1.857         2.045         <= 2.4
 ``ico_start`` start_periods        0.43         -0.35        0.68          -0.28         <= 2
-``power`` p_mw, either range       0.644        0.487        0.498         0.621         <= 1
+``power`` p_mw, either range       0.685        0.516        0.532         0.657         <= 1
+``startup`` start_us               13.9         15.0         18.4          14.9          <= 20
 =================================  ===========  ===========  ============  ============  ============
 
-No block stopped working and every figure meets its row. The OTA's DC gain
+No block stopped working and every figure meets its row. The input
+common-mode loop's margin in the +/-2.5 uA range fell from 82 to 88 degrees
+before the gain path and chopping were added to 67 to 70 degrees now; the
+cause was not traced, and the margin stays above the 45-degree row at every
+corner and crossing. The VCM divider's extra 14 uA shows in ``power``. The
+OTA's DC gain
 was 52.8 to 54.9 dB and its differential unity-gain frequency 2.5 to
-7.6 MHz at these points, against the plan's 60 dB and 15 MHz (listed in
-``signoff/pending``). ``power`` saves only the supply current, so it shows
+7.7 MHz at these points, against the plan's 60 dB and 15 MHz, targets that
+were dropped after the comparison of section 5.8. ``power`` saves only the supply current, so it shows
 that bias, converters and keys draw their current at the crossings but not
 that they convert; the channel's conversion is shown by ``dc`` at the three
 corners.
@@ -550,6 +587,7 @@ corners.
 5.5 RANGE change while running
 ------------------------------
 
+This run predates the gain path and chopping and was not repeated since.
 ``make range_toggle`` (``signoff sim`` at typical, extracted array, commit
 fb77444, whose circuits and benches equal those of c5933a2) runs the channel
 three times with a 2 uA input: in the +/-2.5 uA range, in the +/-10 uA
@@ -572,55 +610,52 @@ pC, 0 pC and +1 pC.
 5.6 Simulation time
 -------------------
 
-One channel run (typical, +60% FS, +/-2.5 uA range, ``signoff sim``,
-extracted array) took 332 s, 322 s and 319 s in three runs side by side,
-each on a core of its own, while other simulations kept the remaining cores
-busy. The median of 322 s lies under the plan's 6 minutes.
-
-The whole ``.ci/run`` on six cores (``taskset -c 2-7``, clean clone of
-commit d4291d3, empty HOME) took 1750 s and 129 CPU-minutes, while the
-two-core run below held the other two cores. ``report.json`` gives each
+The whole ``.ci/run`` on eight cores (clean clone of commit 4c1f2f9, empty
+HOME, shared folder beside it) took 1433 s. ``report.json`` gives each
 check's time, listed first below. The split of the ``spec`` check by bench,
 listed second, comes from the times of the files in each run folder, which
-start a few seconds after a run does.
+start a few seconds after a run does. The longest ``dc`` run took 401 s,
+with the model built and run inside it; the channel deck alone took about
+5.5 minutes in earlier runs (a median of 322 s in three), under the
+plan's 6 minutes.
 
 ==============================  ===========
 Check (``report.json``)         Time s
 ==============================  ===========
-``dac_array`` drc               20.6
-``dac_array`` lvs               7.8
-``dac_array`` pex               7.1
-``dac_array`` spec              14.2
-``dac_array`` faults            6.1
-``meeqsense`` spec              1418.5
-``meeqsense`` faults            298.5
+``dac_array`` drc               7.8
+``dac_array`` lvs               5.3
+``dac_array`` pex               5.3
+``dac_array`` spec              14.3
+``dac_array`` faults            5.8
+``meeqsense`` spec              1074.5
+``meeqsense`` faults            333.8
 ==============================  ===========
 
 =====================  ====  ============  =============
 ``meeqsense`` bench    Runs  Run time s    Longest run s
 =====================  ====  ============  =============
-``dc``                 18    6057          394
-``sndr``               6     500           85
-``flow``               1     326           326
-``power``              1     59            59
-``ico_span``           5     76            16
-``ico_start``          3     63            21
-``offset``             30    19            1
-``icm_loop``           3     10            4
-``ota_loop``           3     6             2
-``logic``              1     3             3
-``ratio``              3     2             1
+``dc``                 18    6585          401
+``sndr``               6     607           112
+``flow``               1     350           350
+``ico_span``           5     86            24
+``ico_start``          3     61            21
+``power``              1     53            53
+``startup``            3     40            14
+``offset``             30    33            1
+``gain``               30    32            1
+``icm_loop``           3     11            4
+``ota_loop``           3     5             2
+``logic``              1     4             4
+``ratio``              3     3             1
 =====================  ====  ============  =============
 
-Each ``dc`` run now also builds and runs the model, which adds about 40 s
-to the channel run. The faults check replays ``model_sndr`` at three corners
-and two ranges for the mirror fault, ``range_ratio`` for the unit A fault and
-``logic_bench`` for the decimator fault.
-
-The same commit on two cores (``taskset -c 0,1``, clean clone, empty HOME),
-run beside the six-core run, took 4299 s and 129 CPU-minutes: 3684 s for
-the channel's ``spec`` check and 576 s for its faults. That is 72 minutes
-against the 120 minutes that CI must fit on two cores.
+The faults check replays ``model_sndr`` at three corners and two ranges for
+the mirror fault, ``range_ratio`` for the unit A fault,
+``offset_chopped_sigma`` for the chop pair fault and ``logic_bench`` for the
+decimator fault. The benches of the ``spec`` check total 131 CPU-minutes,
+about as many as the whole run at commit d4291d3 took (129 CPU-minutes),
+whose two-core run took 4299 s against the 120 minutes that CI must fit on
+two cores. No two-core run was made of this commit.
 
 5.7 Runs beyond the locked points
 ---------------------------------
@@ -630,7 +665,9 @@ The runs in this section are recorded make targets outside CI, each
 commit d603a12. Six of the single-input cases at typical ran before the KLU
 solver was added to the channel deck, and the cases at slow_cold and
 fast_hot ran at commit fb77444, whose circuits and benches are the same. A figure that misses the bound it is
-compared with stays in the table and in ``signoff/pending``.
+compared with stays in the table and in ``signoff/pending``. The overload
+and channel cases predate the gain path and chopping and were not repeated;
+the mismatch samples at the end of this section were.
 
 Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the
 integrator has the least swing. The table gives its figures.
@@ -697,29 +734,44 @@ is proportional (design notes, section 3.9). The swing of 0.324 V at
 fast_hot is reached in the first 10 us of the counted window, while the
 common mode settles from reset, and the swing stays under 0.21 V after it.
 
-Mismatch samples of ``dc`` (``make dc_mismatch``) run five fixed seeds,
-named by their number, at +/-60% FS in the +/-2.5 uA range at typical. The
-table gives each sample with the offset that ``offset`` gives for the same
-seed number.
+Mismatch samples of ``dc`` (``make dc_mismatch``, ``signoff sim`` at
+typical on the schematic, commit 8de2bb8) run five fixed seeds, named by their number, at +/-60% FS in
+both ranges, chopped as the product runs. ``count_err_pct`` is the count
+corrected by the change of the integrator state across the window (the
+charge balance), judged against +/-1% FS, and ``err_pct`` the 400-cycle
+triangular figure, judged against the +/-2% FS of the typical DC row. The
+table gives every point, with the raw offset that ``offset`` gives for the
+same seed number (unchopped, and the mean of both chop states).
 
-=======  ===============  ===============  =======  ==========
-Seed     err_pct +60% FS  err_pct -60% FS  xcm_mv   offset_pct
-=======  ===============  ===============  =======  ==========
-none     -0.42            +0.82            -12.8
-1        -0.87            -1.92            -7.1     +0.19
-2        +0.94            -0.01            -1.7     +0.35
-3        -1.21            +0.72            -39.6    +0.45
-4        **-3.70**        -1.12            +13.8    +0.94
-5        -1.95            **+2.90**        -31.3    +0.13
-=======  ===============  ===============  =======  ==========
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========  ==========
+Seed     RANGE  count_err   count_err   err_pct     err_pct     xcm_mv   offset_pct  offset_pct
+                +60% FS     -60% FS     +60% FS     -60% FS     +60% FS  unchopped   chopped
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========  ==========
+none     0      -0.37       +0.41       -0.45       +0.18       +4.6
+1        0      -0.38       +0.08       -0.34       -0.07       +27.6    +0.81       -0.00004
+2        0      -0.33       +0.55       -0.33       +0.57       -3.5     +0.61       -0.00005
+3        0      -0.05       +0.46       -0.02       +0.62       -17.3    +0.14       -0.00004
+4        0      -0.52       +0.17       -0.09       +0.18       -7.7     +1.79       -0.00008
+5        0      -0.46       +0.35       -0.59       +0.34       +13.3    +0.49       -0.00003
+none     1      -0.22       +0.07       -0.19       +0.07       +5.3
+1        1      -0.30       -0.18       -0.34       -0.19       +27.5
+2        1      -0.28       +0.11       -0.31       +0.11       -2.4
+3        1      -0.39       -0.01       -0.22       +0.01       -17.1
+4        1      +0.15       +0.01       +0.19       +0.03       -8.1
+5        1      -0.41       +0.42       -0.43       +0.40       +12.9
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========  ==========
 
-Two of the ten points (bold) miss the +/-2% FS row, and the ten have a
-sigma of 1.84% FS. The seed number does not give the array the same draws in
-both benches, because the channel deck draws the clock buffer's and the bias
-block's devices before the array's, so the offset column cannot be compared
-point by point. Each sample's pair splits into an offset of -2.6% to +0.3%
-FS and a full-scale error of -1.9% to +3.0%, which comes from the bias chain
-that copies IREF into NREF (design notes, section 3.8).
+Every point meets both bounds: ``count_err_pct`` lies within -0.52% to
++0.55% FS and ``err_pct`` within -0.59% to +0.62% FS, where the unchopped
+channel with the old gain path had missed the +/-2% FS row at two of ten
+points (-3.70% and +2.90% FS, commit d603a12). The raw offsets of these
+seeds reach +1.79% FS, and chopping leaves less than 0.0001% FS of them.
+What remains is the loop's own gain error, about -0.4% at typical in the
++/-2.5 uA range (the nominal row), and the full-scale error of the array
+(``gain``, section 5.2). The seed number does not give the array the same
+draws in both benches, because the channel deck draws the clock buffer's
+and the bias block's devices before the array's, so the offset columns
+cannot be compared point by point.
 
 5.8 Model SNDR
 --------------
@@ -731,8 +783,11 @@ noise, and drops the first 1000 codes. The spectrum takes the 4-term
 Blackman-Harris window over the 1 048 576 codes. Bins 0 to 4 count as DC, the
 tone's bin and four either side as signal, and every other bin up to 10 kHz
 (bin 2097) as noise and distortion. A tone read more than 0.5 dB off
--3 dBFS, or turned in sign, stops the bench. The table gives the figures of
-the CI run at commit d4291d3. The noise density is that of Id, referred from
+-3 dBFS, or turned in sign, stops the bench. The model runs chopped, but its
+array currents are the same in both chop states without mismatch and its
+noise is one white source of the in-band power, so chopping does not change
+the figure yet. The table gives the figures of the CI run at commit
+4c1f2f9. The noise density is that of Id, referred from
 ``.noise`` of the array, bias, input common-mode loop, OTA, transconductor
 and mirrors, and is an estimate, because ngspice's devices are silent in
 transient.
@@ -740,16 +795,22 @@ transient.
 =========  =====  ==========  ==============  ===========  ==================
 Corner     RANGE  SNDR dB     Stretch 74 dB   Noise dBFS   Noise pA/rtHz (Id)
 =========  =====  ==========  ==============  ===========  ==================
-typical    0      67.33       missed          -70.37       4.78
-typical    1      71.47                       -74.51       9.56
-slow_cold  0      67.01       missed          -69.98       5.00
-slow_cold  1      71.26                       -74.23       9.99
-fast_hot   0      67.66       missed          -70.76       4.67
-fast_hot   1      72.14                       -75.24       9.33
+typical    0      67.38       missed          -70.39       4.79
+typical    1      71.69                       -74.70       9.57
+slow_cold  0      66.72       missed          -69.73       5.02
+slow_cold  1      70.63                       -73.64       10.03
+fast_hot   0      67.75       missed          -70.76       4.67
+fast_hot   1      72.32                       -75.33       9.33
 =========  =====  ==========  ==============  ===========  ==================
 
 Every point meets ``model_sndr`` (66 dB), and the stretch row of the
-+/-2.5 uA range is missed by about 7 dB at every corner. The in-band noise of
++/-2.5 uA range is missed by about 7 dB at every corner. Against the CI run
+at commit d4291d3 the worst point fell from 67.01 to 66.72 dB and the
++/-10 uA range at slow_cold from 71.26 to 70.63 dB, while the noise density
+moved by 0.4%. The block simulations now give slightly different array
+currents and ring curves, and the model's figure moves by a few tenths of a
+dB with its quantization pattern (six noise seeds spread over 0.3 dB); this
+was not traced further. The in-band noise of
 the array's units sets the figure. At typical the Id noise density is
 31 pA/rtHz at 10 Hz, 11.7 pA/rtHz at 100 Hz, 4.9 pA/rtHz at 1 kHz and
 3.3 pA/rtHz at 5 kHz, so flicker noise dominates the band. The +/-10 uA
@@ -762,7 +823,7 @@ the model gives 74.5 dB at slow_cold, set by a third harmonic near
 
 The spectrum at the worst corner is shown below, drawn by
 ``doc/plots/spectrum.py`` from the ``sndr`` runs of the CI run at commit
-d4291d3.
+4c1f2f9.
 
 .. image:: spectrum.png
    :width: 90%
@@ -786,39 +847,46 @@ The OTA's figures move the SNDR by 0.05 dB with the noise and by 0.2 dB
 without it, so the plan's targets for the OTA's gain and unity-gain
 frequency are not needed for the specification and were dropped.
 
-5.9 Decimator
--------------
+5.9 Digital top
+---------------
 
-``logic`` runs the decimator in Icarus on the model's codes at the nominal
+``logic`` runs the digital top (decimator and chop generator) in Icarus,
+with CHOP fed back into the model, on the model's codes at the nominal
 parameters (``model/nominal.params``, typical), in the +/-2.5 uA range at DC
 inputs of 0, +/-60% and +/-110% FS (a mean code of +/-0.55), then a 1 kHz
 sine at 90% FS, a switch to the +/-10 uA range and back, and a second
 instance fed with direct runs of +1 and -1. Every word is checked against a
 direct convolution of the recorded codes with the 748-tap kernel. Reset is
 asserted twice while running, once for seven edges and once for less than a
-clock period, and every bit of ``word`` and ``valid`` is checked for X or Z
-at each edge after each release. The CI run at commit d4291d3 gave 0
-mismatches in 266 words and 0 unknown bits. The direct runs reach exactly
+clock period, and every bit of ``word``, ``valid`` and ``chop`` is checked
+for X or Z at each edge after each release. At every edge CHOP must equal
+the phase of section 3.8, which checks both its 50-clock period and its fall
+at every word boundary, and every edge that differs counts as a mismatch.
+The CI run at commit 4c1f2f9 gave 0 mismatches in 266 words and 0 unknown
+bits. The direct runs reach exactly
 +/-15 625 000, and the model's words reach -8 558 543 to +8 557 846.
 
-``flow`` takes the decimator through OpenROAD-flow-scripts on sky130hd at
+``flow`` takes the digital top through OpenROAD-flow-scripts on sky130hd at
 5 MHz, with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners, and times the routed design one corner at a time with the
 flow's extracted SPEF and a 5% derate on cells and nets. D1 and D0 are
 budgeted 2.0 ns late and 0 ns early after the clock, since the channel's
 path from CLK through the clock buffer, the converters' flip-flops and the
-decode gates takes 1.53 ns at ss and 0.39 ns at ff. The table gives the
-figures of the CI run at commit d4291d3.
+decode gates takes 1.53 ns at ss and 0.39 ns at ff. CHOP drives the array's
+decode cells through about 200 um of wire (0.045 pF in all) and must reach
+them within the first 20 ns of the period, so it is budgeted 180 ns late
+and 0 ns early, and it sets the worst setup path. The table gives the
+figures of the CI run at commit 4c1f2f9.
 
 =====================================  =================
 Figure                                 Value
 =====================================  =================
-Cells (184 flip-flops)                 1690
-Die                                    175.54 x 175.54 um
-Setup slack, slow                      187.846 ns
-Hold slack, slow                       0.323 ns
-Setup slack, fast                      196.216 ns
-Hold slack, fast                       0.141 ns
+Cells (185 flip-flops)                 1767
+Die                                    177.69 x 177.69 um
+Setup slack, slow                      18.010 ns
+Hold slack, slow                       0.392 ns
+Setup slack, fast                      19.301 ns
+Hold slack, fast                       0.123 ns
 Router DRC, antenna, unrouted          0, 0, 0
 KLayout DRC of the GDS (kit deck)      0
 =====================================  =================

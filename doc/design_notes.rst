@@ -69,6 +69,35 @@ times the 0.05% FS of the plan's behavioural runs. The DC rows leave room
 for it, and the tolerance check of section 4 of the datasheet is read
 against it.
 
+1.8 Charge balance beside the 400-cycle figure
+----------------------------------------------
+
+The triangular figure cannot judge a chopped offset below its own rounding
+scatter, so ``dc`` also prints ``count_err_pct``, the plain sum of the
+counted codes corrected by the change of the integrator state across the
+window (section 3 of the plan). The table gives both from the 18 ``dc``
+runs of the CI run at commit 4c1f2f9 (extracted array), in % FS.
+
+=========  =======  ===============  ===============  ===============
+Corner     RANGE    +60% FS          0                -60% FS
+                    err / count      err / count      err / count
+=========  =======  ===============  ===============  ===============
+typical    0        -0.45 / -0.37    -0.19 / -0.22    +0.18 / +0.41
+typical    1        -0.19 / -0.22    -0.21 / -0.18    +0.07 / +0.07
+slow_cold  0        -0.32 / -0.45    -0.16 / -0.34    +0.17 / +0.17
+slow_cold  1        -0.36 / -0.17    +0.56 / +0.64    +0.05 / +0.05
+fast_hot   0        -0.40 / -0.37    -0.19 / -0.03    +0.12 / +0.10
+fast_hot   1        -0.45 / -0.43    -0.08 / -0.05    +0.12 / +0.32
+=========  =======  ===============  ===============  ===============
+
+The two differ by up to 0.23% FS, the rounding that the charge balance
+removes. A plain mean of 400 codes resolves only 0.5% FS, and the
+triangular window brings that down to a few tenths. The charge balance shows the loop's own gain error at +/-60% FS
+(-0.2% to -0.45% in full scale), and at zero input a residue of up to
+0.64% FS (slow_cold, +/-10 uA range) that the nominal array's static
+currents do not explain (their offset is below 0.001% FS in both chop
+states). It was not traced to the keys, the chop edges or the converters.
+
 1.3 DAC full scale low
 ----------------------
 
@@ -341,9 +370,12 @@ error of the DAC unit current, from -1.9% to +3.0%. The gain error comes
 from the bias chain that copies IREF into NREF (the 2/8 NMOS copies and the
 4/4 lvt PMOS master and its copy), whose devices are small beside the array
 units, and which ``offset`` replaces with ideal sources. The locked DC rows
-are held without mismatch, and the gain is left to the later gain
-calibration, so the chain was not enlarged. Two of the ten points miss the
-+/-2% FS row and stay listed in ``signoff/pending``.
+are held without mismatch, and the gain was first left to the later gain
+calibration, so the chain was not enlarged. Two of the ten points missed the
++/-2% FS row. IREF now enters the array's reference diode (section 3.10) and
+the input mirrors are chopped, and the same five seeds in both ranges give
+``count_err_pct`` within -0.52% to +0.55% FS and ``err_pct`` within -0.59%
+to +0.62% FS (datasheet, section 5.7).
 
 3.9 Input common mode with one input driven
 -------------------------------------------

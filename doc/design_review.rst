@@ -63,7 +63,7 @@ The table below lists each finding with the test or run that covers it.
      - The row reads ``dc.agree_pct``; the ``dc`` command runs the transistor
        deck and the model at the same corner and input.
      - ``model_agreement`` at every corner, both ranges and -60%, 0 and
-       +60% FS: -0.69 to +0.24% FS in the CI run at commit d4291d3
+       +60% FS: -0.56 to +0.40% FS in the CI run at commit 4c1f2f9
        (datasheet, section 5.1).
    * - DR5
      - The loop coefficient g moves with Kico, Gm and Cint, from 0.4 nominal
@@ -91,8 +91,10 @@ The table below lists each finding with the test or run that covers it.
      - The DC rows are held without mismatch; the unit area is set by flicker
        noise, which brings the offset near 0.9% FS sigma.
      - ``offset`` with 30 samples (``offset_sigma``). ``make dc_mismatch``
-       ran five seeds at +/-60% FS: two of the ten points miss the +/-2% FS
-       row and stand in ``signoff/pending`` (datasheet, section 5.7).
+       ran five seeds at +/-60% FS and first missed the +/-2% FS row at two
+       of ten points. With the gain path of R7 and chopping (N4) the same
+       seeds in both ranges meet it at all twenty points (datasheet, section
+       5.7).
    * - DR8
      - Eighteen whole-channel runs plus the block benches came to about 190
        CPU-minutes before faults, and a circuit fault aimed at ``dc`` would
@@ -117,8 +119,8 @@ The table below lists each finding with the test or run that covers it.
      - minor
      - Twelve devices are counted and the units are sized for flicker noise.
      - ``.noise`` of the array, bias, OTA, transconductor and mirrors at
-       every corner feeds ``sndr``: 67.0 to 67.7 dB in the +/-2.5 uA range
-       (datasheet, section 5.8).
+       every corner feeds ``sndr``: 66.7 to 67.8 dB in the +/-2.5 uA range
+       in the CI run at commit 4c1f2f9 (datasheet, section 5.8).
    * - DR11
      - The power table summed to 0.66 mW, not 0.64 mW.
      - minor
@@ -247,8 +249,9 @@ runs that will cover them, and ``signoff/pending`` lists both parts.
        its own 2.5 uA from one more NMOS sub-unit of the array, and every
        other bias is made as before.
      - ``gain`` (``gain_pct``, 30 samples at typical), judged by the
-       project's rows ``gain_sigma`` (schematic array) and
-       ``array_gain_sigma`` (extracted array), at most 0.4%.
+       project's rows ``gain_sigma`` and ``array_gain_sigma`` (extracted
+       array), at most 0.4%: 0.336% in the CI run at commit 4c1f2f9, and
+       0.313% on the schematic.
    * - N1
      - A calibration current on alternate decimated words: a sinc3 word
        spans three 250-cycle blocks weighted 1/6, 2/3 and 1/6, so the
@@ -291,9 +294,10 @@ runs that will cover them, and ``signoff/pending`` lists both parts.
        ``dc`` prints ``count_err_pct``, the count corrected by the change of
        the integrator state across the window.
      - ``offset_chopped_sigma`` and ``array_offset_chopped_sigma`` (at most
-       0.1% FS, 30 samples) in every ``signoff run``; ``make dc_mismatch``,
-       chopped, five seeds, both ranges, judged on ``count_err_pct``
-       against +/-1% FS (datasheet, section 5.7). The logic bench checks
+       0.1% FS, 30 samples) in every ``signoff run``: 0.00004% FS in the CI
+       run at commit 4c1f2f9. ``make dc_mismatch``, chopped, five seeds,
+       both ranges, judged on ``count_err_pct`` against +/-1% FS: every
+       point within -0.52% to +0.55% FS (datasheet, section 5.7). The logic bench checks
        CHOP's period and its phase against every word boundary.
    * - N5
      - With chopping alone the stretch SNDR stays out of reach: the
@@ -315,7 +319,8 @@ runs that will cover them, and ``signoff/pending`` lists both parts.
        NCASB is low.
      - ``startup``: VDD ramped from 0 in 2 us with IREF on and every node at
        zero, judged by the project's row ``startup`` (at most 20 us) at
-       every corner.
+       every corner: 17.9 us at worst in the CI run at commit 4c1f2f9, and
+       18.4 us at the crossings (datasheet, section 5.4).
    * - N7
      - A trim range of +/-3% FS with a step of at most 0.05% FS in 7 bits
        left a step tolerance of -4.8% on a current divided about 2000 times,
@@ -330,4 +335,5 @@ runs that will cover them, and ``signoff/pending`` lists both parts.
      - minor
      - Every sub-unit has exactly one switch in series, about 25 mV at
        2.5 uA.
-     - ``dc`` at slow_cold in both ranges (``dc_error``) and ``offset``.
+     - ``dc`` at slow_cold in both ranges (``dc_error``, at most 0.36% FS
+       of error in the CI run at commit 4c1f2f9) and ``offset``.

@@ -34,48 +34,65 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
-CI runs of 2026-12-21 and 22 (`.ci/run` on a clean clone, `signoff run` on
-both configurations, on two cores at commit d603a12, on eight at commits
-c5933a2 and e5b88ca and on six at commit d4291d3, with the same transistor
-figures), in which the DAC and
-offset array is simulated as extracted from its drawn layout (capacitance
-only) and every other block as its schematic. "Model" figures come from the
-real-number model, built in each run from block simulations of the same
-corner, and the decimator's from its RTL and its routed layout, all in the
-CI run at commit d4291d3. "Schematic" figures come from `signoff sim
-signoff/meeqsense.toml dc offset --schematic` at commit d603a12. Section 5 of
-the datasheet has every point.
+CI run at commit 4c1f2f9 (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on both configurations, eight cores, 1433 s), in which the DAC
+and offset array is simulated as extracted from its drawn layout
+(capacitance only) and every other block as its schematic. "Model" figures
+come from the real-number model, built in that run from block simulations of
+the same corner, and the digital top's from its RTL and its routed layout in
+the same run. "Schematic" figures come from `signoff sim ... --schematic` at
+typical with the circuits of commit 8de2bb8, which are those of 4c1f2f9; the DC
+figures of the schematic were not rerun after the gain path and chopping
+were added. Section 5 of the datasheet has every point.
 
 | Row of the specification | Limit | Extracted | Schematic | Bench |
 |---|---|---|---|---|
-| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.42 to +0.82% FS | -0.76 to +0.39% FS | `dc` |
-| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.82 to +0.94% FS | -0.76 to +0.96% FS | `dc` |
-| Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.762% FS | 0.838% FS | `offset` |
-| Offset sigma of the drawn array alone | 2% FS (stretch 1%) | 0.762% FS | | `offset` in `dac_array.toml` |
-| Supply power, +/-10 uA range, typical | 1 mW | 0.554 mW | | `power` |
+| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.45 to +0.18% FS | | `dc` |
+| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.45 to +0.18% FS | | `dc` |
+| Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.773% FS | 0.972% FS | `offset` |
+| Offset sigma of the drawn array alone | 2% FS (stretch 1%) | 0.773% FS | | `offset` in `dac_array.toml` |
+| Supply power, +/-10 uA range, typical | 1 mW | 0.588 mW | | `power` |
 | Ratio of the two full scales | 3.94 to 4.06 | 3.9999 to 4.0000 | | `ratio` |
-| OTA differential phase margin, both ranges | 55 deg | 70.3 deg | | `ota_loop` |
-| OTA output common-mode phase margin, both ranges | 45 deg | 109.7 deg | | `ota_loop` |
-| Input common-mode loop phase margin, both ranges | 45 deg | 65.0 deg | | `icm_loop` |
+| OTA differential phase margin, both ranges | 55 deg | 70.4 deg | | `ota_loop` |
+| OTA output common-mode phase margin, both ranges | 45 deg | 107.6 deg | | `ota_loop` |
+| Input common-mode loop phase margin, both ranges | 45 deg | 63.5 deg | | `icm_loop` |
 | Highest ICO frequency | 2.5 MHz | 2.046 MHz | | `ico_span` |
 | ICO start-up from any state | 2 periods | 0.68 periods | | `ico_start` |
-| Input common mode less VCM (the project's own row) | +/-50 mV | -26.9 to -8.6 mV | -26.8 to -8.6 mV | `dc` |
-| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.69 to +0.24% FS (model less extracted) | | `dc` |
-| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 67.01 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
-| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 67.01 dB, missed | | `sndr` |
+| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.56 to +0.40% FS (model less extracted) | | `dc` |
+| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.72 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
+| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.72 dB, missed | | `sndr` |
 | Decimator words in error against a direct sum | 0 | 0 of 266 | | `logic` |
 | Decimator output bits unknown after reset | 0 | 0 | | `logic` |
-| Decimator slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.141 ns (hold, fast) | | `flow` |
-| Decimator routing and DRC violations | 0 | 0 | | `flow` |
+| Digital top slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.123 ns (hold, fast) | | `flow` |
+| Digital top routing and DRC violations | 0 | 0 | | `flow` |
+
+The project's own rows are listed below, from the same runs.
+
+| Row of the project | Limit | Extracted | Schematic | Bench |
+|---|---|---|---|---|
+| Input common mode less VCM | +/-50 mV | -15.0 to +14.0 mV | | `dc` |
+| Full-scale step sigma from IREF, +/-2.5 uA range (30 samples) | 0.4% | 0.336% (array extracted, bias schematic) | 0.313% | `gain` |
+| Same, drawn array alone | 0.4% | 0.336% | | `gain` in `dac_array.toml` |
+| Offset sigma, mean of both chop states (30 samples) | 0.1% FS | 0.00004% FS | 0.00005% FS | `offset` |
+| Start-up from a 2 us VDD ramp, IREF on | 20 us | 17.9 us (slow_cold) | 17.4 us (slow_cold) | `startup` |
+| ICO centre frequency, and at the supply and capacitor crossings | 1.125 to 1.375 MHz | 1.171 to 1.335 MHz | | `ico_span` |
+| Highest ICO frequency at 1.62 V, fast, low capacitors | 2.4 MHz | 1.999 MHz | | `ico_span` |
 
 The drawn array passes Magic's and KLayout's DRC with no error, and LVS
-matches 138 devices and 13 ports. Every locked row is met. The stretch row
-of the model's SNDR is missed by about 7 dB, because flicker noise of the
-array's units fills the band, and `signoff/pending` lists it with the
-recorded runs outside CI that missed (crossings, overload, mismatch samples
-and further channel cases are in the datasheet). The four planted faults
-(the unit A fault in schematic and layout, a switch strapped in the array's
-layout, a mirror drawn at twice its width, and a decimator word one bit
+matches 183 devices and 15 ports. Every locked row and every row of the
+project's own is met. IREF enters the array's NMOS reference diode, which
+took the full-scale sigma from 2.73% (the bias chain, commit 480dea1) to
+0.34%, and the chopped input mirrors leave under 0.0001% FS of the raw
+offset. Five mismatch samples of the chopped channel in both ranges
+(`make dc_mismatch`) keep the charge-balanced count within +/-0.55% FS. The
+stretch row of the model's SNDR is missed by about 7 dB, because the
+in-band noise of the array's units fills the band, and `signoff/pending`
+lists it with the parts not built yet (the offset-trim DAC and the
+gain-calibration mode) and the recorded run outside CI that missed
+(crossings, overload, mismatch samples and further channel cases are in the
+datasheet). The five planted faults (the unit A fault in schematic and
+layout, a switch strapped in the array's layout, a chop pair left on its own
+sides, a mirror drawn at twice its width, and a decimator word one bit
 short) are each caught by the row they aim at.
 
 ## Sign-off
