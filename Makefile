@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test tcltest signoff pending demo range_toggle crossings channel_cases \
-        overload dc_mismatch model_nominal ota_compare sndr_seeds plots flow logic clean
+        overload dc_mismatch model_nominal ota_compare sndr_seeds loop_margin plots flow logic clean
 
 # The circuits and benches run as written; the array's GDS is built.
 all: layout
@@ -71,11 +71,14 @@ overload: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml dc --corner slow_cold --at frac=0.95,-0.95 --at hirange=0,1 \
 	    --out build/runs/overload -j 2
 
-# dc with five mismatch samples at +/-60% FS in both ranges, chopped, and
-# offset for the same seeds. A missed dc sample must not stop the offset run.
+# dc with five mismatch samples at +/-60% FS and ten at zero input, in both
+# ranges, chopped, and offset for the first five seeds. A missed dc sample
+# must not stop the other runs.
 dc_mismatch: layout
 	-$(SIGNOFF) sim benches/mismatch.toml dc --corner typical --at frac=0.6,-0.6 --at hirange=0,1 \
 	    --out build/runs/dc_mismatch -j 3
+	-$(SIGNOFF) sim benches/mismatch.toml dc --corner typical --at frac=0 --at hirange=0,1 --samples 10 \
+	    --out build/runs/dc_mismatch_zero -j 3
 	$(SIGNOFF) sim benches/mismatch.toml offset --corner typical --samples 5 --at hirange=0 \
 	    --out build/runs/dc_mismatch_offset -j 1
 
@@ -104,6 +107,16 @@ ota_compare: layout
 	    --at hirange=0 --out build/runs/ota_compare_ideal_noiseless
 	MEEQSENSE_NOISE=off $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner slow_cold \
 	    --at hirange=0 --out build/runs/ota_compare_measured_noiseless
+
+# Model SNDR at typical, +/-2.5 uA range, with the loop coefficient raised
+# by each factor through Cint (g is 0.336 at typical). A loop that has lost
+# its tone stops its bench, so every factor runs.
+G_SCALES := 1.5 2.0 2.4 2.6 3.0
+loop_margin: layout
+	for scale in $(G_SCALES); do \
+	    MEEQSENSE_G_SCALE=$$scale $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner typical --at hirange=0 \
+	        --out build/runs/loop_margin/$$scale; \
+	done
 
 # Model SNDR at typical, +/-2.5 uA range, with six named noise seeds.
 SEEDS := low_range second third fourth fifth sixth

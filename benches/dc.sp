@@ -66,9 +66,9 @@ rmark   mark     0        1k
 .ic v(xdut.xicom.n1)=0 v(xdut.xicom.n2)={vdd} v(xdut.xicom.n3)=0 v(xdut.xicom.n4)={vdd} v(xdut.xicom.n5)=0
 
 .control
-save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm)
+save v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm) v(xdut.kap) v(xdut.kam) v(xdut.kbp) v(xdut.kbm)
 tran 2n @STOP@ 0 20n
-linearize v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm)
-wrdata @DATA@ v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm)
+linearize v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm) v(xdut.kap) v(xdut.kam) v(xdut.kbp) v(xdut.kbm)
+wrdata @DATA@ v(d1) v(d0) v(xdut.intp) v(xdut.intm) v(xdut.vcm) v(xdut.icop) v(xdut.icom) v(inp) v(inm) v(xdut.kap) v(xdut.kam) v(xdut.kbp) v(xdut.kbm)
 .endc
 .end

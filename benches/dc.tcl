@@ -43,7 +43,11 @@ if {[catch {
         set step [expr {$step + abs(($plus_p - $plus_m) - ($minus_p - $minus_m)) / 4.0}]
     }
     set unit_v [expr {$step * $channel::period / [dict get $parameters cint]}]
-    dict set figures count_err_pct [channel::count_error $table [channel::codes $table $vdd] $frac $unit_v]
+    set codes [channel::codes $table $vdd]
+    dict set figures count_err_pct [channel::count_error $table $codes $frac $unit_v]
+    dict for {level value} [channel::count_by_chop $table $codes $frac $unit_v] {
+        dict set figures count_${level}_pct $value
+    }
     dict set figures agree_pct [expr {200.0 * ($model_mean - [dict get $figures mean_code])}]
 } message]} {
     puts stderr "dc: $message"

@@ -48,6 +48,16 @@ if {[catch {
         dict set parameters ota [dict create gain 1e6 ugf 1e9]
         append origin ", with an ideal OTA (120 dB, 1 GHz) in place of the measured one"
     }
+    # Cint divided by a factor raises the loop coefficient g by it, for the
+    # recorded margin runs of make loop_margin.
+    if {[info exists ::env(MEEQSENSE_G_SCALE)]} {
+        set scale $::env(MEEQSENSE_G_SCALE)
+        if {![string is double -strict $scale] || $scale <= 0} {
+            error "MEEQSENSE_G_SCALE '$scale' is not a positive number"
+        }
+        dict set parameters cint [expr {[dict get $parameters cint] / $scale}]
+        append origin ", with Cint divided by $scale"
+    }
     model::write_parameters [file join $dir model.params] [list $parameters] $corner $origin
 
     set tone [spectrum::coherent_tone $length $clock_hz $wanted_hz]

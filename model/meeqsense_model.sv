@@ -197,6 +197,8 @@ module meeqsense_model (
     bit     outp, outm;
     bit     turn;
     int     key_state;
+    int     next_key;
+    bit     next_d1, next_d0;
     int     chop_state;
     bit     running;
 
@@ -240,6 +242,9 @@ module meeqsense_model (
         outm       = 1'b0;
         turn       = 1'b0;
         key_state  = 2;
+        next_key   = 2;
+        next_d1    = 1'b0;
+        next_d0    = 1'b0;
         chop_state = 0;
         ideal_out  = 0.0;
         v_out      = 0.0;
@@ -303,11 +308,12 @@ module meeqsense_model (
         chop_state = (chop === 1'b1) ? 1 : 0;
 
     // ------------------------------------------------------------------------
-    // Converters, decode and keys
+    // Converters, decode, keys and the code register
     // ------------------------------------------------------------------------
     // Each converter gives 1 when its ring's output level changed since the
     // last edge. T toggles after every zero, and a zero sends A to XP while T
-    // is low.
+    // is low. The register takes the decoded code one edge later, so the keys
+    // and D1, D0 hold the code of the previous edge.
     always @(posedge clk or negedge rst_n) begin
         real now;
         bit  sample_p, sample_m, was_zero;
@@ -320,22 +326,29 @@ module meeqsense_model (
         end else begin
             if (running)
                 advance(now - last_edge, 1'b1);
-            sample_p = $rtoi($floor(phase_p)) % 2;
-            sample_m = $rtoi($floor(phase_m)) % 2;
-            was_zero = (outp == outm);
-            outp     = sample_p ^ level_p;
-            outm     = sample_m ^ level_m;
-            level_p  = sample_p;
-            level_m  = sample_m;
-            turn     = turn ^ was_zero;
+            sample_p  = $rtoi($floor(phase_p)) % 2;
+            sample_m  = $rtoi($floor(phase_m)) % 2;
+            was_zero  = (outp == outm);
+            outp      = sample_p ^ level_p;
+            outm      = sample_m ^ level_m;
+            level_p   = sample_p;
+            level_m   = sample_m;
+            turn      = turn ^ was_zero;
+
+            // register
+            key_state = next_key;
+            d0 <= next_d0;
+            d1 <= next_d1;
+
+            // decode of this edge
             if (outp && !outm)
-                key_state = 0;
+                next_key = 0;
             else if (!outp && outm)
-                key_state = 1;
+                next_key = 1;
             else
-                key_state = turn ? 3 : 2;
-            d0 <= outp ^ outm;
-            d1 <= !outp && outm;
+                next_key = turn ? 3 : 2;
+            next_d0 = outp ^ outm;
+            next_d1 = !outp && outm;
         end
         last_edge = now;
         running   = 1'b1;

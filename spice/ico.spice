@@ -50,9 +50,12 @@ XCB5  VSS   N5    VSS   VSS   sky130_fd_pr__nfet_01v8     W=5    L=7.7  ad=1.45 
 * ----------------------------------------------------------------------------
 * Level shifter to full swing
 * ----------------------------------------------------------------------------
+* XML sets the rising edge of OUT. At 1.25 uA it rose over up to 25 ns, and
+* the converter's sampler could follow it mid-cycle; 10 uA costs about 5 uA
+* a ring, drawn while N1 is low.
 XMB   IB    IB    VSS   VSS   sky130_fd_pr__nfet_01v8     W=2    L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2.5 uA bias diode
-XML   SHIFT IB    VSS   VSS   sky130_fd_pr__nfet_01v8     W=1    L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 1.25 uA pull-down, half of XMB
-XPL   SHIFT N1    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ lvt, many times XML at the ring's low level
+XML   SHIFT IB    VSS   VSS   sky130_fd_pr__nfet_01v8     W=8    L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 10 uA pull-down, four XMB, for a fast rising OUT
+XPL   SHIFT N1    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ lvt, several times XML at the ring's low level
 XPO   OUT   SHIFT VDD   VDD   sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ drives one inv_1 input and its wire
 XNO   OUT   SHIFT VSS   VSS   sky130_fd_pr__nfet_01v8     W=0.5  L=0.15 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ as XPO
 CSH   SHIFT VSS   2f                                                                                          $ wire, est.

@@ -14,6 +14,9 @@ namespace eval channel {
     # at edge 24, as the logic's generator does from the decimator's count
     variable chop_half    25
     variable chop_first   24
+    # the register's outputs may move only this soon after a rising edge
+    variable guard        5e-9
+    variable registered   {d1 d0 kap kam kbp kbm}
 }
 
 # A value that signoff passes to a command bench in its environment. A
@@ -86,7 +89,7 @@ proc channel::simulate {dir name fields} {
     set deck [fill [file join [dict get $fields root] benches dc.sp] $fields]
     file delete -force [file join $dir $name.dat]
     ngspice $dir $name $deck
-    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom xp xm}]
+    return [meas::read_table [file join $dir $name.dat] {d1 d0 intp intm vcm icop icom xp xm kap kam kbp kbm}]
 }
 
 # Fills the @...@ fields of a deck template from a dict of field names (in
@@ -182,12 +185,24 @@ proc channel::charge_error_pc {codes full idiff} {
     return [expr {($counted - $idiff * [llength $codes] * $period) * 1e12}]
 }
 
-# Error of the count by the charge balance, in % FS. The counted codes sum
-# to N Id / (2 IFS) less the change of the integrator state u across the
-# window, and u is minus the differential voltage across Cint (output less
-# input node, a side) in units of unit_v, the step of that voltage for one
-# code over one period.
-proc channel::count_error {table codes frac unit_v} {
+# Integrator state u at time at, in codes: minus the differential voltage
+# across Cint (output less input node, a side) in units of unit_v, the step
+# of that voltage for one code over one period.
+proc channel::state {table at unit_v} {
+    set time [dict get $table time]
+    set across 0.0
+    foreach {output input sign} {intp xp 1.0 intm xm -1.0} {
+        set across [expr {$across + $sign * ([meas::interpolate $time [dict get $table $output] $at] -
+                                             [meas::interpolate $time [dict get $table $input] $at])}]
+    }
+    return [expr {-$across / $unit_v}]
+}
+
+# Error of the count by the charge balance, in % FS. The codes of cycles
+# first to last sum to their count times Id / (2 IFS) less the change of the
+# integrator state from edge first to edge last + 1. spans lists pairs of
+# cycle numbers from edge 0; codes holds the counted cycles from settle on.
+proc channel::span_error {table codes spans frac unit_v} {
     variable settle
     variable counted
     if {![string is double -strict $unit_v] || $unit_v <= 0} {
@@ -196,24 +211,68 @@ proc channel::count_error {table codes frac unit_v} {
     if {[llength $codes] != $counted} {
         error "[llength $codes] codes where $counted were counted"
     }
-    set time [dict get $table time]
-    set state {}
-    foreach at [list [edge $settle] [edge [expr {$settle + $counted}]]] {
-        set across 0.0
-        foreach {output input sign} {intp xp 1.0 intm xm -1.0} {
-            set across [expr {$across + $sign * ([meas::interpolate $time [dict get $table $output] $at] -
-                                                 [meas::interpolate $time [dict get $table $input] $at])}]
+    set total 0.0
+    set cycles 0
+    foreach {first last} $spans {
+        if {$first < $settle || $last >= $settle + $counted || $last < $first} {
+            error "cycles $first to $last lie outside the counted window"
         }
-        lappend state [expr {-$across / $unit_v}]
+        foreach code [lrange $codes [expr {$first - $settle}] [expr {$last - $settle}]] {
+            set total [expr {$total + $code}]
+        }
+        set total [expr {$total + [state $table [edge [expr {$last + 1}]] $unit_v] -
+                                  [state $table [edge $first] $unit_v]}]
+        incr cycles [expr {$last - $first + 1}]
     }
-    set sum 0
-    foreach code $codes { incr sum $code }
-    set mean [expr {($sum + [lindex $state 1] - [lindex $state 0]) / double($counted)}]
-    return [expr {100.0 * (2.0 * $mean - $frac)}]
+    return [expr {100.0 * (2.0 * $total / $cycles - $frac)}]
+}
+
+# The whole counted window.
+proc channel::count_error {table codes frac unit_v} {
+    variable settle
+    variable counted
+    return [span_error $table $codes [list $settle [expr {$settle + $counted - 1}]] $frac $unit_v]
+}
+
+# The count split at the chop edges: every whole half period of CHOP in the
+# counted window, summed by the CHOP level it held. Returns low and high.
+proc channel::count_by_chop {table codes frac unit_v} {
+    variable settle
+    variable counted
+    variable chop_half
+    variable chop_first
+    set spans [dict create low {} high {}]
+    set level high
+    for {set first $chop_first} {$first + $chop_half <= $settle + $counted} {incr first $chop_half} {
+        if {$first >= $settle} {
+            dict lappend spans $level $first [expr {$first + $chop_half - 1}]
+        }
+        set level [expr {$level eq "high" ? "low" : "high"}]
+    }
+    return [dict create \
+        low  [span_error $table $codes [dict get $spans low] $frac $unit_v] \
+        high [span_error $table $codes [dict get $spans high] $frac $unit_v]]
+}
+
+# Crossings of the register's outputs more than guard after a rising edge,
+# from edge 0 to the end of the run.
+proc channel::midcycle_changes {table vdd} {
+    variable registered
+    variable guard
+    set time [dict get $table time]
+    set edges {}
+    for {set k 0} {[edge $k] < [lindex $time end]} {incr k} {
+        lappend edges [edge $k]
+    }
+    set late 0
+    foreach name $registered {
+        incr late [llength [meas::late_crossings $time [dict get $table $name] [expr {$vdd / 2}] $edges $guard]]
+    }
+    return $late
 }
 
 # Figures of one run: table holds time, d1, d0, intp, intm, vcm, icop, icom,
-# xp and xm; frac is the input in full-scale units (mean code frac / 2).
+# xp, xm and the four keys; frac is the input in full-scale units (mean code frac / 2).
 proc channel::figures {table frac vdd} {
     variable settle
     variable counted
@@ -247,12 +306,13 @@ proc channel::figures {table frac vdd} {
         set fmax [expr {max($fmax, [meas::max_frequency $edges])}]
     }
     return [dict create \
-        mean_code     $mean \
-        err_pct       [expr {100.0 * (2.0 * $mean - $frac)}] \
-        plain_err_pct [expr {100.0 * (2.0 * $plain - $frac)}] \
-        swing_v       $swing \
-        xcm_mv        [expr {1e3 * $xcm}] \
-        fico_max_mhz  [expr {$fmax / 1e6}]]
+        midcycle_changes [midcycle_changes $table $vdd] \
+        mean_code        $mean \
+        err_pct          [expr {100.0 * (2.0 * $mean - $frac)}] \
+        plain_err_pct    [expr {100.0 * (2.0 * $plain - $frac)}] \
+        swing_v          $swing \
+        xcm_mv           [expr {1e3 * $xcm}] \
+        fico_max_mhz     [expr {$fmax / 1e6}]]
 }
 
 package provide meeqsense::channel 1.0

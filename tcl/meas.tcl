@@ -5,7 +5,8 @@ package require Tcl 8.6
 
 namespace eval meas {
     namespace export read_table interpolate sample codes triangle_mean plain_mean \
-        crossings max_frequency peak_deviation
+        crossings max_frequency peak_deviation late_crossings delays count_within \
+        quiet_edge nearest
 }
 
 # ----------------------------------------------------------------------------
@@ -182,6 +183,80 @@ proc meas::peak_deviation {values reference} {
         set peak [expr {max($peak, abs($v - $r))}]
     }
     return $peak
+}
+
+# ----------------------------------------------------------------------------
+# Clocked logic
+# ----------------------------------------------------------------------------
+
+# Index of the latest edge at or before t, or -1 before the first.
+proc meas::cycle_of {edges t} {
+    return [lsearch -sorted -real -bisect $edges $t]
+}
+
+# Crossings of level either way that come more than guard after the latest
+# edge; crossings before the first edge are not in a cycle and not counted.
+proc meas::late_crossings {time values level edges guard} {
+    if {[llength $edges] == 0} { error "no clock edges" }
+    set late {}
+    foreach t [lsort -real [concat [crossings $time $values $level rise] \
+                                   [crossings $time $values $level fall]]] {
+        set k [cycle_of $edges $t]
+        if {$k >= 0 && $t - [lindex $edges $k] > $guard} {
+            lappend late $t
+        }
+    }
+    return $late
+}
+
+# Delay of each time from the latest edge at or before it.
+proc meas::delays {times edges} {
+    set found {}
+    foreach t $times {
+        set k [cycle_of $edges $t]
+        if {$k < 0} { error "time $t comes before the first clock edge" }
+        lappend found [expr {$t - [lindex $edges $k]}]
+    }
+    return $found
+}
+
+# Number of times in the span (start, stop].
+proc meas::count_within {times start stop} {
+    if {$stop < $start} { error "span $start to $stop runs backwards" }
+    set count 0
+    foreach t $times {
+        if {$t > $start && $t <= $stop} { incr count }
+    }
+    return $count
+}
+
+# Index of the first edge from index from on, stepping by step (1 or -1),
+# that lies more than guard from every one of times.
+proc meas::quiet_edge {edges times guard from step} {
+    if {$step ni {1 -1}} { error "step must be 1 or -1, not '$step'" }
+    for {set k $from} {$k >= 0 && $k < [llength $edges]} {incr k $step} {
+        set edge [lindex $edges $k]
+        if {[nearest $times [list $edge]] > $guard} { return $k }
+    }
+    error "no edge lies more than $guard from the given times"
+}
+
+# Smallest distance from any of times to any of edges.
+proc meas::nearest {times edges} {
+    if {[llength $times] == 0 || [llength $edges] == 0} {
+        error "no times or no edges to compare"
+    }
+    set edges [lsort -real $edges]
+    set closest Inf
+    foreach t $times {
+        set k [cycle_of $edges $t]
+        foreach index [list $k [expr {$k + 1}]] {
+            if {$index >= 0 && $index < [llength $edges]} {
+                set closest [expr {min($closest, abs($t - [lindex $edges $index]))}]
+            }
+        }
+    }
+    return $closest
 }
 
 package provide meeqsense::meas 1.0

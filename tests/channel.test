@@ -5,24 +5,29 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. tcl channel.tcl]
 
-# A run of the dc bench's length on a 10 ns grid: the code repeats pattern,
-# the oscillators are triangle waves of the given frequencies, the
-# integrator outputs sit at fixed offsets from VCM, and the inputs at xcm
-# (V) from VCM with 40 mV between them.
+# A run of the dc bench's length on a 10 ns grid, 4 ns before each rising
+# edge, so that the register's outputs cross 1 ns after it: the code repeats
+# pattern, the keys follow it, the oscillators are triangle waves of the
+# given frequencies, the integrator outputs sit at fixed offsets from VCM,
+# and the inputs at xcm (V) from VCM with 40 mV between them.
 proc synthetic {pattern fp fm offp offm {xcm 0.0}} {
     set vdd 1.8
     set vcm 0.9
     set table [dict create]
-    foreach name {time d1 d0 intp intm vcm_list icop icom xp xm} { set $name {} }
+    foreach name {time d1 d0 intp intm vcm_list icop icom xp xm kap kam kbp kbm} { set $name {} }
     set steps [expr {int(88.55e-6 / 10e-9)}]
     for {set i 0} {$i <= $steps} {incr i} {
-        set t [expr {$i * 10e-9}]
+        set t [expr {$i * 10e-9 + 6e-9}]
         set cycle [expr {int(floor(($t - 500e-9) / 200e-9))}]
         set code 0
         if {$cycle >= 0} { set code [lindex $pattern [expr {$cycle % [llength $pattern]}]] }
         lappend time $t
         lappend d1 [expr {$code < 0 ? $vdd : 0.0}]
         lappend d0 [expr {$code != 0 ? $vdd : 0.0}]
+        lappend kap [expr {$code >= 0 ? $vdd : 0.0}]
+        lappend kam [expr {$code < 0 ? $vdd : 0.0}]
+        lappend kbp [expr {$code > 0 ? $vdd : 0.0}]
+        lappend kbm [expr {$code <= 0 ? $vdd : 0.0}]
         lappend intp [expr {$vcm + $offp}]
         lappend intm [expr {$vcm + $offm}]
         lappend vcm_list $vcm
@@ -33,7 +38,7 @@ proc synthetic {pattern fp fm offp offm {xcm 0.0}} {
             lappend $name [expr {$vdd * 2.0 * abs($phase - 0.5)}]
         }
     }
-    foreach name {time d1 d0 intp intm icop icom xp xm} { dict set table $name [set $name] }
+    foreach name {time d1 d0 intp intm icop icom xp xm kap kam kbp kbm} { dict set table $name [set $name] }
     dict set table vcm $vcm_list
     return $table
 }
@@ -174,6 +179,88 @@ test count-short {fewer codes than the counted window fails} -body {
     set table [synthetic $plus 1.5e6 1.0e6 0.10 -0.25]
     channel::count_error $table [lrange [channel::codes $table 1.8] 1 end] 0.6 0.1
 } -returnCodes error -result {399 codes where 400 were counted}
+
+# ----------------------------------------------------------------------------
+# Count by chop state
+# ----------------------------------------------------------------------------
+# A pattern of five cycles fills every 25-cycle chop window exactly.
+set five {1 0 1 0 0}
+
+# intp ramped by slope (V/s) only while CHOP is at level (low or high). The
+# grid does not fall on the edges, so the state read there is off by about
+# 0.01% FS.
+proc chopped {table level slope} {
+    set spans {}
+    for {set first $channel::chop_first} {$first < 450} {incr first $channel::chop_half} {
+        set held [expr {(($first - $channel::chop_first) / $channel::chop_half) % 2 ? "low" : "high"}]
+        if {$held eq $level} {
+            lappend spans [channel::edge $first] [channel::edge [expr {$first + $channel::chop_half}]]
+        }
+    }
+    dict set table intp [lmap t [dict get $table time] v [dict get $table intp] {
+        set inside 0.0
+        foreach {start stop} $spans {
+            set inside [expr {$inside + max(0.0, min($t, $stop) - $start)}]
+        }
+        expr {$v + $slope * $inside}
+    }]
+    return $table
+}
+
+proc by_chop {table frac unit_v} {
+    set found [channel::count_by_chop $table [channel::codes $table 1.8] $frac $unit_v]
+    lmap level {low high} { expr {round(10 * [dict get $found $level]) / 10.0} }
+}
+
+test chop-flat {a constant state leaves the code mean in both chop states} -body {
+    by_chop [synthetic $five 1.5e6 1.0e6 0.10 -0.25] 0.8 0.1
+} -result {0.0 0.0}
+
+test chop-high {one code of state lost in each CHOP-high window is -8% FS there} -body {
+    by_chop [chopped [synthetic $five 1.5e6 1.0e6 0.10 -0.25] high [expr {0.1 / 5e-6}]] 0.8 0.1
+} -result {0.0 -8.0}
+
+test chop-low {the same in each CHOP-low window shows in the low figure} -body {
+    by_chop [chopped [synthetic $five 1.5e6 1.0e6 0.10 -0.25] low [expr {0.1 / 5e-6}]] 0.8 0.1
+} -result {-8.0 0.0}
+
+test chop-whole {the whole window counts the high cycles outside the split too} -body {
+    set table [chopped [synthetic $five 1.5e6 1.0e6 0.10 -0.25] high [expr {0.1 / 5e-6}]]
+    count_error $table 0.8 0.1
+} -result -4.00
+
+test span-outside {a span beyond the counted window fails} -body {
+    set table [synthetic $five 1.5e6 1.0e6 0.10 -0.25]
+    channel::span_error $table [channel::codes $table 1.8] {30 60} 0.8 0.1
+} -returnCodes error -result {cycles 30 to 60 lie outside the counted window}
+
+# ----------------------------------------------------------------------------
+# Code held over the cycle
+# ----------------------------------------------------------------------------
+test midcycle-none {outputs that move 1 ns after each edge are whole} -body {
+    dict get [channel::figures [synthetic $plus 1.5e6 1.0e6 0.1 -0.25] 0.6 1.8] midcycle_changes
+} -result 0
+
+# name high from step first to step last, in the middle of a cycle
+proc pulsed {table name first last} {
+    dict set table $name [lreplace [dict get $table $name] $first $last {*}[lrepeat [expr {$last - $first + 1}] 1.8]]
+    return $table
+}
+
+test midcycle-glitch {a key pulsed high mid-cycle is two changes} -body {
+    set table [synthetic $minus 1.5e6 1.0e6 0.1 -0.25]
+    channel::midcycle_changes [pulsed $table kap 2058 2060] 1.8
+} -result 2
+
+test midcycle-late {D0 set 50 ns into a cycle and held to the next edge is one change} -body {
+    set table [synthetic {0} 1.5e6 1.0e6 0.1 -0.25]
+    channel::midcycle_changes [pulsed $table d0 2015 2029] 1.8
+} -result 1
+
+test midcycle-before-reset {changes before edge 0 are not counted} -body {
+    set table [synthetic $minus 1.5e6 1.0e6 0.1 -0.25]
+    channel::midcycle_changes [pulsed $table kbm 20 22] 1.8
+} -result 0
 
 test chop-source {CHOP turns after edge 24, then every 25 periods} -body {
     channel::chop_source

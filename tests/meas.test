@@ -115,4 +115,69 @@ test deviation-reference-list {a reference list is taken point by point} -body {
     format %.3f [meas::peak_deviation {1.0 1.0} {0.8 1.3}]
 } -result 0.300
 
+# ----------------------------------------------------------------------------
+# Clocked logic
+# ----------------------------------------------------------------------------
+# Edges every 10 time units; a level that rises 2 before edge 0, falls 9.5
+# after it, rises 1 after edge 10 and falls 5.5 after edge 20.
+set logic_time   {-3 -1 9 10 12 25 26 30}
+set logic_values { 0  1 1  0  1  1  0  0}
+set logic_edges  {0 10 20 30}
+
+test late-known {the changes 9.5 and 5.5 after their edges are late with a guard of 4} -body {
+    meas::late_crossings $logic_time $logic_values 0.5 $logic_edges 4
+} -result {9.5 25.5}
+
+test late-guard {a guard between the two late delays keeps the later one} -body {
+    meas::late_crossings $logic_time $logic_values 0.5 $logic_edges 6
+} -result 9.5
+
+test late-before-edges {a crossing before the first edge is in no cycle} -body {
+    meas::late_crossings {-3 -1 5} {0 1 1} 0.5 {0 10} 0
+} -result {}
+
+test late-no-edges {no clock edges fails} -body {
+    meas::late_crossings $logic_time $logic_values 0.5 {} 4
+} -returnCodes error -result {no clock edges}
+
+test delays-known {each time from its own edge} -body {
+    meas::delays {1.0 13.5 29.0} {0 10 20}
+} -result {1.0 3.5 9.0}
+
+test delays-before {a time before the first edge fails} -body {
+    meas::delays {-1.0} {0 10}
+} -returnCodes error -match glob -result {*before the first clock edge}
+
+test within-known {the span is open at its start and closed at its end} -body {
+    meas::count_within {10 11 15 20 21} 10 20
+} -result 3
+
+test within-backwards {a span that runs backwards fails} -body {
+    meas::count_within {1 2} 5 3
+} -returnCodes error -match glob -result {*runs backwards}
+
+test quiet-forward {the first edge clear of every time, forwards} -body {
+    meas::quiet_edge {0 10 20 30} {0.5 9.8 25} 1 0 1
+} -result 2
+
+test quiet-backward {the same, backwards from the last} -body {
+    meas::quiet_edge {0 10 20 30} {0.5 29.5 25} 1 3 -1
+} -result 2
+
+test quiet-none {no clear edge fails} -body {
+    meas::quiet_edge {0 10} {0.1 10.1} 1 0 1
+} -returnCodes error -match glob -result {no edge lies more than 1*}
+
+test quiet-step {a step other than 1 or -1 fails} -body {
+    meas::quiet_edge {0 10} {5} 1 0 2
+} -returnCodes error -match glob -result {step must be 1 or -1*}
+
+test nearest-both-orders {the closest pair wins in either order} -body {
+    list [meas::nearest {3.0 9.5 14.0} {0 10 20}] [meas::nearest {14.0 9.5 3.0} {20 10 0}]
+} -result {0.5 0.5}
+
+test nearest-empty {no times fails} -body {
+    meas::nearest {} {0 10}
+} -returnCodes error -match glob -result {no times or no edges*}
+
 cleanupTests
