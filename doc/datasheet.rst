@@ -162,7 +162,9 @@ rail by a copy of the control current. The ring draws exactly that current,
 so its swing (about 1.2 V) is set by its own devices and not by the supply.
 Each stage node carries an NMOS capacitor to the rail and one of half the
 area to VSS, whose voltage dependences cancel. A level shifter biased from
-the ICO's bias pin and a local inverter give a full-swing output.
+the ICO's bias pin and a local inverter give a full-swing output. The
+shifter's pull-down carries 10 uA, four times the bias, so that the output
+edge into the converter stays short at every corner.
 
 3.5 Converters and keys (``fdc``, ``keys``)
 -------------------------------------------
@@ -171,8 +173,14 @@ Each converter squares its ICO's output with a kit inverter, samples it with
 a ``sky130_fd_sc_hd__dfrtp_1`` and keeps the previous sample in a second one.
 Their XOR is 1 when the ICO changed state since the last edge. ``keys``
 decodes D0 = OUTP xor OUTM and D1 = (not OUTP) and OUTM, keeps the toggle
-flip-flop of the A and B rotation, selects the keys with kit multiplexers and
-drives them with equal buffers on both phases.
+flip-flop of the A and B rotation and selects the keys with kit
+multiplexers. D1, D0 and the four keys are then registered by six identical
+``sky130_fd_sc_hd__dfrbp_2`` flip-flops on the same clock. The DAC and the
+count therefore change together, within about a nanosecond of the rising
+edge, and a sampler that resolves late changes only the code of the next
+edge. The keys are taken from Q_N, so reset turns all four keys on and
+units A and B each split between XP and XM. The register adds one clock of
+delay in the loop (section 5.3).
 
 3.6 Array layout (``layout/dac_array.tcl``)
 --------------------------------------------
@@ -260,7 +268,8 @@ Rings                  Phase in half-periods, advanced by the ring's        ``mo
 Converters             1 when the ring's level at a rising edge differs     none (logic)
                        from that at the edge before
 Decode and keys        D0 = OUTP xor OUTM, D1 = (not OUTP) and OUTM, T      none (logic)
-                       toggled after every zero, A on XP while T is low
+                       toggled after every zero, A on XP while T is low,
+                       all registered one edge later
 Array                  Net currents into XP and XM in the four key          ``model/dac_currents.sp``, eight
                        states and both CHOP levels, offset and mismatch     operating points
                        included; CHOP read at the falling clock edge
@@ -279,7 +288,7 @@ power, one Gaussian sample a clock from a named seed.
 
 The model leaves out the following, each of which the transistor runs
 contain: charge injection and the edges of the keys and of the range
-switches, the delay of the converters and keys within the clock period,
+switches, the delay of the register and keys within the clock period,
 the input common-mode loop (the model takes its differential effect only,
 which is zero without mismatch), the leakage and output resistance of the
 array at the virtual ground, the OTA's slewing and its second pole,
@@ -462,7 +471,7 @@ start-up and the chopped offset are listed below, from the same run.
 Row (project's own)                 Limit            Result              Bench
 ==================================  ===============  ==================  ==========================
 Full-scale step sigma from IREF     at most 0.4%     0.336%              ``gain``, 30 samples
-Chopped offset sigma                at most 0.1% FS  0.00004% FS         ``offset``, 30 samples
+Chopped offset sigma, static        at most 0.1% FS  0.00004% FS         ``offset``, 30 samples
 Start-up from a 2 us VDD ramp       at most 20 us    17.9 us             ``startup``
 ==================================  ===============  ==================  ==========================
 
@@ -474,8 +483,11 @@ loop and the array, and prints the time from the start of the ramp until
 the DAC's differential current and the current each side takes are within
 1% of their final values: 14.6 us at typical, 17.9 us at slow_cold and
 14.9 us at fast_hot. The chopped offset is the mean of the offsets with CHOP
-low and high, and is left by the output resistance of the units alone,
-because every pair swaps exactly. Its planted fault, pair 2 wired to its own
+low and high, a static figure from operating points, and is left by the
+output resistance of the units alone, because every pair swaps exactly. It
+removes the static mismatch by construction, so it is not the offset of
+the count, which section 5.7 reads from mismatch samples of ``dc`` at zero
+input. Its planted fault, pair 2 wired to its own
 sides in both chop states, gave 0.477% FS in the same CI run.
 
 The drawn array's own configuration (``signoff/dac_array.toml``) runs
@@ -534,6 +546,15 @@ the ideal references is 1.7% to 2.5% above the 2.5 uA that the channel's
 gain implies (section 5.1), so these values of g lean high by up to 2%, and
 the high end is 0.442 with Iu at 2.5 uA.
 
+The code register of ``keys`` adds one clock of delay between a ring's
+sample and the DAC, so the loop's characteristic equation becomes
+2z^3 - 2z^2 + gz + g = 0. Its largest pole lies at 0.69 for g = 0.26, 0.75
+at the typical 0.336 and 0.82 at 0.452, the highest g of the sweep above,
+and reaches the unit circle at g = 0.83, so the delay leaves a factor of
+1.8 in g over the highest value measured. A second clock would turn the
+loop unstable at g = 0.54. The model carries the same delay, and ``make
+loop_margin`` runs its ``sndr`` with g raised through Cint (section 5.8).
+
 The model reads the rings through the curves below, taken by
 ``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit 4c1f2f9
 and drawn by ``doc/plots/ico_curve.py``. The right panel folds in the
@@ -573,9 +594,10 @@ Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1
 
 No block stopped working and every figure meets its row. The input
 common-mode loop's margin in the +/-2.5 uA range fell from 82 to 88 degrees
-before the gain path and chopping were added to 67 to 70 degrees now; the
-cause was not traced, and the margin stays above the 45-degree row at every
-corner and crossing. The VCM divider's extra 14 uA shows in ``power``. The
+before the gain path and chopping were added to 67 to 70 degrees now,
+because the bias block's feed from the NREF line adds a second path back to
+the loop (design notes, section 3.13), and the margin stays above the
+45-degree row at every corner and crossing. The VCM divider's extra 14 uA shows in ``power``. The
 OTA's DC gain
 was 52.8 to 54.9 dB and its differential unity-gain frequency 2.5 to
 7.7 MHz at these points, against the plan's 60 dB and 15 MHz, targets that

@@ -92,11 +92,87 @@ fast_hot   1        -0.45 / -0.43    -0.08 / -0.05    +0.12 / +0.32
 
 The two differ by up to 0.23% FS, the rounding that the charge balance
 removes. A plain mean of 400 codes resolves only 0.5% FS, and the
-triangular window brings that down to a few tenths. The charge balance shows the loop's own gain error at +/-60% FS
-(-0.2% to -0.45% in full scale), and at zero input a residue of up to
-0.64% FS (slow_cold, +/-10 uA range) that the nominal array's static
-currents do not explain (their offset is below 0.001% FS in both chop
-states). It was not traced to the keys, the chop edges or the converters.
+triangular window brings that down to a few tenths. The charge balance
+shows the loop's own gain error at +/-60% FS (-0.2% to -0.45% in full
+scale). The zero-input residue of up to 0.64% FS (slow_cold, +/-10 uA
+range) came from codes that moved within the clock period and from the
+skew of the key drivers, and section 1.9 gives the cause, the fix and the
+figures after it.
+
+1.9 Codes that moved within the cycle
+-------------------------------------
+
+The keys and D1, D0 were decoded straight from the converters' first
+samplers. Read cycle by cycle, the ``dc`` waveforms of the CI run at commit
+233bac7 showed D1 or D0 crossing mid-rail more than 20 ns after a rising
+edge in 11 of the 18 runs, 1 to 9 times a run. At zero input, slow_cold,
++/-10 uA range, exactly three cycles left a residue of the charge balance
+above 0.15 code (+0.46 to +0.47 code each), each holding such a change,
+and those three made the whole 0.64% FS of that run. A sampler followed the
+ring's output edge once while the clock was high and steady, with the
+simulator crossing the edge in one step of about 18 ns, and once just after
+the falling clock edge. Whatever moved the sampler moved the DAC's charge
+for the rest of the cycle while the count kept the code read at mid-cycle,
+and a 2 ns step limit still left two such changes in 400 cycles.
+
+A second, smaller error came from the key drivers. KAP and KBP came from
+``mux2_1`` and KAM and KBM from ``mux2i_1``, whose fall delays from S differ
+by about 0.2 ns at typical and 0.65 ns at slow_cold, so a unit leaving XP
+switched later than one leaving XM and every round trip left a little
+charge on XP, about -0.1% FS at typical and -0.3% FS at slow_cold at zero
+input.
+
+The fix is by construction. D1, D0 and the four keys now come from six
+identical ``sky130_fd_sc_hd__dfrbp_2`` flip-flops on the channel's clock
+tree, so a late or spurious flip of a sampler changes only the code of the
+next edge, for the DAC and the count alike, and every key edge has the same
+driver and load. The register adds one clock of delay in the loop (datasheet,
+section 5.3). The level shifter's pull-down went from 1.25 uA to 10 uA. On
+a 0.05 ns step the ring output then rises in 1.8 ns and falls in 0.5 ns at
+typical, against 2.3 and 0.8 ns before. In the channel decks the simulator
+still crosses a ring edge in one step of up to 20 ns, so the waveforms show
+edges of up to a step whatever the circuit, and the register is what makes
+the count exact.
+
+The converter bench (``converter``) runs the quantizer path of the channel
+at the channel's own step settings for 1000 cycles, with the rings near f0,
+detuned both ways and at both clamps, and ring edges within 0.03 to 1.1 ns
+of both clock edges. The table compares the figures before and after.
+Before is the channel's ``dc`` at commit 233bac7 as read above, and after is
+``signoff sim ... converter`` and ``signoff sim ... dc`` at zero input at
+commit 037b954.
+
+==========================================  ==================  ==================
+Figure                                      Before              After
+==========================================  ==================  ==================
+D1, D0 or a key crossing more than 5 ns     1 to 9 in 11 of     0 in every run
+after a rising edge                         18 ``dc`` runs      (``dc``, ``converter``)
+Key skew, leaving XP less leaving XM        about 0.2 ns (typ.)  -0.0003 to +0.0001 ns
+``count_err_pct`` at zero input, typical    -0.22 / -0.18       -0.07 / -0.10
+(+/-2.5 / +/-10 uA range), % FS
+Same, slow_cold                             -0.34 / +0.64       -0.11 / -0.03
+Same, fast_hot                              -0.03 / -0.05       -0.14 / -0.02
+==========================================  ==================  ==================
+
+What is left at zero input is the state read at the ends of the window.
+The integrator state is read from the voltage across Cint at two edges, and
+up to about 0.18 code of charge is still moving between Cint, the virtual
+grounds and the array's nodes at that moment, which over 400 cycles is up
+to about 0.09% FS. Split at the chop edges into eight CHOP-low and seven
+CHOP-high windows, the same reading gives figures that scatter by up to
++/-0.6% FS between the two states in a run without mismatch, so the count
+per chop state (``count_low_pct``, ``count_high_pct``) is a tracing aid and
+no row holds it.
+
+The converter bench also counts each converter's changes against its
+ring's own edges. At typical and slow_cold a first sampler still followed
+its input at the falling clock edge in the simulation, once in 1000 cycles,
+where a ring edge met that clock edge. The change it had taken at the
+rising edge was undone before the register's edge, so that change and the
+ring's next one were both lost (2 counts at typical and at slow_cold, none
+at fast_hot). With the register the DAC and the count lose the same code,
+so the charge balance holds, and the loss acts as a phase error of one
+ring, which the loop shapes like its quantization error.
 
 1.3 DAC full scale low
 ----------------------
@@ -238,6 +314,22 @@ changes.
      - ICO outputs
      - A kit inverter, and in ``ico_span`` a ``dfrtp_1`` behind it
      - The converter's kit inverter and two flip-flops. Agrees.
+   * - ``converter``
+     - Bias, integrator outputs, clock
+     - The real ``bias`` fed by a copy of the array's uncascoded sub-unit;
+       VCM plus or minus the steps through 10 kOhm; the clock through a
+       ``clkbuf_4`` and 50 Ohm into the channel's own ``clkbuf_4``
+     - The same bias block, the OTA outputs and the channel's clock tree.
+       Agrees.
+   * - ``converter``
+     - KAP to KBM, D1, D0
+     - The array's lvt key switch with source and drain on XP or XM (held at
+       VDD/2 through 100 Ohm) and 40 fF of wire on each key; a ``dfrtp_1``
+       on each output
+     - The array's key switches, whose source is the unit's cascode drain,
+       and the decimator's input register. The gate load is the switch's
+       own, but no unit current flows, so a unit's switching instant is
+       taken where its two keys cross. Agrees in load.
    * - ``power``, ``dc``
      - IREF, INP, INM, CLK, CHOP, D1, D0
      - 2.5 uA with 500 MOhm; 100 MOhm and 2 pF a side; the clock through a
@@ -435,6 +527,30 @@ which settles VCM in about 7 us and costs 14 uA more at 1.8 V, and the
 decoupling is kept for the CMFB loop (section 2.3). ``startup`` then gave
 14.5 us at typical, 17.4 us at slow_cold and 14.6 us at fast_hot on the
 schematic.
+
+3.13 Input common-mode margin after the gain path
+-------------------------------------------------
+
+The input common-mode loop's margin in the +/-2.5 uA range fell from 85.6,
+91.3 and 81.8 degrees at typical, slow_cold and fast_hot (``signoff sim
+... icm_loop`` at commit 480dea1, extracted array) to 69.0, 67.9 and
+67.9 degrees at commit 4c1f2f9, and the worst figure of the +/-10 uA range
+from 65.0 to 63.5 degrees. The bias block now takes its 2.5 uA from a
+sub-unit on the array's NREF line (section 3.10), and that opened a second
+path from PREF back to the loop. In the +/-2.5 uA range the parked
+sub-units hold the dump node only by their cascodes' output resistance, so
+dump follows PREF with 74 dB of gain at low frequency, and at 100 kHz NREF
+moves at -6.8 dB of PREF on the extracted array (-16.5 dB on the
+schematic). Through IBIAS, IB_ICM and IB_DACP that path has -11.2 dB of
+loop gain at 158 kHz, beside the 159 kHz crossover, against -36.7 dB at
+commit 480dea1. The same run on a copy of commit 4c1f2f9 whose deck feeds
+IBIAS from an nfet_01v8 8/20 mirror of an ideal 2.5 uA gave 80.3, 87.4 and
+74.8 degrees, and 65.0 degrees at worst in the +/-10 uA range. The VCM
+divider and the chop and steering switches do not take part: swapping the
+divider between 200 kOhm and 50 kOhm in either commit moved no figure by
+more than 0.03 degrees. The margin stays above the 45-degree row at every
+corner and crossing, so the feed is kept, and the bench keeps the array's
+own feed, which gives the lower figure.
 
 
 4. Quantizer path

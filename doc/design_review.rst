@@ -337,3 +337,100 @@ runs that will cover them, and ``signoff/pending`` lists both parts.
        2.5 uA.
      - ``dc`` at slow_cold in both ranges (``dc_error``, at most 0.36% FS
        of error in the CI run at commit 4c1f2f9) and ``offset``.
+
+4. Findings on the chopped channel and the converter timing
+===========================================================
+
+The landed chopped channel was run as a new user would, and each ``dc``
+waveform of a clean-clone CI run was read cycle by cycle (R8 to R10). The
+repair of R8 and the larger reference of the later trim work were then read
+by one reviewer with no part in them, against the requirements, the plan,
+the landed netlists and the ``dc`` bench, with the kit's Liberty tables for
+the key cells and no simulation (S1 to S3). No requirement was eased. R10
+and S2 are mended by the offset-trim work, which redraws the array with the
+larger reference, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The keys and D1, D0 were decoded straight from the converters' first
+       samplers. In 11 of the 18 ``dc`` runs of the CI run at commit 233bac7
+       D1 or D0 crossed mid-rail 1 to 9 times more than 20 ns after a
+       rising edge. At zero input, slow_cold, +/-10 uA range, three cycles
+       held such a change and made the whole 0.64% FS of ``count_err_pct``.
+     - serious
+     - D1, D0 and the four keys come from one register of six identical
+       flip-flops, so a code holds for the whole period; the level
+       shifter's pull-down is 10 uA (design notes, section 1.9).
+     - ``midcycle_changes`` of ``dc`` at every corner, input and range
+       (row ``midcycle_changes``) and of ``converter`` at every corner (row
+       ``converter_midcycle``), both 0 (``signoff sim`` at commit 037b954);
+       ``count_zero`` at every corner and range, -0.14 to -0.02% FS in the
+       same runs. The planted fault ``key_register_falling_edge`` (KBM
+       registered on the falling edge) is aimed at ``converter_midcycle``.
+   * - R9
+     - ``offset_chopped_sigma`` averages the operating points of the two
+       chop states, so it removes the static mismatch by construction, and
+       the README read it as the chopped offset of the channel. Six
+       mismatch samples of ``dc`` at zero input gave ``count_err_pct`` of
+       -1.00 to +0.53% FS in the +/-2.5 uA range, and sample 6 read -1.02%
+       FS with CHOP low and -1.07% with CHOP high without a mid-cycle
+       change. Ammeters in a rerun put the residue inside the array.
+     - serious
+     - ``offset_chopped_sigma`` is named a static figure wherever it is
+       quoted. ``dc`` prints the count per chop state, and the chopped
+       count with mismatch is measured where the count is.
+     - ``make dc_mismatch``: ten samples at zero input, typical, both
+       ranges, on ``count_err_pct`` (datasheet, section 5.7). The cause
+       inside the array is not mended yet, and ``signoff/pending`` lists
+       the samples beyond 0.1% FS.
+   * - R10
+     - 30 samples of ``gain`` at slow_cold, +/-2.5 uA range, gave a sigma
+       of 0.400% (range -0.85 to +0.90%), at the project's 0.4% limit,
+       against 0.336% at typical. The full scale is one NREF sub-unit
+       against the eight of A and B.
+     - minor
+     - A series-parallel NREF reference of four by four sub-units, drawn
+       with the trim DAC (S2).
+     - Not built. ``gain_sigma`` is judged at every corner with 30 samples
+       and meets 0.4% in the CI run; the trim work tightens it to 0.3%.
+   * - S1
+     - A channel step limit shorter than a ring edge (2 ns) about doubles
+       the channel deck's run time, and a run at a 2 ns limit still changed
+       its code mid-cycle twice in 400 cycles.
+     - serious
+     - Whole codes by construction: the code register of R8, with one
+       added clock of loop delay; the channel decks keep their step
+       settings.
+     - ``converter`` at the channel's own settings, 1000 cycles with ring
+       edges within 0.03 to 1.1 ns of both clock edges and the rings at
+       both clamps; ``midcycle_changes`` in every ``dc`` run. The loop's
+       margin with the delay: datasheet, section 5.3.
+   * - S2
+     - A reference of two by two sub-units gives about 0.29% at slow_cold,
+       because the drain-side device of a series pair carries 0.71 of the
+       Vt sensitivity, and a 30-sample sigma would miss 0.3% about four
+       times in ten.
+     - serious
+     - Four by four sub-units (about 0.25% at slow_cold), with
+       ``startup`` checked against the 18 pF it adds.
+     - Not built; mended with the trim work. ``gain_sigma`` at every
+       corner with 30 samples and ``startup`` will cover it.
+   * - S3
+     - KAP and KBP were driven from ``mux2_1`` and KAM and KBM from
+       ``mux2i_1`` (fall delay from S about 0.25 against 0.03 ns at
+       typical), so a unit leaving XP switched later than one leaving XM,
+       about -0.1% FS at typical and -0.28% at slow_cold at zero input.
+     - serious
+     - Four identical key flip-flops with equal loads (R8).
+     - ``converter`` prints ``key_skew_ns`` at every corner, held within
+       +/-0.05 ns by ``converter_key_skew``: -0.0003 to +0.0001 ns
+       (``signoff sim`` at commit 037b954). ``count_zero`` within
+       +/-0.15% FS.

@@ -73,7 +73,7 @@ The project's own rows are listed below, from the same runs.
 | Input common mode less VCM | +/-50 mV | -15.0 to +14.0 mV | | `dc` |
 | Full-scale step sigma from IREF, +/-2.5 uA range (30 samples) | 0.4% | 0.336% (array extracted, bias schematic) | 0.313% | `gain` |
 | Same, drawn array alone | 0.4% | 0.336% | | `gain` in `dac_array.toml` |
-| Offset sigma, mean of both chop states (30 samples) | 0.1% FS | 0.00004% FS | 0.00005% FS | `offset` |
+| Offset sigma, mean of both chop states' operating points, static (30 samples) | 0.1% FS | 0.00004% FS | 0.00005% FS | `offset` |
 | Start-up from a 2 us VDD ramp, IREF on | 20 us | 17.9 us (slow_cold) | 17.4 us (slow_cold) | `startup` |
 | ICO centre frequency, and at the supply and capacitor crossings | 1.125 to 1.375 MHz | 1.171 to 1.335 MHz | | `ico_span` |
 | Highest ICO frequency at 1.62 V, fast, low capacitors | 2.4 MHz | 1.999 MHz | | `ico_span` |
