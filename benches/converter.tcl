@@ -9,7 +9,6 @@ source [file join $root tcl channel.tcl]
 # edges walk across both clock edges, then at both clamps.
 set levels  {0.0 0.015 -0.015 0.25 -0.25}
 set window  200
-set guard   5e-9
 set quiet   2e-9
 
 set dir    [channel::setting converter SIGNOFF_DIR]
@@ -57,8 +56,8 @@ if {[catch {
 
     # code and keys moving between edges
     set late 0
-    foreach name {d1 d0 kap kam kbp kbm} {
-        incr late [llength [meas::late_crossings $time [dict get $table $name] $level $edges $guard]]
+    foreach name $channel::registered {
+        incr late [llength [meas::late_crossings $time [dict get $table $name] $level $edges $channel::guard]]
     }
 
     # Each converter's count against its ring's own changes, between two

@@ -174,6 +174,45 @@ at fast_hot). With the register the DAC and the count lose the same code,
 so the charge balance holds, and the loss acts as a phase error of one
 ring, which the loop shapes like its quantization error.
 
+1.10 Offset left in the chopped count
+------------------------------------
+
+Six mismatch samples of ``dc`` at zero input, typical, +/-2.5 uA range, on
+the schematic, had given ``count_err_pct`` from -1.00 to +0.53% FS at
+commit 233bac7, and sample 6 read about -1% FS in both chop states. A rerun
+of the same command on the same commit (``signoff sim benches/mismatch.toml
+dc --corner typical --at frac=0 --at hirange=0 --samples 6 --schematic``)
+gave +0.13% FS without mismatch and +0.19 to +0.40% FS for samples 1 to 6
+(sigma 0.07% FS), sample 6 at +0.40%. The figures differ from run to run
+because the residue depends on the loop's path, as below.
+
+A copy of the array with a zero-volt ammeter on each of its 58 switches and
+keys, run in a copy of the ``dc`` deck with the same seeds, closed the charge
+balance to within 0.005% FS and split the charge by group. That copy and
+its reading scripts served this trace only and are not kept in the
+project. The static
+groups (the chopped units, the parked sub-units with the dump node, and the
+chop edges) left under 0.01% FS once both chop states were averaged, in
+the nominal run and in samples 1, 3 and 6. The rest was in the keys, in two
+parts. Every key transition left a fixed charge, about +9 fC for a unit
+moving from XM to XP and -8 fC back, so each round trip left +0.6 to
++1.4 fC and 375 cycles about +0.19 to +0.24% FS, alike with and without
+mismatch and in both chop states. At a gate level of 1.3 V neither key of a
+unit conducted for about 240 ps on the way to XP (``mux2i_1`` falling,
+``mux2_1`` rising) against 90 to 100 ps on the way to XM, which is the skew
+of section 1.9. On top came one to three cycles a run in which a
+converter's first sampler flipped 70 to 120 ns after the edge, while the
+simulator took steps of 15 to 20 ns, so the DAC held one code for part of
+the cycle and the count read another, each worth +/-0.1 to 0.5% FS of a
+400-cycle count. These carry the run-to-run scatter.
+
+Both parts are those of section 1.9, and the code register mends both. A
+stand-in for it (six ``dfrbp_1`` with ``buf_2`` key drivers, in a copy of the
+same run) gave +0.001% FS without mismatch and -0.016 to +0.048% FS for
+samples 1 to 6 (sigma 0.025% FS), with +8.3 and -8.3 fC per key transition
+in the two directions. Section 5.7 of the datasheet gives ten samples of the
+channel as built, in both ranges.
+
 1.3 DAC full scale low
 ----------------------
 

@@ -121,16 +121,21 @@ block simulations of the same corner. It prints the transistors' mean code
 (`mean_code`), their error (`err_pct`, in % of full scale), the model's mean
 code less the transistors' (`agree_pct`, in % of full scale) and the input
 common mode against VCM (`xcm_mv`), with `count_err_pct`, the error of the
-count corrected by the change of the integrator state across the window:
+count corrected by the change of the integrator state across the window,
+the same split by chop state (`count_low_pct`, `count_high_pct`), and
+`midcycle_changes`, the crossings of D1, D0 and the keys more than 5 ns after
+a rising edge:
 
     bash .ci/setup && make demo
 
 The recorded runs outside CI each have a target: `make range_toggle` (RANGE
 changed at cycle 200), `make crossings` (block benches at the corner
 crossings), `make overload` (+/-95% FS at slow_cold), `make dc_mismatch`
-(five mismatch samples of `dc` in both ranges, chopped), `make channel_cases` (one input driven,
-inputs near full scale, recovery from overload) and `make ota_compare` (the
-model's SNDR at slow_cold with an ideal OTA and with the measured one).
+(mismatch samples of `dc` in both ranges, chopped: five at +/-60% FS and
+ten at zero input), `make channel_cases` (one input driven, inputs near
+full scale, recovery from overload), `make ota_compare` (the model's SNDR
+at slow_cold with an ideal OTA and with the measured one) and `make
+loop_margin` (the model's SNDR with the loop coefficient raised).
 `make logic` and `make flow` run the digital top's bench and its OpenROAD flow
 into `build/`, `make model_nominal` rebuilds `model/nominal.params` from the
 typical corner, and `make plots` draws the datasheet's figures from the last
