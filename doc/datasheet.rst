@@ -374,13 +374,15 @@ block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 simulations of the same corner (array extracted, every other block
 schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
 figures of sections 5.1, 5.2, 5.6, 5.8 and 5.9 come from the CI run at
-commit 4c1f2f9, whose circuits are those of the gain path and the chopped
-array; older runs are named where they are still quoted.
+commit d571cfb, whose circuits are those of the code register (commit
+037b954); older runs are named where they are still quoted. The CI run
+shared the machine with recorded runs outside CI, so its times are longer
+than an unshared run's.
 
 5.1 DC transfer
 ---------------
 
-The table lists the ``dc`` figures of the CI run at commit 4c1f2f9, with the
+The table lists the ``dc`` figures of the CI run at commit d571cfb, with the
 array extracted. The channel starts from reset, runs 40 cycles, and counts
 400 cycles with CHOP toggling every 25 clocks, as the product runs.
 ``err_pct`` is 100 (2 mean - frac) with the triangular window of the plan,
@@ -397,34 +399,39 @@ mean input common mode less VCM, held to +/-50 mV by the project's row
 Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct
                          % FS       % FS       V        mV       MHz    model
 =========  =====  =====  =========  =========  =======  =======  =====  =========
-typical    +0.6   0      -0.45      -0.37      0.116    +4.6     1.79   +0.40
-typical    -0.6   0      +0.18      +0.41      0.114    +4.6     1.78   -0.12
-typical    +0.0   0      -0.19      -0.22      0.069    +4.6     1.42   +0.19
-typical    +0.6   1      -0.19      -0.22      0.126    +5.3     1.82   +0.14
-typical    -0.6   1      +0.07      +0.07      0.122    +5.3     1.75   -0.02
-typical    +0.0   1      -0.21      -0.18      0.081    +5.3     1.46   +0.21
-slow_cold  +0.6   0      -0.32      -0.45      0.102    -15.0    1.67   +0.28
-slow_cold  -0.6   0      +0.17      +0.17      0.104    -15.0    1.71   -0.13
-slow_cold  +0.0   0      -0.16      -0.34      0.064    -15.0    1.38   +0.16
-slow_cold  +0.6   1      -0.36      -0.17      0.124    -14.5    1.68   +0.32
-slow_cold  -0.6   1      +0.05      +0.05      0.119    -14.5    1.68   -0.01
-slow_cold  +0.0   1      +0.56      +0.64      0.091    -14.5    1.38   -0.56
-fast_hot   +0.6   0      -0.40      -0.37      0.130    +13.3    1.87   +0.33
-fast_hot   -0.6   0      +0.12      +0.10      0.125    +13.3    1.86   -0.05
-fast_hot   +0.0   0      -0.19      -0.03      0.085    +13.3    1.60   +0.19
-fast_hot   +0.6   1      -0.45      -0.43      0.223    +14.0    2.08   +0.38
-fast_hot   -0.6   1      +0.12      +0.32      0.186    +14.0    2.08   -0.06
-fast_hot   +0.0   1      -0.08      -0.05      0.088    +14.0    1.60   +0.08
+typical    +0.6   0      -0.32      -0.37      0.105    +4.6     1.73   +0.27
+typical    -0.6   0      +0.22      +0.26      0.114    +4.6     1.77   -0.17
+typical    +0.0   0      -0.14      -0.07      0.072    +4.6     1.53   +0.14
+typical    +0.6   1      -0.14      -0.17      0.123    +5.3     1.73   +0.09
+typical    -0.6   1      +0.05      +0.04      0.123    +5.3     1.75   +0.00
+typical    +0.0   1      -0.13      -0.10      0.082    +5.3     1.54   +0.13
+slow_cold  +0.6   0      -0.24      -0.28      0.103    -15.0    1.64   +0.20
+slow_cold  -0.6   0      +0.15      +0.13      0.102    -15.0    1.65   -0.11
+slow_cold  +0.0   0      -0.14      -0.11      0.061    -15.0    1.43   +0.14
+slow_cold  +0.6   1      -0.12      -0.14      0.115    -14.4    1.63   +0.09
+slow_cold  -0.6   1      +0.02      +0.01      0.112    -14.5    1.64   +0.02
+slow_cold  +0.0   1      -0.02      -0.03      0.071    -14.4    1.37   +0.02
+fast_hot   +0.6   0      -0.48      -0.47      0.128    +13.3    1.90   +0.41
+fast_hot   -0.6   0      +0.16      +0.17      0.128    +13.3    1.93   -0.09
+fast_hot   +0.0   0      -0.07      -0.14      0.080    +13.3    1.62   +0.07
+fast_hot   +0.6   1      -0.18      -0.19      0.137    +14.0    1.89   +0.12
+fast_hot   -0.6   1      +0.03      +0.06      0.138    +14.0    1.90   +0.03
+fast_hot   +0.0   1      -0.01      -0.02      0.086    +14.0    1.61   +0.01
 =========  =====  =====  =========  =========  =======  =======  =====  =========
 
 Every point meets its rows. The DC figures of the schematic were not rerun
 since the gain path and chopping were added. ``count_err_pct`` carries no
 quantization residue, and at +/-60% FS it shows the loop's own gain error of
--0.2% to -0.45%, which the later gain calibration is meant to remove. At
-zero input it lies between -0.34% and +0.64% FS (slow_cold, +/-10 uA
-range), against an offset of the nominal array below 0.001% FS, so about
-one code in 400 cycles comes from the channel's dynamics at zero input
-(key and chop edges, the converters); its cause was not traced.
+-0.14% to -0.47% at +60% FS, which the later gain calibration is meant to
+remove. At zero input it lies between -0.14% and -0.02% FS, held to
++/-0.15% FS by the project's row ``count_zero``, against -0.34% to +0.64% FS
+before the code register (design notes, section 1.9). ``dc`` also counts the
+crossings of D1, D0 and the four keys more than 5 ns after a rising edge
+from edge 0 (``midcycle_changes``), which the project's row of that name
+holds at 0: every run gave 0. The count split at the chop edges
+(``count_low_pct``, ``count_high_pct``) scatters by up to +/-0.6% FS
+without mismatch, because the state is read at 16 window ends, and no row
+holds it.
 
 ``agree_pct`` is the model's mean code less the transistors', in % FS, held
 to +/-1% FS by ``model_agreement`` at -60%, 0 and +60% FS. ``dc`` builds the
@@ -433,39 +440,40 @@ and runs it without noise, chopped in step with the transistors, from reset,
 for 40 cycles and then 20 000 counted cycles with the same triangular
 window. The model's long record keeps its own quantization residue below
 0.01% FS, so ``agree_pct`` carries the scatter of the 400-cycle transistor
-figure and whatever the model leaves out. It lies within -0.56 to +0.40% FS.
+figure and whatever the model leaves out. It lies within -0.17 to +0.41% FS.
 The figure below plots both errors.
 
 .. image:: dc_transfer.png
    :width: 90%
 
 The figure is drawn by ``doc/plots/dc_transfer.py`` from the ``dc`` runs of
-the CI run at commit 4c1f2f9 (``make plots``).
+the CI run at commit d571cfb (``make plots``).
 
 5.2 Block rows
 --------------
 
 The locked rows on the blocks are listed below with their worst value over
 the three corners (and both ranges where the row has them), from the CI run
-at commit 4c1f2f9. Every bench that contains the array simulated it
+at commit d571cfb. Every bench that contains the array simulated it
 extracted, and every other block as its schematic.
 
 ==================================  ===============  ==================  ==========================
 Row                                 Limit            Result              Bench
 ==================================  ===============  ==================  ==========================
-Supply power, +/-10 uA range        at most 1 mW     0.588 mW (typical)  ``power``
+Supply power, +/-10 uA range        at most 1 mW     0.612 mW (typical)  ``power``
 Offset sigma, +/-2.5 uA range       at most 2% FS    0.773% FS           ``offset``, 30 samples
 Ratio of the full scales            3.94 to 4.06     3.9999 to 4.0000    ``ratio``
 OTA differential phase margin       at least 55 deg  70.4 deg            ``ota_loop``
 OTA output CM phase margin          at least 45 deg  107.6 deg           ``ota_loop``
 Input CM loop phase margin          at least 45 deg  63.5 deg            ``icm_loop``
 Highest ICO frequency               at most 2.5 MHz  2.046 MHz           ``ico_span``
-ICO start-up                        at most 2        0.68 periods        ``ico_start``
+ICO start-up                        at most 2        0.41 periods        ``ico_start``
 ==================================  ===============  ==================  ==========================
 
 The offset also meets the 1% FS stretch row. ``offset_pct`` is the raw
 figure with CHOP held low. The project's own rows on the gain path, the
-start-up and the chopped offset are listed below, from the same run.
+start-up, the chopped offset and the whole codes are listed below, from the
+same run.
 
 ==================================  ===============  ==================  ==========================
 Row (project's own)                 Limit            Result              Bench
@@ -473,6 +481,9 @@ Row (project's own)                 Limit            Result              Bench
 Full-scale step sigma from IREF     at most 0.4%     0.336%              ``gain``, 30 samples
 Chopped offset sigma, static        at most 0.1% FS  0.00004% FS         ``offset``, 30 samples
 Start-up from a 2 us VDD ramp       at most 20 us    17.9 us             ``startup``
+Code moving within the cycle        0                0                   ``dc``, ``converter``
+Key skew, leaving XP less XM        +/-0.05 ns       -0.0003 ns          ``converter``
+Count at zero input, no mismatch    +/-0.15% FS      -0.14% FS           ``dc``
 ==================================  ===============  ==================  ==========================
 
 ``gain`` runs the bias block (schematic) and the extracted array with IREF
@@ -515,15 +526,18 @@ crossings`` at commit 2802761, ``signoff sim`` at each condition). Kico Gm agree
 2.5 uA references (extracted array), and Cint is the capacitance of the
 drawn integrator bank from a 10 kHz AC run, which follows the MIM model
 exactly. The rows of the three corners for f0, fmax and the start figure
-are those of the CI run.
+are those of the CI run at commit d571cfb, with the level shifter of
+section 3.4. The other rows and columns come from the crossings run, which
+preceded the level shifter and the code register and was not repeated;
+neither moves Kico Gm, Iu or Cint.
 
 ===============================  ======  ==========  ======  =======  ======  =======  =====
 Condition                        f0      Kico Gm     fmax    start    Iu      Cint     g
                                  MHz     MHz/V       MHz     periods  uA      pF
 ===============================  ======  ==========  ======  =======  ======  =======  =====
-typical (tt, 1.80 V, 27 C)       1.242   8.224       1.948   -0.41    2.553   9.983    0.336
-slow_cold (ss, 1.62 V, -40 C)    1.171   8.414       1.857   0.68     2.542   11.161   0.307
-fast_hot (ff, 1.98 V, 85 C)      1.335   8.248       2.046   -0.28    2.563   8.861    0.382
+typical (tt, 1.80 V, 27 C)       1.240   8.224       1.946   0.43     2.553   9.983    0.336
+slow_cold (ss, 1.62 V, -40 C)    1.170   8.414       1.856   0.41     2.542   11.161   0.307
+fast_hot (ff, 1.98 V, 85 C)      1.334   8.248       2.044   0.40     2.563   8.861    0.382
 slow_cold at 1.98 V              1.184   8.405       1.889   0.43     2.560   11.161   0.308
 fast_hot at 1.62 V               1.297   8.119       1.999   -0.35    2.545   8.861    0.373
 ss, 1.62 V, -40 C, low R and C   1.171   9.771       1.857   0.68     2.542   8.861    0.448
@@ -556,7 +570,7 @@ loop unstable at g = 0.54. The model carries the same delay, and ``make
 loop_margin`` runs its ``sndr`` with g raised through Cint (section 5.8).
 
 The model reads the rings through the curves below, taken by
-``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit 4c1f2f9
+``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit d571cfb
 and drawn by ``doc/plots/ico_curve.py``. The right panel folds in the
 transconductor, whose clamp flattens the curve beyond about 0.25 V.
 
@@ -574,7 +588,9 @@ figures that a row judges, with both ranges where the bench has them.
 ``offset`` and ``gain`` ran without mismatch, where their figures are near
 zero by symmetry, so they show only that the operating point converged
 (``offset_pct`` and ``offset_chopped_pct`` at most 4e-7% FS, ``gain_pct``
-0.07% to 0.12%).
+0.07% to 0.12%). The run preceded the code register and the stronger level
+shifter (commit 037b954). It was not repeated since, and ``converter`` has
+not been run at the crossings, so ``signoff/pending`` lists both.
 
 =================================  ===========  ===========  ============  ============  ============
 Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1.98 V,   Limit
@@ -683,13 +699,14 @@ two cores. No two-core run was made of this commit.
 ---------------------------------
 
 The runs in this section are recorded make targets outside CI, each
-``signoff sim`` on the extracted array with the circuits and channel deck of
-commit d603a12. Six of the single-input cases at typical ran before the KLU
-solver was added to the channel deck, and the cases at slow_cold and
-fast_hot ran at commit fb77444, whose circuits and benches are the same. A figure that misses the bound it is
-compared with stays in the table and in ``signoff/pending``. The overload
-and channel cases predate the gain path and chopping and were not repeated;
-the mismatch samples at the end of this section were.
+``signoff sim`` on the extracted array. The overload run and the mismatch
+samples at zero input were run with the circuits and channel deck of commit
+037b954 (the code register). The channel cases ran at commit d603a12 and
+those at slow_cold and fast_hot at commit fb77444, before the gain path,
+chopping and the code register; a repeat at commit 037b954 was stopped
+unfinished for lack of machine time. The mismatch samples at +/-60% FS ran
+at commit 8de2bb8 and were not repeated either. A figure that misses the
+bound it is compared with stays in the table and in ``signoff/pending``.
 
 Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the
 integrator has the least swing. The table gives its figures.
@@ -808,8 +825,8 @@ tone's bin and four either side as signal, and every other bin up to 10 kHz
 -3 dBFS, or turned in sign, stops the bench. The model runs chopped, but its
 array currents are the same in both chop states without mismatch and its
 noise is one white source of the in-band power, so chopping does not change
-the figure yet. The table gives the figures of the CI run at commit
-4c1f2f9. The noise density is that of Id, referred from
+the figure yet. The model holds the code register's clock of delay. The
+table gives the figures of the CI run at commit d571cfb. The noise density is that of Id, referred from
 ``.noise`` of the array, bias, input common-mode loop, OTA, transconductor
 and mirrors, and is an estimate, because ngspice's devices are silent in
 transient.
@@ -817,22 +834,20 @@ transient.
 =========  =====  ==========  ==============  ===========  ==================
 Corner     RANGE  SNDR dB     Stretch 74 dB   Noise dBFS   Noise pA/rtHz (Id)
 =========  =====  ==========  ==============  ===========  ==================
-typical    0      67.38       missed          -70.39       4.79
-typical    1      71.69                       -74.70       9.57
-slow_cold  0      66.72       missed          -69.73       5.02
-slow_cold  1      70.63                       -73.64       10.03
+typical    0      67.22       missed          -70.23       4.79
+typical    1      71.27                       -74.28       9.57
+slow_cold  0      66.81       missed          -69.81       5.02
+slow_cold  1      70.92                       -73.93       10.03
 fast_hot   0      67.75       missed          -70.76       4.67
-fast_hot   1      72.32                       -75.33       9.33
+fast_hot   1      72.28                       -75.29       9.33
 =========  =====  ==========  ==============  ===========  ==================
 
 Every point meets ``model_sndr`` (66 dB), and the stretch row of the
 +/-2.5 uA range is missed by about 7 dB at every corner. Against the CI run
-at commit d4291d3 the worst point fell from 67.01 to 66.72 dB and the
-+/-10 uA range at slow_cold from 71.26 to 70.63 dB, while the noise density
-moved by 0.4%. The block simulations now give slightly different array
-currents and ring curves, and the model's figure moves by a few tenths of a
-dB with its quantization pattern (six noise seeds spread over 0.3 dB); this
-was not traced further. The in-band noise of
+at commit 4c1f2f9, before the code register, the points moved by -0.42 to
++0.29 dB, within the spread that the model's quantization pattern gives
+(six noise seeds spread over 0.3 dB), so the added clock of delay costs no
+measurable SNDR. The in-band noise of
 the array's units sets the figure. At typical the Id noise density is
 31 pA/rtHz at 10 Hz, 11.7 pA/rtHz at 100 Hz, 4.9 pA/rtHz at 1 kHz and
 3.3 pA/rtHz at 5 kHz, so flicker noise dominates the band. The +/-10 uA
@@ -845,7 +860,7 @@ the model gives 74.5 dB at slow_cold, set by a third harmonic near
 
 The spectrum at the worst corner is shown below, drawn by
 ``doc/plots/spectrum.py`` from the ``sndr`` runs of the CI run at commit
-4c1f2f9.
+d571cfb.
 
 .. image:: spectrum.png
    :width: 90%
@@ -884,7 +899,7 @@ clock period, and every bit of ``word``, ``valid`` and ``chop`` is checked
 for X or Z at each edge after each release. At every edge CHOP must equal
 the phase of section 3.8, which checks both its 50-clock period and its fall
 at every word boundary, and every edge that differs counts as a mismatch.
-The CI run at commit 4c1f2f9 gave 0 mismatches in 266 words and 0 unknown
+The CI run at commit d571cfb gave 0 mismatches in 266 words and 0 unknown
 bits. The direct runs reach exactly
 +/-15 625 000, and the model's words reach -8 558 543 to +8 557 846.
 
@@ -892,13 +907,16 @@ bits. The direct runs reach exactly
 5 MHz, with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners, and times the routed design one corner at a time with the
 flow's extracted SPEF and a 5% derate on cells and nets. D1 and D0 are
-budgeted 2.0 ns late and 0 ns early after the clock, since the channel's
-path from CLK through the clock buffer, the converters' flip-flops and the
-decode gates takes 1.53 ns at ss and 0.39 ns at ff. CHOP drives the array's
+budgeted 2.0 ns late and 0 ns early after the clock. They come from the
+channel's code register, whose outputs switch 0.36 to 0.82 ns after the
+channel's clock tree over the corners (``key_delay_ns`` of ``converter``),
+behind one clock buffer; before the register the path through the
+converters' flip-flops and the decode gates took 1.53 ns at ss and 0.39 ns
+at ff. CHOP drives the array's
 decode cells through about 200 um of wire (0.045 pF in all) and must reach
 them within the first 20 ns of the period, so it is budgeted 180 ns late
 and 0 ns early, and it sets the worst setup path. The table gives the
-figures of the CI run at commit 4c1f2f9.
+figures of the CI run at commit d571cfb.
 
 =====================================  =================
 Figure                                 Value

@@ -164,6 +164,16 @@ CHOP-high windows, the same reading gives figures that scatter by up to
 per chop state (``count_low_pct``, ``count_high_pct``) is a tracing aid and
 no row holds it.
 
+One run with mismatch still moved a key within the cycle. In sample 3 of
+``make dc_mismatch`` at zero input in the +/-2.5 uA range, KBP and KBM
+changed together 114.6 ns after the rising edge of cycle 33, 14.6 ns after
+the falling clock edge, and D1 and D0 did not (``midcycle_changes`` of 2).
+The run saves neither the converters' outputs nor the register's inputs,
+so the cause was not traced. It looks like the sampler's change at the
+falling edge described below, passed through a register flip-flop whose
+input changed at that edge. That run's count error was -0.07% FS, and
+``signoff/pending`` lists it.
+
 The converter bench also counts each converter's changes against its
 ring's own edges. At typical and slow_cold a first sampler still followed
 its input at the falling clock edge in the simulation, once in 1000 cycles,

@@ -385,12 +385,13 @@ larger reference, and are not built yet.
        change. Ammeters in a rerun put the residue inside the array.
      - serious
      - ``offset_chopped_sigma`` is named a static figure wherever it is
-       quoted. ``dc`` prints the count per chop state, and the chopped
-       count with mismatch is measured where the count is.
+       quoted. ``dc`` prints the count per chop state. A copy of the array
+       with an ammeter on every switch and key put the residue in the keys:
+       the driver skew of S3 and codes moved within the cycle as in R8.
+       The code register of R8 mends both (design notes, section 1.10).
      - ``make dc_mismatch``: ten samples at zero input, typical, both
-       ranges, on ``count_err_pct`` (datasheet, section 5.7). The cause
-       inside the array is not mended yet, and ``signoff/pending`` lists
-       the samples beyond 0.1% FS.
+       ranges, on ``count_err_pct`` (datasheet, section 5.7);
+       ``signoff/pending`` lists any sample beyond 0.1% FS.
    * - R10
      - 30 samples of ``gain`` at slow_cold, +/-2.5 uA range, gave a sigma
        of 0.400% (range -0.85 to +0.90%), at the project's 0.4% limit,
@@ -399,8 +400,9 @@ larger reference, and are not built yet.
      - minor
      - A series-parallel NREF reference of four by four sub-units, drawn
        with the trim DAC (S2).
-     - Not built. ``gain_sigma`` is judged at every corner with 30 samples
-       and meets 0.4% in the CI run; the trim work tightens it to 0.3%.
+     - Not built. In CI ``gain_sigma`` draws its 30 samples at typical
+       only (0.336% in the CI run at commit d571cfb); the trim work runs it
+       at every corner and tightens it to 0.3%.
    * - S1
      - A channel step limit shorter than a ring edge (2 ns) about doubles
        the channel deck's run time, and a run at a 2 ns limit still changed
@@ -421,8 +423,8 @@ larger reference, and are not built yet.
      - serious
      - Four by four sub-units (about 0.25% at slow_cold), with
        ``startup`` checked against the 18 pF it adds.
-     - Not built; mended with the trim work. ``gain_sigma`` at every
-       corner with 30 samples and ``startup`` will cover it.
+     - Not built; mended with the trim work, where ``gain_sigma`` at
+       every corner with 30 samples and ``startup`` will cover it.
    * - S3
      - KAP and KBP were driven from ``mux2_1`` and KAM and KBM from
        ``mux2i_1`` (fall delay from S about 0.25 against 0.03 ns at
