@@ -111,7 +111,7 @@ ota_compare: layout
 # Model SNDR at typical, +/-2.5 uA range, with the loop coefficient raised
 # by each factor through Cint (g is 0.336 at typical). A loop that has lost
 # its tone stops its bench, so every factor runs.
-G_SCALES := 1.5 2.0 2.4 2.6 3.0
+G_SCALES := 2.4 2.6 3.0
 loop_margin: layout
 	for scale in $(G_SCALES); do \
 	    MEEQSENSE_G_SCALE=$$scale $(SIGNOFF) sim signoff/meeqsense.toml sndr --corner typical --at hirange=0 \

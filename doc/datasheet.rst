@@ -625,7 +625,10 @@ corners.
 5.5 RANGE change while running
 ------------------------------
 
-This run predates the gain path and chopping and was not repeated since.
+This run predates the gain path, chopping and the code register. A repeat
+at commit 037b954 was stopped by the bench's 40-minute limit after the
+first of its three channel runs, on a machine shared with other runs, so
+the figures below are still those of the earlier run.
 ``make range_toggle`` (``signoff sim`` at typical, extracted array, commit
 fb77444, whose circuits and benches equal those of c5933a2) runs the channel
 three times with a 2 uA input: in the +/-2.5 uA range, in the +/-10 uA
@@ -648,52 +651,49 @@ pC, 0 pC and +1 pC.
 5.6 Simulation time
 -------------------
 
-The whole ``.ci/run`` on eight cores (clean clone of commit 4c1f2f9, empty
-HOME, shared folder beside it) took 1433 s. ``report.json`` gives each
-check's time, listed first below. The split of the ``spec`` check by bench,
-listed second, comes from the times of the files in each run folder, which
-start a few seconds after a run does. The longest ``dc`` run took 401 s,
-with the model built and run inside it; the channel deck alone took about
-5.5 minutes in earlier runs (a median of 322 s in three), under the
-plan's 6 minutes.
+The CI run at commit d571cfb (``.ci/run`` on a clean clone, empty HOME,
+shared folder beside it, eight cores) shared the machine with the recorded
+runs of section 5.7, up to 14 simulations at a time. Its ``spec`` check of
+``meeqsense`` took 5222 s, and its faults check replayed the key-register
+fault (then a ``[[fault]]`` entry) one corner after another at about 38
+minutes a corner; the run's total was not recorded before these figures
+were written. The split of the ``spec`` check by bench comes from the times
+of the files in each run folder and is listed below.
 
-==============================  ===========
-Check (``report.json``)         Time s
-==============================  ===========
-``dac_array`` drc               7.8
-``dac_array`` lvs               5.3
-``dac_array`` pex               5.3
-``dac_array`` spec              14.3
-``dac_array`` faults            5.8
-``meeqsense`` spec              1074.5
-``meeqsense`` faults            333.8
-==============================  ===========
+=============  ====  ============  =============
+Bench          Runs  Run time s    Longest run s
+=============  ====  ============  =============
+``dc``         18    24413         1712
+``converter``  3     5781          2072
+``sndr``       6     1064          187
+``flow``       1     705           705
+``ico_start``  3     199           73
+``power``      1     181           181
+``ico_span``   5     173           46
+``startup``    3     145           52
+``offset``     30    68            5
+``gain``       30    66            4
+``icm_loop``   3     31            14
+``ota_loop``   3     13            6
+``logic``      1     8             8
+``ratio``      3     5             2
+=============  ====  ============  =============
 
-=====================  ====  ============  =============
-``meeqsense`` bench    Runs  Run time s    Longest run s
-=====================  ====  ============  =============
-``dc``                 18    6585          401
-``sndr``               6     607           112
-``flow``               1     350           350
-``ico_span``           5     86            24
-``ico_start``          3     61            21
-``power``              1     53            53
-``startup``            3     40            14
-``offset``             30    33            1
-``gain``               30    32            1
-``icm_loop``           3     11            4
-``ota_loop``           3     5             2
-``logic``              1     4             4
-``ratio``              3     3             1
-=====================  ====  ============  =============
-
-The faults check replays ``model_sndr`` at three corners and two ranges for
-the mirror fault, ``range_ratio`` for the unit A fault,
-``offset_chopped_sigma`` for the chop pair fault and ``logic_bench`` for the
-decimator fault. The benches of the ``spec`` check total 131 CPU-minutes,
-about as many as the whole run at commit d4291d3 took (129 CPU-minutes),
-whose two-core run took 4299 s against the 120 minutes that CI must fit on
-two cores. No two-core run was made of this commit.
+The benches total 548 CPU-minutes on the shared machine, against 131 in the
+CI run at commit 4c1f2f9 on another machine of the same kind. The first
+10 us of a ``dc`` run took 72 s of CPU at typical and 84 s at slow_cold with
+the circuits of commit 037b954, against 70 s and 76 s with the keys and
+level shifter of commit 233bac7 in the same deck, so the code register
+costs about 4% to 10% of a channel run. Those 7 to 8 s a microsecond
+compare with 3.6 s a microsecond over a whole run in the earlier CI run,
+so most of the growth comes from the machine. A
+``converter`` run takes about as long as a ``dc`` run, because the six
+register flip-flops cost more than the rest of its quantizer path. A fault
+replays its row's runs one after another, so the key-register fault would
+add three converter runs in series, and it is kept out of CI. On eight cores
+of this machine the remaining CI is estimated at 75 to 95 minutes, above the
+30 minutes aimed at; on two cores it would exceed the 120 minutes that CI
+must fit, and no two-core run was made.
 
 5.7 Runs beyond the locked points
 ---------------------------------
@@ -709,20 +709,27 @@ at commit 8de2bb8 and were not repeated either. A figure that misses the
 bound it is compared with stays in the table and in ``signoff/pending``.
 
 Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the
-integrator has the least swing. The table gives its figures.
+integrator has the least swing. The table gives its figures at commit
+037b954. The run before the gain path (commit d603a12) peaked at 0.188 V.
 
-=====  =====  ========  =======  =======  =====
-frac   RANGE  err_pct   swing_v  xcm_mv   fico
-              % FS      V        mV       MHz
-=====  =====  ========  =======  =======  =====
-+0.95  0      +0.06     0.136    -26.9    1.81
-+0.95  1      -0.11     0.188    -26.3    1.82
--0.95  0      -0.14     0.134    -26.9    1.81
--0.95  1      +0.09     0.153    -26.3    1.81
-=====  =====  ========  =======  =======  =====
+=====  =====  ========  =========  =======  =======  =====  ========
+frac   RANGE  err_pct   count_err  swing_v  xcm_mv   fico   midcycle
+              % FS      % FS       V        mV       MHz
+=====  =====  ========  =========  =======  =======  =====  ========
++0.95  0      +0.44     +0.05      0.152    -14.9    1.83   1
++0.95  1      -0.05     -0.16      0.212    -14.5    1.87   0
+-0.95  0      +0.11     +0.13      0.131    -15.0    1.81   0
+-0.95  1      +0.06     +0.06      0.143    -14.5    1.82   0
+=====  =====  ========  =========  =======  =======  =====  ========
 
-The peak swing of 0.188 V stays under the OTA's +/-0.35 V, so the switched
-Cint holds a code unit to 0.05 V a side in both ranges.
+The peak swing of 0.212 V stays under the OTA's +/-0.35 V, so the switched
+Cint holds a code unit to 0.05 V a side in both ranges. At +95% FS in the
++/-2.5 uA range KAP crossed mid-rail 6.9 ns after the rising edge of cycle
+241, where the other register outputs switch within 1 ns. The channel deck
+is read on a 2 ns grid and the simulator may cross a key edge in one longer
+step, so a crossing just past the 5 ns guard can be a step of the simulator
+rather than a late key; it was not traced, and ``signoff/pending`` lists
+it.
 
 Further channel cases (``make channel_cases`` at typical, and the same bench
 at slow_cold and fast_hot by ``signoff sim benches/cases.toml cases
@@ -812,6 +819,37 @@ draws in both benches, because the channel deck draws the clock buffer's
 and the bias block's devices before the array's, so the offset columns
 cannot be compared point by point.
 
+Mismatch samples at zero input (``make dc_mismatch``, second command,
+``signoff sim`` at typical on the extracted array, commit 037b954) read the
+count that chopping leaves, a dynamic figure. The table gives the
++/-2.5 uA range, with the count split at the chop edges and the crossings
+of the register's outputs more than 5 ns after a rising edge. The +/-10 uA
+range was stopped unfinished for lack of machine time, after its nominal
+run (-0.099% FS).
+
+=======  =====  ==========  ==========  ==========  ========
+Seed     RANGE  count_err   CHOP low    CHOP high   midcycle
+                % FS        % FS        % FS
+=======  =====  ==========  ==========  ==========  ========
+none     0      -0.070      +0.41       -0.62       0
+1        0      -0.026      +0.83       -0.92       0
+2        0      +0.010      +0.82       -0.80       0
+3        0      -0.074      +0.46       -0.39       2
+4        0      +0.078      +0.47       -0.48       0
+5        0      -0.177      +0.12       -0.40       0
+6        0      -0.955      -0.60       -1.30       0
+7        0      +1.259      +2.85       -0.28       3
+8        0      +0.253      +0.37       -0.05       0
+9        0      +0.083      -1.25       +1.55       0
+10       0      -0.149      +0.16       -0.56       1
+=======  =====  ==========  ==========  ==========  ========
+
+The ten samples give a sigma of 0.54% FS and a mean of +0.03% FS, against
+0.07% FS for six samples of commit 233bac7 on the schematic (design notes,
+section 1.10). Samples 5, 6, 7, 8 and 10 lie beyond the 0.1% FS aimed at,
+and samples 3, 7 and 10 moved keys within the cycle. ``signoff/pending``
+lists both.
+
 5.8 Model SNDR
 --------------
 
@@ -864,6 +902,26 @@ d571cfb.
 
 .. image:: spectrum.png
    :width: 90%
+
+``make loop_margin`` (commit 037b954) runs ``sndr`` at typical in the
++/-2.5 uA range with Cint divided by a factor, which raises g by that
+factor from 0.336, to show the margin that the code register's clock of
+delay leaves. The table gives the figures.
+
+======  =====  =======
+Factor  g      SNDR dB
+======  =====  =======
+1.0     0.34   67.22
+2.4     0.81   65.81
+2.6     0.87   64.34
+3.0     1.01   62.64
+======  =====  =======
+
+The SNDR falls by 1.4 dB at g = 0.81, near the 0.83 where the loop's linear
+poles reach the unit circle (section 5.3), and then degrades gradually up
+to g = 1.01 without the loop losing its tone. Why the nonlinear loop stays
+bounded beyond the linear limit was not traced. The highest g of the
+corners and crossings, 0.452, lies well inside this range.
 
 The OTA's loop falls short of the plan's targets (unity-gain frequency of
 2.4 to 7.6 MHz against 15 MHz, DC gain of 52.8 to 55 dB against 60 dB), so

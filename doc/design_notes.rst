@@ -164,15 +164,15 @@ CHOP-high windows, the same reading gives figures that scatter by up to
 per chop state (``count_low_pct``, ``count_high_pct``) is a tracing aid and
 no row holds it.
 
-One run with mismatch still moved a key within the cycle. In sample 3 of
+Runs with mismatch still moved keys within the cycle. In sample 3 of
 ``make dc_mismatch`` at zero input in the +/-2.5 uA range, KBP and KBM
 changed together 114.6 ns after the rising edge of cycle 33, 14.6 ns after
-the falling clock edge, and D1 and D0 did not (``midcycle_changes`` of 2).
-The run saves neither the converters' outputs nor the register's inputs,
-so the cause was not traced. It looks like the sampler's change at the
-falling edge described below, passed through a register flip-flop whose
-input changed at that edge. That run's count error was -0.07% FS, and
-``signoff/pending`` lists it.
+the falling clock edge, and D1 and D0 did not (``midcycle_changes`` of 2),
+and samples 7 and 10 moved single keys (section 1.10). The runs save
+neither the converters' outputs nor the register's inputs and internal
+nodes, so the cause was not traced, and ``signoff/pending`` lists it.
+Every run without mismatch, of ``dc`` at each corner, input and range and of
+``converter`` at each corner, held 0.
 
 The converter bench also counts each converter's changes against its
 ring's own edges. At typical and slow_cold a first sampler still followed
@@ -216,12 +216,29 @@ simulator took steps of 15 to 20 ns, so the DAC held one code for part of
 the cycle and the count read another, each worth +/-0.1 to 0.5% FS of a
 400-cycle count. These carry the run-to-run scatter.
 
-Both parts are those of section 1.9, and the code register mends both. A
-stand-in for it (six ``dfrbp_1`` with ``buf_2`` key drivers, in a copy of the
-same run) gave +0.001% FS without mismatch and -0.016 to +0.048% FS for
-samples 1 to 6 (sigma 0.025% FS), with +8.3 and -8.3 fC per key transition
-in the two directions. Section 5.7 of the datasheet gives ten samples of the
-channel as built, in both ranges.
+Both parts are those of section 1.9. A stand-in for the code register (six
+``dfrbp_1`` with ``buf_2`` key drivers, in a copy of the same run) gave
++0.001% FS without mismatch and -0.016 to +0.048% FS for samples 1 to 6
+(sigma 0.025% FS), with +8.3 and -8.3 fC per key transition in the two
+directions.
+
+The channel as built did not repeat that. Ten samples of ``make
+dc_mismatch`` at zero input in the +/-2.5 uA range (extracted array,
+``dfrbp_2`` keys, commit 037b954) gave a sigma of 0.54% FS, from -0.96% FS
+(sample 6) to +1.26% FS (sample 7), and five samples lie beyond 0.1% FS.
+The seeds draw other values on the extracted array than on the schematic,
+so the two sets cannot be compared point by point. Three of the ten runs
+moved a single key within the cycle, with no clock edge near: KAM at 23 and
+77 ns after its edge in sample 7 (and KBM at 72 ns), KBM at 51 ns in
+sample 10 and the pair KBP, KBM in sample 3 (section 1.9). A register
+flip-flop whose clock is steady should not change, so a latch of the
+register lost its state in the simulation, and sample 7's +1.26% FS holds
+three such cycles. Sample 6, at -0.96% FS (-0.60 with CHOP low, -1.30 with
+CHOP high), moved nothing within the cycle, so a residue of about 1% FS that
+chopping does not remove is still left in some samples. Neither was traced
+further, and ``signoff/pending`` lists both. The next runs are a copy of
+samples 6 and 7 with the register's internal nodes and the converters'
+outputs saved, and the same at ``reltol=1e-3``.
 
 1.3 DAC full scale low
 ----------------------

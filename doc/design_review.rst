@@ -374,7 +374,9 @@ larger reference, and are not built yet.
        ``converter_midcycle``), both 0 (``signoff sim`` at commit 037b954);
        ``count_zero`` at every corner and range, -0.14 to -0.02% FS in the
        same runs. The planted fault ``key_register_falling_edge`` (KBM
-       registered on the falling edge) is aimed at ``converter_midcycle``.
+       registered on the falling edge) is aimed at ``converter_midcycle``
+       and gave 719 mid-cycle changes at slow_cold in one replay; it is
+       kept out of CI for its run time (``signoff/pending``).
    * - R9
      - ``offset_chopped_sigma`` averages the operating points of the two
        chop states, so it removes the static mismatch by construction, and
@@ -388,10 +390,12 @@ larger reference, and are not built yet.
        quoted. ``dc`` prints the count per chop state. A copy of the array
        with an ammeter on every switch and key put the residue in the keys:
        the driver skew of S3 and codes moved within the cycle as in R8.
-       The code register of R8 mends both (design notes, section 1.10).
-     - ``make dc_mismatch``: ten samples at zero input, typical, both
-       ranges, on ``count_err_pct`` (datasheet, section 5.7);
-       ``signoff/pending`` lists any sample beyond 0.1% FS.
+       A stand-in for the code register removed both on the schematic, but
+       the channel as built still leaves up to about 1% FS in some samples
+       (design notes, section 1.10); not mended yet.
+     - ``make dc_mismatch``: ten samples at zero input, typical, on
+       ``count_err_pct`` (datasheet, section 5.7): sigma 0.54% FS in the
+       +/-2.5 uA range at commit 037b954, listed in ``signoff/pending``.
    * - R10
      - 30 samples of ``gain`` at slow_cold, +/-2.5 uA range, gave a sigma
        of 0.400% (range -0.85 to +0.90%), at the project's 0.4% limit,
