@@ -654,10 +654,13 @@ pC, 0 pC and +1 pC.
 The CI run at commit d571cfb (``.ci/run`` on a clean clone, empty HOME,
 shared folder beside it, eight cores) shared the machine with the recorded
 runs of section 5.7, up to 14 simulations at a time. Its ``spec`` check of
-``meeqsense`` took 5222 s, and its faults check replayed the key-register
-fault (then a ``[[fault]]`` entry) one corner after another at about 38
-minutes a corner; the run's total was not recorded before these figures
-were written. The split of the ``spec`` check by bench comes from the times
+``meeqsense`` took 5222 s and the whole run 148 minutes. Its faults check
+caught the four faults that CI keeps and replayed the key-register fault
+(then a ``[[fault]]`` entry) one corner after another, about 38 minutes a
+corner. That fault's slow_cold replay caught it (719 mid-cycle changes), and
+the fault then failed on signoff's 60-minute limit before its other
+corners ended, so the run closed with SIGNOFF FAIL on that item alone and
+the fault was taken out of CI. The split of the ``spec`` check by bench comes from the times
 of the files in each run folder and is listed below.
 
 =============  ====  ============  =============
