@@ -55,10 +55,7 @@ if {[catch {
     }
 
     # code and keys moving between edges
-    set late 0
-    foreach name $channel::registered {
-        incr late [llength [meas::late_crossings $time [dict get $table $name] $level $edges $channel::guard]]
-    }
+    set late [channel::midcycle_changes $table $vdd $edges]
 
     # Each converter's count against its ring's own changes, between two
     # edges that no ring edge comes near. The register takes the converter

@@ -255,14 +255,16 @@ proc channel::count_by_chop {table codes frac unit_v} {
 }
 
 # Crossings of the register's outputs more than guard after a rising edge,
-# from edge 0 to the end of the run.
-proc channel::midcycle_changes {table vdd} {
+# from edge 0 to the end of the run. edges, where given, are the measured
+# rising edges; the channel deck's own edges stand in otherwise.
+proc channel::midcycle_changes {table vdd {edges {}}} {
     variable registered
     variable guard
     set time [dict get $table time]
-    set edges {}
-    for {set k 0} {[edge $k] < [lindex $time end]} {incr k} {
-        lappend edges [edge $k]
+    if {[llength $edges] == 0} {
+        for {set k 0} {[edge $k] < [lindex $time end]} {incr k} {
+            lappend edges [edge $k]
+        }
     }
     set late 0
     foreach name $registered {

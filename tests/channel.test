@@ -257,6 +257,13 @@ test midcycle-late {D0 set 50 ns into a cycle and held to the next edge is one c
     channel::midcycle_changes [pulsed $table d0 2015 2029] 1.8
 } -result 1
 
+test midcycle-given-edges {measured edges 60 ns late put every code change mid-cycle} -body {
+    set table [synthetic $minus 1.5e6 1.0e6 0.1 -0.25]
+    set edges {}
+    for {set k 0} {$k < 440} {incr k} { lappend edges [expr {[channel::edge $k] + 60e-9}] }
+    expr {[channel::midcycle_changes $table 1.8 $edges] > 0}
+} -result 1
+
 test midcycle-before-reset {changes before edge 0 are not counted} -body {
     set table [synthetic $minus 1.5e6 1.0e6 0.1 -0.25]
     channel::midcycle_changes [pulsed $table kbm 20 22] 1.8
