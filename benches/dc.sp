@@ -13,6 +13,8 @@ meeqsense dc transfer, whole channel on transistors
 * within minutes; the DC figures were checked against runs at the default
 * 1e-3. Device bypass stays off, because it loses charge on VCM and the
 * integrating nodes.
+* The trapezoidal rule stays: the Gear rule let more latches lose their
+* state, not fewer (design notes, section 1.11).
 .option reltol=3e-3 bypass=0 klu
 
 * ----------------------------------------------------------------------------
