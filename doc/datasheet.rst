@@ -373,11 +373,13 @@ block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 "Model" means the real-number model of section 3.7, built from block
 simulations of the same corner (array extracted, every other block
 schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
-figures of sections 5.1, 5.2, 5.6, 5.8 and 5.9 come from the CI run at
-commit d571cfb, whose circuits are those of the code register (commit
-037b954); older runs are named where they are still quoted. The CI run
-shared the machine with recorded runs outside CI, so its times are longer
-than an unshared run's.
+figures of sections 5.1, 5.2, 5.8 and 5.9 come from the CI run at commit
+d571cfb, whose circuits are those of the code register (commit 037b954);
+older runs are named where they are still quoted. A CI run of a clean copy
+of commit efc6f46's tree has the same circuits and decks; its worst figures of the DC
+rows, ``count_zero``, power, the model's SNDR, the three loop margins,
+start-up and key skew, read beside the tables below, are the figures given
+there, and section 5.6 gives its times.
 
 5.1 DC transfer
 ---------------
@@ -651,52 +653,50 @@ pC, 0 pC and +1 pC.
 5.6 Simulation time
 -------------------
 
-The CI run at commit d571cfb (``.ci/run`` on a clean clone, empty HOME,
-shared folder beside it, eight cores) shared the machine with the recorded
-runs of section 5.7, up to 14 simulations at a time. Its ``spec`` check of
-``meeqsense`` took 5222 s and the whole run 148 minutes. Its faults check
-caught the four faults that CI keeps and replayed the key-register fault
-(then a ``[[fault]]`` entry) one corner after another, about 38 minutes a
-corner. That fault's slow_cold replay caught it (719 mid-cycle changes), and
-the fault then failed on signoff's 60-minute limit before its other
-corners ended, so the run closed with SIGNOFF FAIL on that item alone and
-the fault was taken out of CI. The split of the ``spec`` check by bench comes from the times
-of the files in each run folder and is listed below.
+A CI run of a copy of commit efc6f46's tree (``.ci/run`` on a clean clone, empty HOME,
+eight cores) ended with SIGNOFF PASS for both configurations in 6333 s,
+105.5 minutes. From 53 minutes in, eight recorded runs of section 5.7 at
+the lowest priority (nice 19) shared the machine with it. Its ``spec``
+check of ``meeqsense`` took 4597 s and its faults check 1682 s. The faults
+check caught all five faults of ``meeqsense``, and the key-register fault,
+now aimed at the typical row of the converter's mid-cycle changes, replayed
+one converter run in 28 minutes (713 mid-cycle changes). The split of the
+``spec`` check by bench comes from the times of the files in each run
+folder and is listed below.
 
 =============  ====  ============  =============
 Bench          Runs  Run time s    Longest run s
 =============  ====  ============  =============
-``dc``         18    24413         1712
-``converter``  3     5781          2072
-``sndr``       6     1064          187
-``flow``       1     705           705
-``ico_start``  3     199           73
-``power``      1     181           181
-``ico_span``   5     173           46
-``startup``    3     145           52
-``offset``     30    68            5
-``gain``       30    66            4
+``dc``         18    21633         1392
+``converter``  3     4687          1739
+``sndr``       6     1201          208
+``flow``       1     800           800
+``ico_start``  3     221           82
+``power``      1     206           206
+``ico_span``   5     172           42
+``startup``    3     121           45
+``offset``     30    76            4
+``gain``       30    72            4
 ``icm_loop``   3     31            14
-``ota_loop``   3     13            6
+``ota_loop``   3     10            4
 ``logic``      1     8             8
-``ratio``      3     5             2
+``ratio``      3     6             2
 =============  ====  ============  =============
 
-The benches total 548 CPU-minutes on the shared machine, against 131 in the
-CI run at commit 4c1f2f9 on another machine of the same kind. The first
-10 us of a ``dc`` run took 72 s of CPU at typical and 84 s at slow_cold with
-the circuits of commit 037b954, against 70 s and 76 s with the keys and
-level shifter of commit 233bac7 in the same deck, so the code register
-costs about 4% to 10% of a channel run. Those 7 to 8 s a microsecond
-compare with 3.6 s a microsecond over a whole run in the earlier CI run,
-so most of the growth comes from the machine. A
-``converter`` run takes about as long as a ``dc`` run, because the six
-register flip-flops cost more than the rest of its quantizer path. A fault
-replays its row's runs one after another, so the key-register fault would
-add three converter runs in series, and it is kept out of CI. On eight cores
-of this machine the remaining CI is estimated at 75 to 95 minutes, above the
-30 minutes aimed at; on two cores it would exceed the 120 minutes that CI
-must fit, and no two-core run was made.
+The benches total 487 CPU-minutes, against 548 in the CI run at commit
+d571cfb, which shared the machine with up to 14 simulations at a time, and
+131 in the CI run at commit 4c1f2f9 on another machine of the same kind.
+The first 10 us of a ``dc`` run took 72 s of CPU at typical and 84 s at
+slow_cold with the circuits of commit 037b954, against 70 s and 76 s with
+the keys and level shifter of commit 233bac7 in the same deck, so the code
+register costs about 4% to 10% of a channel run; most of the growth over
+commit 4c1f2f9 comes from the machine. A ``converter`` run takes about as
+long as a ``dc`` run, because the six register flip-flops cost more than
+the rest of its quantizer path. The eighteen ``dc`` runs and three
+``converter`` runs fill eight cores for about three rounds of 20 to 29
+minutes, and the key-register fault adds one converter run after them, so
+the run stays far above the 30 minutes aimed at; on two cores it would
+exceed the 120 minutes that CI must fit, and no two-core run was made.
 
 5.7 Runs beyond the locked points
 ---------------------------------
@@ -706,8 +706,10 @@ The runs in this section are recorded make targets outside CI, each
 samples at zero input were run with the circuits and channel deck of commit
 037b954 (the code register). The channel cases ran at commit d603a12 and
 those at slow_cold and fast_hot at commit fb77444, before the gain path,
-chopping and the code register; a repeat at commit 037b954 was stopped
-unfinished for lack of machine time. The mismatch samples at +/-60% FS ran
+chopping and the code register; their single-input cases at typical were
+repeated on a copy of commit efc6f46, whose circuits are those of commit
+037b954, and are
+given after the first table of cases. The mismatch samples at +/-60% FS ran
 at commit 8de2bb8 and were not repeated either. A figure that misses the
 bound it is compared with stays in the table and in ``signoff/pending``.
 
@@ -783,6 +785,32 @@ is proportional (design notes, section 3.9). The swing of 0.324 V at
 fast_hot is reached in the first 10 us of the counted window, while the
 common mode settles from reset, and the swing stays under 0.21 V after it.
 
+The single-input cases at typical were repeated with the code register
+(``signoff sim benches/cases.toml cases --corner typical --at
+frac=0.9,-0.9 --at share=1,0 --at hirange=0,1 --at burst=0`` on a copy of
+commit efc6f46, whose circuits are those of commit 037b954, extracted
+array); the
+both-input and burst cases and the other corners were not.
+
+==========  ====================  =====  ========  =======  =======  ========
+Corner      Case                  RANGE  err_pct   xcm_mv   swing_v  midcycle
+                                         % FS      mV       V
+==========  ====================  =====  ========  =======  =======  ========
+typical     INP alone, +90% FS    0      -0.21     +113.9   0.142    0
+typical     INP alone, -90% FS    0      +0.30     -104.7   0.173    0
+typical     INM alone, +90% FS    0      -0.26     -104.7   0.141    0
+typical     INM alone, -90% FS    0      +0.15     +113.9   0.139    0
+typical     INP alone, +90% FS    1      -0.20     +114.6   0.150    0
+typical     INP alone, -90% FS    1      +0.12     -104.1   0.147    0
+typical     INM alone, +90% FS    1      -0.22     -104.1   0.148    0
+typical     INM alone, -90% FS    1      +0.10     +114.6   0.149    0
+==========  ====================  =====  ========  =======  =======  ========
+
+The errors lie within -0.26 to +0.30% FS against -0.92 to +0.70% FS before,
+and no register output moved within the cycle. The input common mode
+still moves by +114 to -105 mV with one input driven, against the 50 mV of
+the both-input rows, and ``signoff/pending`` keeps that miss.
+
 Mismatch samples of ``dc`` (``make dc_mismatch``, ``signoff sim`` at
 typical on the schematic, commit 8de2bb8) run five fixed seeds, named by their number, at +/-60% FS in
 both ranges, chopped as the product runs. ``count_err_pct`` is the count
@@ -826,32 +854,47 @@ Mismatch samples at zero input (``make dc_mismatch``, second command,
 ``signoff sim`` at typical on the extracted array, commit 037b954) read the
 count that chopping leaves, a dynamic figure. The table gives the
 +/-2.5 uA range, with the count split at the chop edges and the crossings
-of the register's outputs more than 5 ns after a rising edge. The +/-10 uA
-range was stopped unfinished for lack of machine time, after its nominal
-run (-0.099% FS).
+of the register's outputs more than 5 ns after a rising edge, and the mean
+of XP less XM over the run from 8.5 us on, read from the same waveforms.
+Of the +/-10 uA range, the nominal run and samples 1 to 6 ended before the
+command was stopped for lack of machine time.
 
-=======  =====  ==========  ==========  ==========  ========
-Seed     RANGE  count_err   CHOP low    CHOP high   midcycle
-                % FS        % FS        % FS
-=======  =====  ==========  ==========  ==========  ========
-none     0      -0.070      +0.41       -0.62       0
-1        0      -0.026      +0.83       -0.92       0
-2        0      +0.010      +0.82       -0.80       0
-3        0      -0.074      +0.46       -0.39       2
-4        0      +0.078      +0.47       -0.48       0
-5        0      -0.177      +0.12       -0.40       0
-6        0      -0.955      -0.60       -1.30       0
-7        0      +1.259      +2.85       -0.28       3
-8        0      +0.253      +0.37       -0.05       0
-9        0      +0.083      -1.25       +1.55       0
-10       0      -0.149      +0.16       -0.56       1
-=======  =====  ==========  ==========  ==========  ========
+=======  =====  ==========  ==========  ==========  ========  ========
+Seed     RANGE  count_err   CHOP low    CHOP high   midcycle  XP - XM
+                % FS        % FS        % FS                  mV
+=======  =====  ==========  ==========  ==========  ========  ========
+none     0      -0.070      +0.41       -0.62       0         -0.00
+1        0      -0.026      +0.83       -0.92       0         -1.30
+2        0      +0.010      +0.82       -0.80       0         -0.72
+3        0      -0.074      +0.46       -0.39       2         -2.90
+4        0      +0.078      +0.47       -0.48       0         -3.98
+5        0      -0.177      +0.12       -0.40       0         +0.67
+6        0      -0.955      -0.60       -1.30       0         +11.46
+7        0      +1.259      +2.85       -0.28       3         -1.54
+8        0      +0.253      +0.37       -0.05       0         -2.97
+9        0      +0.083      -1.25       +1.55       0         -2.50
+10       0      -0.149      +0.16       -0.56       1         +1.29
+none     1      -0.099      -0.12       -0.05       0         +0.03
+1        1      +0.055      +0.18       -0.07       1         -1.25
+2        1      -0.040      -0.11       +0.02       0         -0.72
+3        1      -0.018      +0.16       -0.15       0         -2.82
+4        1      +0.047      +0.34       -0.27       0         -3.97
+5        1      +0.117      +0.48       -0.28       1         +0.57
+6        1      -0.433      -0.75       -0.09       0         +11.40
+=======  =====  ==========  ==========  ==========  ========  ========
 
-The ten samples give a sigma of 0.54% FS and a mean of +0.03% FS, against
-0.07% FS for six samples of commit 233bac7 on the schematic (design notes,
-section 1.10). Samples 5, 6, 7, 8 and 10 lie beyond the 0.1% FS aimed at,
-and samples 3, 7 and 10 moved keys within the cycle. ``signoff/pending``
-lists both.
+The ten samples of the +/-2.5 uA range give a sigma of 0.54% FS and a
+mean of +0.03% FS, against 0.07% FS for six samples of commit 233bac7 on
+the schematic (design notes, section 1.10). Samples 5, 6, 7, 8 and 10 lie
+beyond the 0.1% FS aimed at, and samples 3, 7 and 10 moved keys within the
+cycle, which design notes section 1.11 traces to the simulator. Sample 6
+is the one whose virtual grounds sit far apart: each steered unit moves
+the charge of its 0.2 pF output node across that offset on every round
+trip, which a copy of the run with ammeters in the array put at 0.83% FS
+of its -1.04% FS (design notes, section 1.10). The same ten samples run
+with a 5 ns step limit gave a sigma of 0.38% FS (0.13% FS without sample 6)
+and still moved a key in two of them (design notes, section 1.11).
+``signoff/pending`` lists both.
 
 5.8 Model SNDR
 --------------

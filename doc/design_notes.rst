@@ -142,17 +142,17 @@ Before is the channel's ``dc`` at commit 233bac7 as read above, and after is
 ``signoff sim ... converter`` and ``signoff sim ... dc`` at zero input at
 commit 037b954.
 
-==========================================  ==================  ==================
-Figure                                      Before              After
-==========================================  ==================  ==================
-D1, D0 or a key crossing more than 5 ns     1 to 9 in 11 of     0 in every run
-after a rising edge                         18 ``dc`` runs      (``dc``, ``converter``)
-Key skew, leaving XP less leaving XM        about 0.2 ns (typ.)  -0.0003 to +0.0001 ns
-``count_err_pct`` at zero input, typical    -0.22 / -0.18       -0.07 / -0.10
+==========================================  ====================  ========================
+Figure                                      Before                After
+==========================================  ====================  ========================
+D1, D0 or a key crossing more than 5 ns     1 to 9 in 11 of       0 in every run
+after a rising edge                         18 ``dc`` runs        (``dc``, ``converter``)
+Key skew, leaving XP less leaving XM        about 0.2 ns (typ.)   -0.0003 to +0.0001 ns
+``count_err_pct`` at zero input, typical    -0.22 / -0.18         -0.07 / -0.10
 (+/-2.5 / +/-10 uA range), % FS
-Same, slow_cold                             -0.34 / +0.64       -0.11 / -0.03
-Same, fast_hot                              -0.03 / -0.05       -0.14 / -0.02
-==========================================  ==================  ==================
+Same, slow_cold                             -0.34 / +0.64         -0.11 / -0.03
+Same, fast_hot                              -0.03 / -0.05         -0.14 / -0.02
+==========================================  ====================  ========================
 
 What is left at zero input is the state read at the ends of the window.
 The integrator state is read from the voltage across Cint at two edges, and
@@ -185,7 +185,7 @@ so the charge balance holds, and the loss acts as a phase error of one
 ring, which the loop shapes like its quantization error.
 
 1.10 Offset left in the chopped count
-------------------------------------
+-------------------------------------
 
 Six mismatch samples of ``dc`` at zero input, typical, +/-2.5 uA range, on
 the schematic, had given ``count_err_pct`` from -1.00 to +0.53% FS at
@@ -235,10 +235,151 @@ flip-flop whose clock is steady should not change, so a latch of the
 register lost its state in the simulation, and sample 7's +1.26% FS holds
 three such cycles. Sample 6, at -0.96% FS (-0.60 with CHOP low, -1.30 with
 CHOP high), moved nothing within the cycle, so a residue of about 1% FS that
-chopping does not remove is still left in some samples. Neither was traced
-further, and ``signoff/pending`` lists both. The next runs are a copy of
-samples 6 and 7 with the register's internal nodes and the converters'
-outputs saved, and the same at ``reltol=1e-3``.
+chopping does not remove is still left in some samples. Section 1.11
+traces the keys that moved to the simulator.
+
+The residue of sample 6 was traced in a copy of its deck (commit 037b954,
+extracted array, the same seed) with a zero-volt ammeter on each of the
+four keys and one on all the other devices of the array at XP, and one at
+XM, whose currents were integrated over each cycle. That run read -1.04% FS
+(CHOP low -0.90, high -1.19) and, like the full run, no key moved within
+the cycle. The codes summed to -2, while the keys' differential charge came
+to -0.34 pC against the -2.01 pC that two codes stand for. In the cycles
+where a unit stayed on one side it carried 501.6 to 501.8 fC, on either
+side. In the cycles where it arrived on XP it drew 2.5 fC (unit A) and
+1.6 fC (unit B) more from XP, and where it arrived on XM it drew 2.8 and
+2.0 fC less from XM. The sign follows the voltage between the two virtual
+grounds: in sample 6, XP sat 11.46 mV above XM over the whole run, the
+input offset of the integrator's OTA with that sample's mismatch. The
+unit's output node (``unit_a``, ``unit_b``) carries 173 fF of extracted
+capacitance, 82 fF of it to ``na_hi`` and 33 fF to VSS along its wire, and
+about 0.2 pF with its devices' own, so a unit that moves from XM to XP
+takes 0.2 pF times 11.46 mV, about 2.3 fC,
+from XP, and gives as much back into its sink when it moves the other way.
+Over 365 round trips of the two units that is 0.84% FS, against the 0.83%
+FS by which the keys' charge missed the codes. The other array devices
+added 0.21% FS that CHOP did not reverse (0.05 with CHOP low, 0.37 with
+CHOP high); the chop switches' own nodes, moved between XP and XM at each
+chop edge, would give part of it in the same way, but that part was not
+split further. Neither CHOP nor the A and B rotation touches the offset between
+XP and XM, so the error stays in the count.
+
+Read across the ten zero-input samples, the count follows the same offset:
+XP less XM is +11.46 mV in sample 6 and within -4.0 to +1.3 mV in the
+others, and the samples without a mid-cycle change lie within about 0.25%
+FS of -0.08% FS a mV (samples 8 and 4: -2.97 and -3.98 mV, +0.25 and
++0.08% FS). The mend is therefore in the steered units' output node and the
+integrator's offset: a short ``unit_a`` and ``unit_b`` wire beside the
+keys, an OTA input offset several times smaller, or keys that hold the unit
+node at a fixed voltage (switches working as cascodes) so that it no longer
+follows XP or XM. None is built yet, and ``signoff/pending`` lists the
+residue with this trace.
+
+1.11 Latches that lost their state in the simulation
+----------------------------------------------------
+
+The keys that moved within the cycle in three mismatch samples of section
+1.10 were traced in copies of those ``dc`` decks, cut short after the event
+and writing the register's and a converter's nodes at every time point the
+simulator took (no ``linearize``). Each copy repeated its event within a
+few ns of the full run: sample 10 at 1544 ns (1551 ns in the full run),
+sample 3 at 7212 ns (7215 ns), sample 7 at 12119 and 13967 ns (12123 and
+13977 ns).
+
+In sample 10 the clock was high and steady from 1500 ns. At 1529 ns the P
+ring's output rose, and the simulator's next step of 14 ns took the output
+of the converter's first sampler, and with it the D input of KBM's register
+flip-flop, from rail to rail. In the step after that, again 14 ns long and
+with no input moving, the flip-flop's master latch went from 0 to 1.78 V,
+and the slave, open while the clock is high, passed it to KBM. Through
+both steps the master's input gate was off (its NMOS gate at 0 V and its
+source at 0 V, its PMOS gate at VDD), so the flip-flop as drawn cannot
+change there. The converter's first sampler had lost its state in the same
+way one step earlier. In sample 3 the sampler's output moved 5.5 ns after
+the falling clock edge and KBP and KBM moved together 12 ns after it, while
+the slave latch, which then holds, was the one to change. Each time a
+holding latch lost its state in the step after its input had swung rail to
+rail within one step. The steps around the events were 3 to 20 ns long.
+
+The BSIM4 device code of ngspice (read in a public copy of its source)
+starts the first Newton iteration of every new time point from terminal
+voltages extrapolated along the last step, unless the simulator is built
+with its global predictor, which this one is not. After a step in which an
+input swung by 1.8 V, the devices of an off transfer gate are first
+evaluated as if it had swung as far again, and so as if the gate were on.
+That start is the likely way into the latch's other state; it was not
+followed inside the simulator.
+
+The windows were run again with one setting changed, counting the crossings
+of the keys and of the converters' outputs more than 5 ns after a rising
+edge. Each CPU time is against the trapezoidal run of the same window
+started beside it.
+
+==================================  ==========  ==========  ==========  ========
+Setting                             Sample 10   Sample 3    Sample 7    CPU time
+                                    (1.7 us)    (7.5 us)    (14.5 us)
+==================================  ==========  ==========  ==========  ========
+Trapezoidal, step limit 20 ns       1 key       2 keys      2 keys      -
+(as built)
+Step limit 10 ns                    0           0           0           -3 to +3%
+Step limit 5 ns                     0           0           0           +12 to 18%
+``trtol=2``                         0           0           0           +15 to 25%
+Gear rule, second order             0           0           0           +12 to 16%
+``trtol=1``                         0           -           -           -
+``chgtol`` 1e-15 or 1e-16           0           -           -           -
+==================================  ==========  ==========  ==========  ========
+
+The Gear rule was then taken into the channel decks of a copy of commit
+efc6f46 for a CI run, stopped once its ``dc`` runs had ended, and it did worse than the trapezoidal rule without mismatch: 6 of
+the 17 ``dc`` runs that ended moved a key or a code within the cycle, up
+to 4 times a run, and the eighteenth (slow_cold, -60% FS, +/-2.5 uA range)
+stopped on a D1, D0 pair of 1 and 0, which is no code. The trapezoidal rule
+had held all 18 in the CI run at commit d571cfb. A copy of one of the Gear
+runs (typical, +60% FS, +/-10 uA range) showed the same pattern in one step
+of 7 ns: the ring's output rose, and the sampler and the register's master
+latch both flipped in the next step. The channel decks keep the trapezoidal
+rule and the 20 ns step limit.
+
+A step limit or a smaller ``trtol`` cleared the three windows, and a step
+of 3 to 5 ns had been enough for the event in sample 3, so the ten
+zero-input samples of the +/-2.5 uA range were run again with a 5 ns step
+limit (``signoff sim benches/mismatch.toml dc --corner typical --at frac=0
+--at hirange=0 --samples 10`` in a copy of commit efc6f46 whose ``dc.sp``
+differs in the step limit alone). They ran beside a CI run of that
+commit's tree at the lowest priority, and the bench's 40-minute limit stopped
+seven of the eleven after their transistor runs had ended and before the
+bench's model runs did, so for those seven (no mismatch and samples 1 to
+6) the table reads ``midcycle_changes`` and ``count_err_pct`` from the
+waveforms with the bench's own definitions in a script of this trace, which
+gives sample 7's printed figure to six digits; the code unit comes from the
+run's own ``dac_currents`` operating points.
+
+===========  ==================  ==================
+Seed         20 ns (commit       5 ns
+             037b954)
+             count % FS, moves   count % FS, moves
+===========  ==================  ==================
+none         -0.070, 0           -0.153, 0
+1            -0.026, 0           +0.058, 0
+2            +0.010, 0           +0.007, 0
+3            -0.074, 2           -0.031, 1
+4            +0.078, 0           +0.179, 1
+5            -0.177, 0           -0.060, 0
+6            -0.955, 0           -1.131, 0
+7            +1.259, 3           +0.063, 0
+8            +0.253, 0           +0.077, 0
+9            +0.083, 0           +0.097, 0
+10           -0.149, 1           -0.265, 0
+===========  ==================  ==================
+
+With the 5 ns limit two of the eleven runs still moved a key within the
+cycle (KBP 163 ns after its edge in sample 3, KBM 194 ns after its edge in
+sample 4, which had moved nothing at 20 ns), against three at 20 ns, so a
+step limit moves the events to other cycles and samples and does not remove
+them. The sigma of the ten samples is 0.38% FS (0.13% FS without sample 6),
+against 0.54% FS at 20 ns, where sample 7's three events made +1.26% FS.
+Without mismatch the count moved from -0.070 to -0.153% FS, the scatter of
+a changed simulator path. ``signoff/pending`` keeps the events listed.
 
 1.3 DAC full scale low
 ----------------------

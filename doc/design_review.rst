@@ -370,13 +370,16 @@ larger reference, and are not built yet.
        flip-flops, so a code holds for the whole period; the level
        shifter's pull-down is 10 uA (design notes, section 1.9).
      - ``midcycle_changes`` of ``dc`` at every corner, input and range
-       (row ``midcycle_changes``) and of ``converter`` at every corner (row
-       ``converter_midcycle``), both 0 (``signoff sim`` at commit 037b954);
-       ``count_zero`` at every corner and range, -0.14 to -0.02% FS in the
-       same runs. The planted fault ``key_register_falling_edge`` (KBM
-       registered on the falling edge) is aimed at ``converter_midcycle``
-       and gave 719 mid-cycle changes at slow_cold in one replay; it is
-       kept out of CI for its run time (``signoff/pending``).
+       (row ``midcycle_changes``) and of ``converter`` at every corner (rows
+       ``converter_midcycle_typical``, ``_slow_cold`` and ``_fast_hot``),
+       both 0 (``signoff sim`` at commit 037b954, and a CI run of a copy
+       of commit efc6f46's tree); ``count_zero`` at every corner and range, -0.14 to -0.02%
+       FS in the same runs. The planted fault ``key_register_falling_edge``
+       (KBM registered on the falling edge) is a ``[[fault]]`` of CI aimed
+       at ``converter_midcycle_typical``, one converter run. With mismatch,
+       keys still moved within the cycle in three of ten zero-input samples;
+       traced to the simulator (design notes, section 1.11), listed in
+       ``signoff/pending``.
    * - R9
      - ``offset_chopped_sigma`` averages the operating points of the two
        chop states, so it removes the static mismatch by construction, and
@@ -391,8 +394,13 @@ larger reference, and are not built yet.
        with an ammeter on every switch and key put the residue in the keys:
        the driver skew of S3 and codes moved within the cycle as in R8.
        A stand-in for the code register removed both on the schematic, but
-       the channel as built still leaves up to about 1% FS in some samples
-       (design notes, section 1.10); not mended yet.
+       the channel as built still leaves up to about 1% FS in some samples.
+       Traced with ammeters in sample 6: each steered unit carries about
+       0.2 pF on its output node between XP and XM, which sit apart by the
+       integrator OTA's input offset (11.46 mV there), so every round trip
+       moves charge that neither CHOP nor the rotation reverses, 0.83% of
+       that sample's -1.04% FS (design notes, section 1.10); not mended
+       yet.
      - ``make dc_mismatch``: ten samples at zero input, typical, on
        ``count_err_pct`` (datasheet, section 5.7): sigma 0.54% FS in the
        +/-2.5 uA range at commit 037b954, listed in ``signoff/pending``.
@@ -414,7 +422,10 @@ larger reference, and are not built yet.
      - serious
      - Whole codes by construction: the code register of R8, with one
        added clock of loop delay; the channel decks keep their step
-       settings.
+       settings and the trapezoidal rule. The Gear rule was tried and let
+       latches lose their state in 6 of 17 nominal ``dc`` runs, and a 5 ns
+       step limit over ten zero-input mismatch samples still moved a key
+       in two of them (design notes, section 1.11).
      - ``converter`` at the channel's own settings, 1000 cycles with ring
        edges within 0.03 to 1.1 ns of both clock edges and the rings at
        both clamps; ``midcycle_changes`` in every ``dc`` run. The loop's

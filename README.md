@@ -36,7 +36,9 @@ The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
 CI run at commit d571cfb (`.ci/run` on a clean clone with an empty HOME,
 `signoff run` on both configurations, eight cores, on a machine shared with
-recorded runs; its spec check took 5222 s), in which the DAC
+recorded runs; its spec check took 5222 s; a CI run of a copy of commit efc6f46's tree,
+with the same circuits and decks, gave the same worst figures for every row
+that was compared, in 6333 s for the whole run), in which the DAC
 and offset array is simulated as extracted from its drawn layout
 (capacitance only) and every other block as its schematic. "Model" figures
 come from the real-number model, built in that run from block simulations of
@@ -97,19 +99,28 @@ cycle, and the charge-balanced count at zero input lies within -0.14% to
 Ten mismatch samples at zero input in the +/-2.5 uA range (`make
 dc_mismatch`, the count, a dynamic figure) still give a sigma of 0.54% FS,
 from -0.96% to +1.26% FS, so an offset that chopping does not remove is
-left in some samples, and three of the ten moved a key within the cycle;
-`signoff/pending` lists both, not traced yet. The stretch row of the model's SNDR is missed by about
+left in some samples, and three of the ten moved a key within the cycle.
+The offset was traced with ammeters in sample 6: each steered unit carries
+about 0.2 pF on its output node from XP to XM and back, and the two virtual
+grounds sit apart by the integrator OTA's input offset (11.46 mV there), so
+every round trip moves charge that chopping does not reverse (design notes,
+section 1.10); it is not mended yet. The keys that moved within the cycle
+were traced to the simulator, which let a holding latch lose its state in
+the step after its input swung rail to rail within one step (design notes,
+section 1.11); the Gear rule made it worse without mismatch, and a 5 ns
+step limit over the ten samples still moved a key in two of them.
+`signoff/pending` lists both, the latter after three attempts. The stretch row of the model's SNDR is missed by about
 7 dB, because the in-band noise of the array's units fills the band, and
 `signoff/pending` lists it with the parts not built yet (the offset-trim DAC
 and the gain-calibration mode) and the recorded runs outside CI that missed
 or were not repeated since the code register (crossings, overload, mismatch
-samples and further channel cases are in the datasheet). The five planted
+samples and further channel cases are in the datasheet). The six planted
 faults of CI (the unit A fault in schematic and layout, a switch strapped in
 the array's layout, a chop pair left on its own sides, a mirror drawn at
-twice its width, and a decimator word one bit short) are each caught by the
-row they aim at. A sixth, a key flip-flop clocked on the falling edge, is
-aimed at `converter_midcycle` but kept out of CI for its run time, and
-`signoff/pending` gives its one replay.
+twice its width, a decimator word one bit short, and a key flip-flop clocked
+on the falling edge) are each aimed at one row. The key fault is aimed at
+`converter_midcycle_typical`, one of three rows a corner of the converter's
+mid-cycle changes, so that its replay is one converter run.
 
 ## Sign-off
 
