@@ -192,7 +192,10 @@ n-tap guard ring, and the NMOS block (bottom) a grid of 7 by 7 tiles in a
 p-tap guard ring. In each block the outer ring of tiles is dummies with
 gate, source and drain on their rail. Each active tile holds a mirror
 sub-unit with its cascode beside it, and its cascode drain drops on metal2
-to the metal3 track of its node (13 tracks over every row). The bias
+to the metal3 track of its node. The reference gates PREF and NREF run over
+every row, and the track of every steered node only over the rows that hold
+its tiles, from its westmost tile to its strap, with its strap only as long
+as its vias ask (section 5.7 gives the reason). The bias
 block's feed sub-unit takes the middle tile of the NMOS block's bottom dummy
 row, on the block's axis, with its drain straight to the IBIAS pin. The
 steering switches, keys, cascode bias diodes and the six decode cells are
@@ -210,29 +213,33 @@ PMOS   pp1 pm1 pp2 pr pm2 pp3 pm3
        pm3 pp2 pm1* pr pp1* pm2 pp3
        pp3 pm2 pp1 pr pm1 pp2* pm3*
        pm3 pp3* pm2* pr pp2 pm1 pp1
-NMOS   np1 nm1 na* np2 nm2
+NMOS   np1 nm1 na np2 nm2
        np2 nm1 nb* np1* nm2*
        nb na nr na nb
        nm2 np1 nb nm1* np2*
-       nm2 np2 na nm1 np1
+       nm2 np2 na* nm1 np1
 =====  =====================================================
 
 Every unit is two pairs of sub-units mirrored through the centre of its
 block, so each unit, both references included, has its centroid at the
 block centre. The starred sub-units of the XP side share a centroid with
-those of the XM side, so the +/-2.5 uA range is centred as well. Units A and
-B have their starred sub-units side by side, and their mismatch is shaped by
-the rotation in any case. A common centroid cancels linear gradients of
+those of the XM side, so the +/-2.5 uA range is centred as well. Unit A has
+its starred sub-unit in the top row, next to its key stage over the block,
+and unit B in the second row, near its stage under the block; their
+mismatch is shaped by the rotation in any case. A common centroid cancels linear gradients of
 oxide thickness and doping, which the PDK's mismatch model does not contain,
 so its worth does not show in the offset figure of section 5.
 
 Every cascode drain drops on metal2 to the bottom of the track band, so every
 drop has the same length whichever track it lands on. No cascode drains to
 XP or XM any more, so those two run only in the switch column and carry
-116.8 fF and 122.5 fF of wiring in the extraction (against 406 fF before the
-chop switches), with 38.0 fF between them. The key nodes ``unit_a`` and
-``unit_b``, which switch every clock, couple to XP and XM by 3.3 to 5.8 fF,
-and CHOP and its inverse by 0.7 to 0.8 fF each, in opposite senses.
+114.1 fF and 111.9 fF of wiring in the extraction (against 406 fF before the
+chop switches), with 39.6 fF between them. The key nodes ``unit_a`` and
+``unit_b``, which switch every clock, carry 24.2 and 25.2 fF of wiring
+(173.5 and 164.3 fF when every track ran over every row) and couple to XP
+and XM by 2.6 to 3.1 fF, and CHOP and its inverse by 0.7 to 0.8 fF each, in
+opposite senses. The other steered nodes carry 23 to 80 fF (164 to 221 fF
+before).
 
 .. image:: dac_array.png
    :width: 60%

@@ -121,16 +121,19 @@ set pattern(p) {
     {pp3  pm2  pp1  pr   pm1  pp2* pm3*}
     {pm3  pp3* pm2* pr   pp2  pm1  pp1}
 }
+# Sub-unit 1 of A sits in the top row and that of B in the second, next to
+# the stages of their keys, so that the key nodes stay short (below).
 set pattern(n) {
-    {np1  nm1  na*  np2  nm2}
+    {np1  nm1  na   np2  nm2}
     {np2  nm1  nb*  np1* nm2*}
     {nb   na   nr   na   nb}
     {nm2  np1  nb   nm1* np2*}
-    {nm2  np2  na   nm1  np1}
+    {nm2  np2  na*  nm1  np1}
 }
 
-# Tracks over each row of mirrors, bottom first. Every row carries every
-# track of its block, whichever units sit in it.
+# Tracks over each row of mirrors, bottom first. A row carries the track of
+# its block's reference gate and those of the units with a tile in it
+# (steered nets, below).
 set tracks(p) {pp1_hi pm1_hi pp2_hi pp1_lo pm1_lo pp2_lo PREF pm2_lo pp3_lo pm3_lo pm2_hi pp3_hi pm3_hi}
 set tracks(n) {unit_a na_hi np1_hi nm1_hi np1_lo nm1_lo NREF np2_lo nm2_lo np2_hi nm2_hi nb_hi unit_b}
 
@@ -140,6 +143,21 @@ set straps(p) {PREF PCASB XP XM pp1_lo pp1_hi pm1_lo pm1_hi pp2_lo pp2_hi pm2_lo
                pp3_lo pp3_hi pm3_lo pm3_hi}
 set straps(n) {NREF NCASB XP XM np1_lo np1_hi nm1_lo nm1_hi np2_lo np2_hi nm2_lo nm2_hi
                na_hi nb_hi unit_a unit_b}
+
+# Steered nets move between XP and XM: the node of unit A or B (with its
+# sub-units 2 to 4 in the +/-10 uA range) on every change of code, and the
+# nodes of the chopped units on every chop edge. Each such move carries the
+# net's capacitance times the OTA's input offset from one side to the other,
+# a charge that neither CHOP nor the rotation reverses (design notes,
+# section 1.10). So every track but the reference gates runs only where it
+# is needed: only in a row with a tile on it, from the westmost such tile
+# to its strap, and its strap only between its lowest and highest via.
+set steered_nets {}
+foreach net [concat $tracks(p) $tracks(n)] {
+    if {$net ni {PREF NREF}} {
+        lappend steered_nets $net
+    }
+}
 
 # Block geometry: devices, pitches, centre of the first tile, grid size,
 # cascode offset from its mirror, lowest track, bias nets and taps
@@ -258,6 +276,7 @@ proc tile {side unit sub col row} {
     set bottom [expr {$y + $block($side,track0) - 0.4}]
     vline metal2 $ddx $sy_high $bottom
     via via2 $ddx [track_y $side $row $net]
+    lappend ::drops($side,$row,$net) $ddx
 
     # gate to the bias line under the row
     set gy [expr {$y - $gate_y($mirror)}]
@@ -373,7 +392,15 @@ proc array_block {side} {
 
         foreach net $tracks($side) {
             set ty [track_y $side $row $net]
-            hline metal3 $left $track_end $ty 0.4
+            if {[lsearch -exact $::steered_nets $net] < 0} {
+                hline metal3 $left $track_end $ty 0.4
+            } elseif {[info exists ::drops($side,$row,$net)]} {
+                set west [expr {[tcl::mathfunc::min {*}$::drops($side,$row,$net)] - 0.2}]
+                hline metal3 $west $track_end $ty 0.4
+                lappend ::strap_y($net) $ty
+            } else {
+                continue
+            }
             via via2 [strap_x $side $net] $ty
         }
     }
@@ -446,10 +473,14 @@ vline metal2 [strap_x p PCASB] $p_low $lead_y(PCASB) 0.5
 vline metal2 [strap_x n NREF]  $lead_y(NREF)  $n_high 0.5
 vline metal2 [strap_x n NCASB] $lead_y(NCASB) $n_high 0.5
 foreach net [lrange $straps(p) 4 end] {
-    vline metal2 [strap_x p $net] $p_low $p_high 0.5
+    if {[lsearch -exact $steered_nets $net] < 0} {
+        vline metal2 [strap_x p $net] $p_low $p_high 0.5
+    }
 }
 foreach net [lrange $straps(n) 4 end] {
-    vline metal2 [strap_x n $net] $n_low $n_high 0.5
+    if {[lsearch -exact $steered_nets $net] < 0} {
+        vline metal2 [strap_x n $net] $n_low $n_high 0.5
+    }
 }
 foreach net {XP XM} {
     vline metal2 [strap_x p $net] $n_low $lead_y($net) 0.5
@@ -543,6 +574,9 @@ proc stage {kind y devices levels up} {
         via via2 $x $level
         hline metal3 $x $west_end $level 0.4
         via via2 [strap_x_any $net] $level
+        if {[lsearch -exact $::steered_nets $net] >= 0} {
+            lappend ::strap_y($net) $level
+        }
     }
 }
 
@@ -601,6 +635,12 @@ stage nswitch [expr {$y + 8}]  {nb_so unit_b nb_hi RANGE  nb_sd nb_hi dump range
     {unit_b -0.4 nb_hi 0.4} 1
 stage nkey    [expr {$y + 2}]  {key_bp XP unit_b KBP  key_bm unit_b XM KBM} \
     {XP -0.8 unit_b 0 XM 0.8} 1
+
+# straps of the steered nets, between their lowest and highest via
+foreach net $steered_nets {
+    set ys [lsort -real $strap_y($net)]
+    vline metal2 [strap_x_any $net] [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.5
+}
 
 # ----------------------------------------------------------------------------
 # Cascode bias diodes
