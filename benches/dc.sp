@@ -15,7 +15,10 @@ meeqsense dc transfer, whole channel on transistors
 * integrating nodes.
 * The trapezoidal rule stays: the Gear rule let more latches lose their
 * state, not fewer (design notes, section 1.11).
-.option reltol=3e-3 bypass=0 klu
+* xmu=0.4 damps the trapezoidal rule's step-to-step ringing, which let a
+* register latch that holds lose its state in a long step after its input
+* had settled (design notes, section 1.11).
+.option reltol=3e-3 bypass=0 klu xmu=0.4
 
 * ----------------------------------------------------------------------------
 * Supply and reference
