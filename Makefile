@@ -57,7 +57,7 @@ clean:
 range_toggle: layout
 	$(SIGNOFF) sim signoff/meeqsense.toml range_toggle --corner typical
 
-# Block benches and the loop coefficient at the corner crossings.
+# Block benches, the converter and the loop coefficient at the corner crossings.
 crossings: layout
 	bash benches/crossings.sh build/crossings
 

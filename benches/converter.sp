@@ -8,7 +8,7 @@ meeqsense converter: rings, converters, decode and code register over the clock 
 .include @NETLIST@
 
 * The channel's own step settings (dc.sp).
-.option reltol=3e-3 bypass=0 klu xmu=0.4
+.option reltol=3e-3 bypass=0 klu
 
 vdd       vdd      0        {vdd}
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# crossings.sh   block benches and loop coefficient at the crossings
+# crossings.sh   block benches, converter and loop coefficient at the crossings
 # ============================================================================
 set -euo pipefail
 
@@ -62,6 +62,7 @@ export config out
         echo "$condition offset $arguments --samples 0 --at hirange=0"
         echo "$condition gain $arguments --samples 0 --at hirange=0"
         echo "$condition startup $arguments"
+        echo "$condition converter $arguments"
     done
     for line in "${corners[@]}"; do
         read -r condition arguments <<<"$line"

@@ -13,12 +13,10 @@ meeqsense dc transfer, whole channel on transistors
 * within minutes; the DC figures were checked against runs at the default
 * 1e-3. Device bypass stays off, because it loses charge on VCM and the
 * integrating nodes.
-* The trapezoidal rule stays: the Gear rule let more latches lose their
-* state, not fewer (design notes, section 1.11).
-* xmu=0.4 damps the trapezoidal rule's step-to-step ringing, which let a
-* register latch that holds lose its state in a long step after its input
-* had settled (design notes, section 1.11).
-.option reltol=3e-3 bypass=0 klu xmu=0.4
+* The trapezoidal rule stays, undamped: the Gear rule and a damping of
+* xmu=0.4 each let more latches lose their state, not fewer (design notes,
+* section 1.11).
+.option reltol=3e-3 bypass=0 klu
 
 * ----------------------------------------------------------------------------
 * Supply and reference

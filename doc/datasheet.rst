@@ -634,26 +634,25 @@ corners.
 5.5 RANGE change while running
 ------------------------------
 
-This run predates the gain path, chopping and the code register. A repeat
-at commit 037b954 was stopped by the bench's 40-minute limit after the
-first of its three channel runs, on a machine shared with other runs, so
-the figures below are still those of the earlier run.
 ``make range_toggle`` (``signoff sim`` at typical, extracted array, commit
-fb77444, whose circuits and benches equal those of c5933a2) runs the channel
-three times with a 2 uA input: in the +/-2.5 uA range, in the +/-10 uA
-range, and with RANGE raised 5 ns after clock edge 200. Each counted code
-stands for 2 IFS over one period. The charge counted less the charge that
-flowed was 0 pC in both fixed ranges and +8 pC in the toggled run, against a
-total of 160 pC.
+d39d619, with the gain path, chopping and the code register; run beside
+the CI run of that commit) runs the channel three times with a 2 uA input:
+in the +/-2.5 uA range, in the +/-10 uA range, and with RANGE raised 5 ns
+after clock edge 200. Each counted code stands for 2 IFS over one period.
+The charge counted less the charge that flowed was -1 pC in the +/-2.5 uA
+range, -4 pC in the +/-10 uA range and +4 pC in the toggled run, against a
+total of 160 pC. The run at commit fb77444, before the gain path, gave 0,
+0 and +8 pC.
 
 The charge error of a run is the change of the charge held by the integrator
 between the start and the end of the count, which a few codes of loop state
 bound at 1 pC a code in the +/-2.5 uA range and 4 pC a code in the +/-10 uA
 range. The toggle switches in three Cint units whose plates already follow
 the OTA outputs, so the integrator voltage is kept while the charge it
-stands for grows fourfold. With the state at edge 200 at about 1.6 codes
-(-0.163 V between the outputs) and the toggled run ending in the +/-10 uA
-range, +8 pC lies within these bounds, and the error does not accumulate. An
+stands for grows fourfold. In the run at commit fb77444 the state at edge
+200 was about 1.6 codes (-0.163 V between the outputs), and with the toggled
+run ending in the +/-10 uA range its +8 pC lay within these bounds, as the
++4 pC of the present run does; the error does not accumulate. An
 earlier run of the same bench, before the fix of design review R1, gave -2
 pC, 0 pC and +1 pC.
 
@@ -709,39 +708,46 @@ exceed the 120 minutes that CI must fit, and no two-core run was made.
 ---------------------------------
 
 The runs in this section are recorded make targets outside CI, each
-``signoff sim`` on the extracted array. The overload run and the mismatch
-samples at zero input were run with the circuits and channel deck of commit
-037b954 (the code register). The channel cases ran at commit d603a12 and
+``signoff sim`` on the extracted array. The runs at commit d39d619 used
+the channel decks before the trapezoidal rule was damped (commit 8133fdf).
+The earlier overload run and mismatch samples at zero input were run with
+the circuits and channel deck of commit 037b954 (the code register). The channel cases ran at commit d603a12 and
 those at slow_cold and fast_hot at commit fb77444, before the gain path,
 chopping and the code register; their single-input cases at typical were
 repeated on a copy of commit efc6f46, whose circuits are those of commit
-037b954, and are
-given after the first table of cases. The mismatch samples at +/-60% FS ran
-at commit 8de2bb8 and were not repeated either. A figure that misses the
+037b954, and are given after the first table of cases. The mismatch
+samples at +/-60% FS ran at commit 8de2bb8 and again at commit d39d619.
+The overload runs, the mismatch samples and the channel cases at typical
+were repeated at commit d39d619 (the shortened steered nets of the array),
+beside the CI run of that commit; each table names its commit. A figure that misses the
 bound it is compared with stays in the table and in ``signoff/pending``.
 
 Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the
 integrator has the least swing. The table gives its figures at commit
-037b954. The run before the gain path (commit d603a12) peaked at 0.188 V.
+d39d619 (extracted array, run beside the CI run of that commit), and in
+brackets those of commit 037b954. The run before the gain path (commit
+d603a12) peaked at 0.188 V.
 
-=====  =====  ========  =========  =======  =======  =====  ========
-frac   RANGE  err_pct   count_err  swing_v  xcm_mv   fico   midcycle
-              % FS      % FS       V        mV       MHz
-=====  =====  ========  =========  =======  =======  =====  ========
-+0.95  0      +0.44     +0.05      0.152    -14.9    1.83   1
-+0.95  1      -0.05     -0.16      0.212    -14.5    1.87   0
--0.95  0      +0.11     +0.13      0.131    -15.0    1.81   0
--0.95  1      +0.06     +0.06      0.143    -14.5    1.82   0
-=====  =====  ========  =========  =======  =======  =====  ========
+=====  =====  ==============  ==============  ==============  =======  =====  ========
+frac   RANGE  err_pct         count_err       swing_v         xcm_mv   fico   midcycle
+              % FS            % FS            V               mV       MHz
+=====  =====  ==============  ==============  ==============  =======  =====  ========
++0.95  0      +0.32 (+0.44)   +0.05 (+0.05)   0.186 (0.152)   -15.0    1.89   1 (1)
++0.95  1      -0.12 (-0.05)   -0.12 (-0.16)   0.146 (0.212)   -14.5    1.80   0 (0)
+-0.95  0      +0.17 (+0.11)   +0.07 (+0.13)   0.220 (0.131)   -15.0    1.86   1 (0)
+-0.95  1      +0.32 (+0.06)   +0.16 (+0.06)   0.180 (0.143)   -14.5    1.88   1 (0)
+=====  =====  ==============  ==============  ==============  =======  =====  ========
 
-The peak swing of 0.212 V stays under the OTA's +/-0.35 V, so the switched
-Cint holds a code unit to 0.05 V a side in both ranges. At +95% FS in the
-+/-2.5 uA range KAP crossed mid-rail 6.9 ns after the rising edge of cycle
-241, where the other register outputs switch within 1 ns. The channel deck
-is read on a 2 ns grid and the simulator may cross a key edge in one longer
-step, so a crossing just past the 5 ns guard can be a step of the simulator
-rather than a late key; it was not traced, and ``signoff/pending`` lists
-it.
+The peak swing of 0.220 V stays under the OTA's +/-0.35 V, so the switched
+Cint holds a code unit to 0.05 V a side in both ranges. Three of the four
+runs moved one key within the cycle: KAP 120 ns after rising edge 76 at
+-95% FS in the +/-2.5 uA range, KAM 106 ns after edge 236 at -95% FS in the
++/-10 uA range, and KAM 44 ns after edge 199 at +95% FS in the +/-2.5 uA
+range (read on the deck's 2 ns grid). No clock edge is near any of them, so
+they are of the kind that design notes section 1.11 traces to the
+simulator, a holding latch of the register losing its state; at commit
+037b954 one run had moved KAP 6.9 ns after its edge. ``signoff/pending``
+lists them.
 
 Further channel cases (``make channel_cases`` at typical, and the same bench
 at slow_cold and fast_hot by ``signoff sim benches/cases.toml cases
@@ -818,6 +824,39 @@ and no register output moved within the cycle. The input common mode
 still moves by +114 to -105 mV with one input driven, against the 50 mV of
 the both-input rows, and ``signoff/pending`` keeps that miss.
 
+All sixteen cases at typical were repeated at commit d39d619 (``make
+channel_cases``, extracted array), with the shortened steered nets of the
+array.
+
+==========  ====================  =====  ========  =======  =======  ========
+Corner      Case                  RANGE  err_pct   xcm_mv   swing_v  midcycle
+                                         % FS      mV       V
+==========  ====================  =====  ========  =======  =======  ========
+typical     INP alone, +90% FS    0      -0.12     +114.0   0.142    0
+typical     INP alone, -90% FS    0      +0.09     -104.7   0.141    0
+typical     INM alone, +90% FS    0      -0.17     -104.7   0.141    0
+typical     INM alone, -90% FS    0      +0.10     +114.0   0.144    0
+typical     INP alone, +90% FS    1      +0.17     +114.6   0.207    1
+typical     INP alone, -90% FS    1      +0.06     -104.1   0.153    0
+typical     INM alone, +90% FS    1      -0.07     -104.0   0.156    1
+typical     INM alone, -90% FS    1      -0.12     +114.6   0.144    1
+typical     both, +99% FS         0      -0.15       +4.6   0.151    0
+typical     both, -99% FS         0      +0.10       +4.6   0.161    0
+typical     both, +99% FS         1      -0.17       +5.3   0.158    0
+typical     both, -99% FS         1      +0.06       +5.3   0.159    0
+typical     +150% to +30% FS      0      -0.04       +4.6   0.078    0
+typical     -150% to +30% FS      0      -0.18       +4.6   0.097    0
+typical     +150% to +30% FS      1      -0.09       +5.3   0.114    0
+typical     -150% to +30% FS      1      -0.20       +5.3   0.109    0
+==========  ====================  =====  ========  =======  =======  ========
+
+Every case meets the +/-2% FS row: the errors lie within -0.20% to +0.17%
+FS. Three single-input cases of the +/-10 uA range moved one key within
+the cycle each, of the kind that design notes section 1.11 traces to the
+simulator. The input common mode still moves by +115 to -105 mV with one
+input driven, and ``signoff/pending`` keeps that miss; the cases at
+slow_cold and fast_hot were not repeated.
+
 Mismatch samples of ``dc`` (``make dc_mismatch``, ``signoff sim`` at
 typical on the schematic, commit 8de2bb8) run five fixed seeds, named by their number, at +/-60% FS in
 both ranges, chopped as the product runs. ``count_err_pct`` is the count
@@ -856,6 +895,48 @@ What remains is the loop's own gain error, about -0.4% at typical in the
 draws in both benches, because the channel deck draws the clock buffer's
 and the bias block's devices before the array's, so the offset columns
 cannot be compared point by point.
+
+The same command was repeated at commit d39d619, with the code register,
+chopping and the shortened steered nets (``signoff sim benches/mismatch.toml
+dc --corner typical --at frac=0.6,-0.6 --at hirange=0,1 --out
+build/runs/dc_mismatch -j 3``, extracted array). The configuration holds a
+ten-sample row, so it ran ten seeds at each point, 44 runs in all, with the
+midcycle column added.
+
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========
+Seed     RANGE  count_err   count_err   err_pct     err_pct     xcm_mv   midcycle
+                +60% FS     -60% FS     +60% FS     -60% FS     +60% FS  +60 / -60
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========
+none     0      -0.10       +0.03       -0.12       +0.05        +4.6    0 / 0
+1        0      -0.19       +0.14       -0.16       +0.09       +27.8    0 / 0
+2        0      -0.31       +0.23       -0.34       +0.26        -3.7    0 / 0
+3        0      -0.09       +0.05       -0.08       +0.05       -17.6    0 / 0
+4        0      +0.70       -0.21       +0.79       -0.23        -7.3    1 / 0
+5        0      -0.80       +0.16       -0.63       +0.19       +13.2    1 / 0
+6        0      -0.46       -0.01       -0.45       -0.01       +17.8    0 / 0
+7        0      -0.34       +0.30       -0.36       +0.30       +15.4    0 / 0
+8        0      -0.14       +0.04       -0.19       +0.01        -4.5    0 / 1
+9        0      -0.23       +0.15       -0.22       +0.17        -1.5    0 / 0
+10       0      +0.29       -0.37       +0.29       -0.35       +11.4    0 / 0
+none     1      -0.12       -0.12       -0.12       -0.24        +5.3    0 / 1
+1        1      -0.12       +0.01       -0.12       +0.03       +27.5    0 / 0
+2        1      -0.16       +0.07       -0.17       +0.05        -2.4    0 / 0
+3        1      +0.02       -0.10       +0.03       -0.11       -17.1    0 / 0
+4        1      +0.12       -0.19       +0.10       -0.19        -8.1    0 / 0
+5        1      -0.29       +0.17       -0.29       +0.18       +12.9    0 / 0
+6        1      -0.39       +0.04       -0.40       +0.05       +18.0    0 / 0
+7        1      -0.27       +0.16       -0.28       +0.17       +16.0    0 / 0
+8        1      +0.14       +0.06       +0.04       +0.04        -5.8    1 / 0
+9        1      -0.02       -0.18       -0.07       +0.01        -0.9    1 / 1
+10       1      +0.13       -0.26       +0.13       -0.25       +11.5    0 / 0
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========
+
+Every point meets both bounds: ``count_err_pct`` lies within -0.80% to
++0.70% FS and ``err_pct`` within -0.63% to +0.79% FS. Seven runs moved a
+key within the cycle once, among them the nominal run at -60% FS in the
++/-10 uA range, which the CI run of the same commit gave as well; the two
+widest points (seeds 4 and 5 at +60% FS in the +/-2.5 uA range) are two
+of them (design notes, section 1.11).
 
 Mismatch samples at zero input (``make dc_mismatch``, second command,
 ``signoff sim`` at typical on the extracted array, commit 037b954) read the
@@ -901,7 +982,54 @@ trip, which a copy of the run with ammeters in the array put at 0.83% FS
 of its -1.04% FS (design notes, section 1.10). The same ten samples run
 with a 5 ns step limit gave a sigma of 0.38% FS (0.13% FS without sample 6)
 and still moved a key in two of them (design notes, section 1.11).
-``signoff/pending`` lists both.
+
+The array was then redrawn with every steered net only over the rows that
+hold its tiles (section 3.6, and design notes, section 1.10), which takes the count's slope against XP less XM
+from -0.101 to -0.020% FS a mV without mismatch. The same command at
+commit d39d619 (``signoff sim benches/mismatch.toml dc --corner typical
+--at frac=0 --at hirange=0,1 --samples 10 --out
+build/runs/dc_mismatch_zero -j 7``, extracted array) ran all 22 runs to
+their end. The OTA's draws are those of the table above, as XP less XM
+shows.
+
+=======  =====  ==========  ==========  ==========  ========  ========
+Seed     RANGE  count_err   CHOP low    CHOP high   midcycle  XP - XM
+                % FS        % FS        % FS                  mV
+=======  =====  ==========  ==========  ==========  ========  ========
+none     0      -0.067      -0.36       +0.26       0         -0.00
+1        0      +0.032      +0.52       -0.49       0         -1.25
+2        0      -0.060      +1.08       -1.22       0         -0.72
+3        0      -0.058      +0.56       -0.64       0         -2.84
+4        0      +0.037      +0.24       -0.22       0         -3.94
+5        0      -0.047      -0.08       -0.01       0         +0.68
+6        0      -0.292      +0.01       -0.59       0         +11.44
+7        0      -0.036      +1.04       -1.10       0         -1.57
+8        0      +0.083      -0.14       +0.21       1         -2.99
+9        0      -0.086      -1.30       +1.35       0         -2.42
+10       0      +0.286      +0.01       +0.76       2         +1.33
+none     1      -0.101      -0.13       -0.08       0         -0.01
+1        1      -0.088      -0.16       -0.01       2         -1.26
+2        1      -0.082      -0.23       +0.07       0         -0.72
+3        1      -0.033      +0.18       -0.24       0         -2.82
+4        1      -0.308      -0.21       -0.42       1         -3.92
+5        1      -0.041      +0.22       -0.30       0         +0.64
+6        1      -0.187      -0.51       +0.15       0         +11.43
+7        1      -0.051      +0.03       -0.13       0         -1.47
+8        1      -0.022      +0.02       -0.09       0         -2.99
+9        1      -0.055      +0.30       -0.40       0         -2.47
+10       1      +0.025      -0.40       +0.48       1         +1.31
+=======  =====  ==========  ==========  ==========  ========  ========
+
+The sigma of the ten samples is 0.14% FS in the +/-2.5 uA range (0.54%
+before) and 0.09% FS in the +/-10 uA range, with means of -0.01% and
+-0.08% FS. Four samples lie beyond the 0.1% FS aimed at. Sample 6 of
+either range is the one whose OTA offset puts XP 11.4 mV above XM: -0.29%
+and -0.19% FS, the slope times that offset. Sample 10 of the +/-2.5 uA
+range (+0.29% FS) and sample 4 of the +/-10 uA range (-0.31% FS) moved
+keys within the cycle, as samples 8 of the one range and 1 and 10 of the
+other did with less effect; design notes section 1.11 traces such moves
+to the simulator. Every sample without a mid-cycle change but sample 6
+lies within +/-0.09% FS. ``signoff/pending`` lists the misses.
 
 5.8 Model SNDR
 --------------

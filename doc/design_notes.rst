@@ -272,8 +272,61 @@ FS of -0.08% FS a mV (samples 8 and 4: -2.97 and -3.98 mV, +0.25 and
 integrator's offset: a short ``unit_a`` and ``unit_b`` wire beside the
 keys, an OTA input offset several times smaller, or keys that hold the unit
 node at a fixed voltage (switches working as cascodes) so that it no longer
-follows XP or XM. None is built yet, and ``signoff/pending`` lists the
-residue with this trace.
+follows XP or XM. The first is built, as below.
+
+The slope was then measured without mismatch, in copies of the nominal
+``dc`` deck (typical, zero input, +/-2.5 uA range) whose integrator has a
+5 mV source in series with the OTA's XP input, so that the loop holds XP
+5.0 mV below XM. That source and the copies served this trace only and are
+not in the project. The count moved as follows.
+
+==============================================  =========  =========  =========
+Array in the deck                               count at   count at   slope
+                                                0 mV       -5 mV      % FS/mV
+                                                % FS       % FS
+==============================================  =========  =========  =========
+Schematic, no wiring                            -0.028     +0.014     -0.008
+Extracted, every track over every row           -0.070     +0.433     -0.101
+  (commit 19a0434)
+Extracted, key nets alone shortened and         -0.112     +0.135     -0.049
+  sub-unit 1 of A moved
+The same, idle range switches of the            -0.133     +0.109     -0.048
+  integrator removed
+Extracted, every steered net shortened          -0.067     +0.034     -0.020
+  (commit d39d619)
+==============================================  =========  =========  =========
+
+So almost all of the slope came from the array's wiring, and the idle
+range switches of the integrator, whose leakage runs from XP and XM to
+VCM, add nothing to it. Shortening ``unit_a`` and ``unit_b`` (173.5 and
+164.3 fF of wiring down to 24.2 and 25.2 fF) halved it. The other half
+came from the chopped units' own nodes, which every chop edge moves from
+one side to the other in the same way, 16 times in 400 cycles; their
+tracks had run over every row of their block whether or not a tile of
+theirs sat in it, 164 to 221 fF each. The layout script now draws every
+track but PREF and NREF only over the rows that hold its tiles, from the
+westmost such tile to its strap, and every such strap only between its
+lowest and highest via, and it puts sub-unit 1 of A in the top row beside
+A's key stage (its place in the high-range centroid is unchanged). The
+steered nodes then carry 23 to 80 fF, the slope falls to -0.020% FS a mV,
+and the array still passes signoff's DRC, LVS and extraction checks
+(``signoff run signoff/dac_array.toml --only drc,lvs,pex``).
+
+With it the ten zero-input samples of ``make dc_mismatch`` (second
+command, ``signoff sim`` at commit d39d619, extracted array) gave a
+sigma of 0.14% FS in the +/-2.5 uA range, against 0.54% FS before
+(datasheet, section 5.7); the draws of the OTA are the same as before
+(XP less XM within 0.06 mV of the earlier runs). Sample 6 reads -0.29% FS
+(-0.96% before) at +11.44 mV, the slope times that offset, and sample 10
+reads +0.29% FS with two keys moved within the cycle (section 1.11); every
+other sample lies within +/-0.09% FS. What is left is the OTA's offset
+itself: 30 samples of the OTA alone in unity feedback at typical (a deck
+of this trace, not kept) gave a sigma of 3.23 mV, 2.91 mV with an input
+pair of 16 times the area and 1.48 mV with first-stage loads of 16 times
+the area, so the lvt PMOS loads (W=6 and 5.25, L=0.75) set most of it.
+Larger loads move the second stage's current and poles with them, and
+that redesign, or chopping the OTA, is not built; ``signoff/pending``
+lists the samples beyond 0.1% FS.
 
 1.11 Latches that lost their state in the simulation
 ----------------------------------------------------
@@ -380,6 +433,25 @@ them. The sigma of the ten samples is 0.38% FS (0.13% FS without sample 6),
 against 0.54% FS at 20 ns, where sample 7's three events made +1.26% FS.
 Without mismatch the count moved from -0.070 to -0.153% FS, the scatter of
 a changed simulator path. ``signoff/pending`` keeps the events listed.
+
+With the steered nets of the array shortened (commit d39d619), the CI run
+of that commit (two cores) stopped on one nominal ``dc`` run: at typical,
+-60% FS, +/-10 uA range, KBM crossed mid-rail 12 ns after rising edge 219
+(``midcycle_changes`` = 1). A copy of that deck cut short at 44.6 us and
+writing every node at every time point the simulator took showed the
+register's own fault again. KBM rose 0.5 to 1.3 ns after the edge as it
+should, and its flip-flop's D input (``kbp0``) fell 1.2 ns after the edge,
+while the clock was high and the master latch held. From then on the
+trapezoidal rule rang on D and on the master node from step to step
+(+/-0.04 V and +/-0.001 V, alternating), while the steps grew to 4.3 ns.
+In the step from 9.4 to 13.7 ns after the edge, with nothing moving, the
+master latch went from 1.80 to 0.02 V, the slave, open, passed it on, and
+KBM fell back to 0. The same copy with ngspice's damping of the
+trapezoidal rule (``xmu=0.4`` against its default 0.5) took another path
+from the start, showed no ringing on those nodes, and moved no key in that
+window. That setting went into the channel decks (commit 8133fdf) as a
+fourth attempt; the CI run of that commit judges it (datasheet, section
+5.6).
 
 1.3 DAC full scale low
 ----------------------

@@ -399,11 +399,16 @@ larger reference, and are not built yet.
        0.2 pF on its output node between XP and XM, which sit apart by the
        integrator OTA's input offset (11.46 mV there), so every round trip
        moves charge that neither CHOP nor the rotation reverses, 0.83% of
-       that sample's -1.04% FS (design notes, section 1.10); not mended
-       yet.
+       that sample's -1.04% FS (design notes, section 1.10). Mended in
+       part: every steered net of the array (the key nodes and the chopped
+       units' nodes) is drawn only over the rows that hold its tiles, which
+       takes the count's slope against XP less XM from -0.101 to -0.020%
+       FS a mV without mismatch. The OTA's own offset (sigma 3.2 mV, set
+       mostly by its first-stage loads) is not reduced.
      - ``make dc_mismatch``: ten samples at zero input, typical, on
        ``count_err_pct`` (datasheet, section 5.7): sigma 0.54% FS in the
-       +/-2.5 uA range at commit 037b954, listed in ``signoff/pending``.
+       +/-2.5 uA range at commit 037b954, 0.14% FS at commit d39d619 with
+       samples 6 and 10 beyond 0.1% FS, listed in ``signoff/pending``.
    * - R10
      - 30 samples of ``gain`` at slow_cold, +/-2.5 uA range, gave a sigma
        of 0.400% (range -0.85 to +0.90%), at the project's 0.4% limit,

@@ -97,19 +97,21 @@ together: no `dc` or `converter` run showed a code or key moving within the
 cycle, and the charge-balanced count at zero input lies within -0.14% to
 -0.02% FS at every corner without mismatch (it reached +0.64% FS before).
 Ten mismatch samples at zero input in the +/-2.5 uA range (`make
-dc_mismatch`, the count, a dynamic figure) still give a sigma of 0.54% FS,
-from -0.96% to +1.26% FS, so an offset that chopping does not remove is
-left in some samples, and three of the ten moved a key within the cycle.
-The offset was traced with ammeters in sample 6: each steered unit carries
-about 0.2 pF on its output node from XP to XM and back, and the two virtual
-grounds sit apart by the integrator OTA's input offset (11.46 mV there), so
-every round trip moves charge that chopping does not reverse (design notes,
-section 1.10); it is not mended yet. The keys that moved within the cycle
-were traced to the simulator, which let a holding latch lose its state in
-the step after its input swung rail to rail within one step (design notes,
-section 1.11); the Gear rule made it worse without mismatch, and a 5 ns
-step limit over the ten samples still moved a key in two of them.
-`signoff/pending` lists both, the latter after three attempts. The stretch row of the model's SNDR is missed by about
+dc_mismatch`, the count, a dynamic figure) gave a sigma of 0.54% FS, from
+-0.96% to +1.26% FS, with the array first drawn. Ammeters in sample 6 traced
+the offset that chopping left: every node that the keys or CHOP move
+between XP and XM carries its capacitance times the OTA's input offset
+across (11.46 mV there), which neither CHOP nor the rotation reverses
+(design notes, section 1.10). The array now draws each such net only over
+the rows that hold its tiles, which takes the count's slope against that
+offset from -0.101 to -0.020% FS a mV and the sigma of the ten samples to
+0.14% FS (0.09% FS in the +/-10 uA range, commit d39d619); the sample with
+the 11.4 mV offset still reads -0.29% FS, and the OTA's offset itself is
+not reduced. Some mismatch samples moved a key within the cycle, which was
+traced to the simulator: it let a holding latch lose its state in the step
+after its input swung rail to rail within one step (design notes, section
+1.11); the Gear rule made it worse without mismatch, and a 5 ns step limit
+over the ten samples still moved a key in two of them. `signoff/pending` lists both, the latter after three attempts. The stretch row of the model's SNDR is missed by about
 7 dB, because the in-band noise of the array's units fills the band, and
 `signoff/pending` lists it with the parts not built yet (the offset-trim DAC
 and the gain-calibration mode) and the recorded runs outside CI that missed
