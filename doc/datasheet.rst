@@ -380,19 +380,21 @@ block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 "Model" means the real-number model of section 3.7, built from block
 simulations of the same corner (array extracted, every other block
 schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
-figures of sections 5.1, 5.2, 5.8 and 5.9 come from the CI run at commit
-d571cfb, whose circuits are those of the code register (commit 037b954);
-older runs are named where they are still quoted. A CI run of a clean copy
-of commit efc6f46's tree has the same circuits and decks; its worst figures of the DC
-rows, ``count_zero``, power, the model's SNDR, the three loop margins,
-start-up and key skew, read beside the tables below, are the figures given
-there, and section 5.6 gives its times.
+figures of sections 5.1 and 5.2 come from the CI run at commit 183f528,
+whose circuits are those of commit d39d619 (the code register, with every
+steered net of the array drawn only over the rows that hold its tiles).
+Those of sections 5.3, 5.8 and 5.9 come from the CI run at commit d571cfb,
+whose array still drew every track over every row; in the CI run at commit
+183f528 the model's SNDR gave 66.80 to 72.27 dB against 66.81 to 72.28 dB
+there, and the logic and flow rows the same figures, but those tables were
+not redrawn. Older runs are named where they are still quoted, and section
+5.6 gives the times of the CI runs.
 
 5.1 DC transfer
 ---------------
 
-The table lists the ``dc`` figures of the CI run at commit d571cfb, with the
-array extracted. The channel starts from reset, runs 40 cycles, and counts
+The table lists the ``dc`` figures of the CI run at commit 183f528, with the
+array extracted (the circuits of commit d39d619). The channel starts from reset, runs 40 cycles, and counts
 400 cycles with CHOP toggling every 25 clocks, as the product runs.
 ``err_pct`` is 100 (2 mean - frac) with the triangular window of the plan,
 held to +/-2% FS at typical and +/-4% FS at every corner. ``count_err`` is
@@ -404,40 +406,46 @@ peak integrator swing a side, against +/-0.35 V of OTA swing, ``xcm_mv`` the
 mean input common mode less VCM, held to +/-50 mV by the project's row
 ``input_common_mode``, and ``fico`` the highest ICO frequency seen.
 
-=========  =====  =====  =========  =========  =======  =======  =====  =========
-Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct
+=========  =====  =====  =========  =========  =======  =======  =====  =========  ========
+Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct  midcycle
                          % FS       % FS       V        mV       MHz    model
-=========  =====  =====  =========  =========  =======  =======  =====  =========
-typical    +0.6   0      -0.32      -0.37      0.105    +4.6     1.73   +0.27
-typical    -0.6   0      +0.22      +0.26      0.114    +4.6     1.77   -0.17
-typical    +0.0   0      -0.14      -0.07      0.072    +4.6     1.53   +0.14
-typical    +0.6   1      -0.14      -0.17      0.123    +5.3     1.73   +0.09
-typical    -0.6   1      +0.05      +0.04      0.123    +5.3     1.75   +0.00
-typical    +0.0   1      -0.13      -0.10      0.082    +5.3     1.54   +0.13
-slow_cold  +0.6   0      -0.24      -0.28      0.103    -15.0    1.64   +0.20
-slow_cold  -0.6   0      +0.15      +0.13      0.102    -15.0    1.65   -0.11
-slow_cold  +0.0   0      -0.14      -0.11      0.061    -15.0    1.43   +0.14
-slow_cold  +0.6   1      -0.12      -0.14      0.115    -14.4    1.63   +0.09
-slow_cold  -0.6   1      +0.02      +0.01      0.112    -14.5    1.64   +0.02
-slow_cold  +0.0   1      -0.02      -0.03      0.071    -14.4    1.37   +0.02
-fast_hot   +0.6   0      -0.48      -0.47      0.128    +13.3    1.90   +0.41
-fast_hot   -0.6   0      +0.16      +0.17      0.128    +13.3    1.93   -0.09
-fast_hot   +0.0   0      -0.07      -0.14      0.080    +13.3    1.62   +0.07
-fast_hot   +0.6   1      -0.18      -0.19      0.137    +14.0    1.89   +0.12
-fast_hot   -0.6   1      +0.03      +0.06      0.138    +14.0    1.90   +0.03
-fast_hot   +0.0   1      -0.01      -0.02      0.086    +14.0    1.61   +0.01
-=========  =====  =====  =========  =========  =======  =======  =====  =========
+=========  =====  =====  =========  =========  =======  =======  =====  =========  ========
+typical    +0.6   0      -0.12      -0.10      0.112     +4.6    1.74   +0.07     0
+typical    -0.6   0      +0.05      +0.03      0.115     +4.6    1.81   +0.00     0
+typical    +0.0   0      -0.10      -0.07      0.069     +4.6    1.52   +0.10     0
+typical    +0.6   1      -0.12      -0.12      0.122     +5.3    1.75   +0.07     0
+typical    -0.6   1      -0.24      -0.12      0.150     +5.5    1.73   +0.30     1
+typical    +0.0   1      -0.13      -0.10      0.084     +5.3    1.52   +0.13     0
+slow_cold  +0.6   0      -0.11      -0.14      0.103    -15.0    1.66   +0.07     0
+slow_cold  -0.6   0      +0.02      +0.05      0.108    -15.0    1.66   +0.02     0
+slow_cold  +0.0   0      -0.03      -0.00      0.060    -15.0    1.37   +0.03     0
+slow_cold  +0.6   1      -0.06      -0.11      0.154    -14.4    1.81   +0.02     0
+slow_cold  -0.6   1      +0.01      -0.01      0.120    -14.4    1.67   +0.03     0
+slow_cold  +0.0   1      -0.03      -0.02      0.069    -14.4    1.37   +0.03     0
+fast_hot   +0.6   0      -0.16      -0.20      0.127    +13.3    1.91   +0.10     0
+fast_hot   -0.6   0      +0.05      +0.07      0.133    +13.3    1.90   +0.01     0
+fast_hot   +0.0   0      +0.00      -0.01      0.080    +13.3    1.68   +0.00     0
+fast_hot   +0.6   1      -0.16      -0.17      0.141    +14.0    1.90   +0.10     0
+fast_hot   -0.6   1      +0.00      +0.01      0.136    +14.0    1.86   +0.07     0
+fast_hot   +0.0   1      -0.05      -0.05      0.089    +14.0    1.65   +0.05     0
+=========  =====  =====  =========  =========  =======  =======  =====  =========  ========
 
-Every point meets its rows. The DC figures of the schematic were not rerun
-since the gain path and chopping were added. ``count_err_pct`` carries no
-quantization residue, and at +/-60% FS it shows the loop's own gain error of
--0.14% to -0.47% at +60% FS, which the later gain calibration is meant to
-remove. At zero input it lies between -0.14% and -0.02% FS, held to
-+/-0.15% FS by the project's row ``count_zero``, against -0.34% to +0.64% FS
-before the code register (design notes, section 1.9). ``dc`` also counts the
+Every point meets its rows but one run of ``midcycle_changes``. The DC
+figures of the schematic were not rerun since the gain path and chopping
+were added. ``count_err_pct`` carries no quantization residue, and at
++/-60% FS it shows the loop's own gain error of -0.10% to -0.20% at +60% FS
+(-0.14% to -0.47% before the steered nets of the array were shortened),
+which the later gain calibration is meant to remove. At zero input it lies
+between -0.10% and -0.00% FS, held to +/-0.15% FS by the project's row
+``count_zero``, against -0.14% to -0.02% FS with the first drawing of the
+array and -0.34% to +0.64% FS before the code register (design notes,
+section 1.9). ``dc`` also counts the
 crossings of D1, D0 and the four keys more than 5 ns after a rising edge
 from edge 0 (``midcycle_changes``), which the project's row of that name
-holds at 0: every run gave 0. The count split at the chop edges
+holds at 0: every run gave 0 but typical at -60% FS in the +/-10 uA range,
+where a holding latch of the register lost its state in the simulation
+(design notes, section 1.11); ``signoff/pending`` lists that row with its
+four recorded attempts. The count split at the chop edges
 (``count_low_pct``, ``count_high_pct``) scatters by up to +/-0.6% FS
 without mismatch, because the state is read at 16 window ends, and no row
 holds it.
@@ -449,7 +457,7 @@ and runs it without noise, chopped in step with the transistors, from reset,
 for 40 cycles and then 20 000 counted cycles with the same triangular
 window. The model's long record keeps its own quantization residue below
 0.01% FS, so ``agree_pct`` carries the scatter of the 400-cycle transistor
-figure and whatever the model leaves out. It lies within -0.17 to +0.41% FS.
+figure and whatever the model leaves out. It lies within -0.00 to +0.30% FS.
 The figure below plots both errors.
 
 .. image:: dc_transfer.png
@@ -463,7 +471,7 @@ the CI run at commit d571cfb (``make plots``).
 
 The locked rows on the blocks are listed below with their worst value over
 the three corners (and both ranges where the row has them), from the CI run
-at commit d571cfb. Every bench that contains the array simulated it
+at commit 183f528. Every bench that contains the array simulated it
 extracted, and every other block as its schematic.
 
 ==================================  ===============  ==================  ==========================
@@ -474,9 +482,9 @@ Offset sigma, +/-2.5 uA range       at most 2% FS    0.773% FS           ``offse
 Ratio of the full scales            3.94 to 4.06     3.9999 to 4.0000    ``ratio``
 OTA differential phase margin       at least 55 deg  70.4 deg            ``ota_loop``
 OTA output CM phase margin          at least 45 deg  107.6 deg           ``ota_loop``
-Input CM loop phase margin          at least 45 deg  63.5 deg            ``icm_loop``
-Highest ICO frequency               at most 2.5 MHz  2.046 MHz           ``ico_span``
-ICO start-up                        at most 2        0.41 periods        ``ico_start``
+Input CM loop phase margin          at least 45 deg  56.0 deg            ``icm_loop``
+Highest ICO frequency               at most 2.5 MHz  2.044 MHz           ``ico_span``
+ICO start-up                        at most 2        0.43 periods        ``ico_start``
 ==================================  ===============  ==================  ==========================
 
 The offset also meets the 1% FS stretch row. ``offset_pct`` is the raw
@@ -487,12 +495,13 @@ same run.
 ==================================  ===============  ==================  ==========================
 Row (project's own)                 Limit            Result              Bench
 ==================================  ===============  ==================  ==========================
-Full-scale step sigma from IREF     at most 0.4%     0.336%              ``gain``, 30 samples
+Full-scale step sigma from IREF     at most 0.4%     0.292%              ``gain``, 30 samples
 Chopped offset sigma, static        at most 0.1% FS  0.00004% FS         ``offset``, 30 samples
 Start-up from a 2 us VDD ramp       at most 20 us    17.9 us             ``startup``
-Code moving within the cycle        0                0                   ``dc``, ``converter``
+Code moving within the cycle        0                0 (``converter``),  ``dc``, ``converter``
+                                                     1 in one ``dc`` run
 Key skew, leaving XP less XM        +/-0.05 ns       -0.0003 ns          ``converter``
-Count at zero input, no mismatch    +/-0.15% FS      -0.14% FS           ``dc``
+Count at zero input, no mismatch    +/-0.15% FS      -0.10% FS           ``dc``
 ==================================  ===============  ==================  ==========================
 
 ``gain`` runs the bias block (schematic) and the extracted array with IREF
@@ -501,20 +510,21 @@ from its pin source, and prints the error of the DAC's full-scale step
 IREF on and every node at zero, with the bias block, the input common-mode
 loop and the array, and prints the time from the start of the ramp until
 the DAC's differential current and the current each side takes are within
-1% of their final values: 14.6 us at typical, 17.9 us at slow_cold and
-14.9 us at fast_hot. The chopped offset is the mean of the offsets with CHOP
+1% of their final values: 14.8 us at typical, 17.9 us at slow_cold and
+15.0 us at fast_hot. The chopped offset is the mean of the offsets with CHOP
 low and high, a static figure from operating points, and is left by the
 output resistance of the units alone, because every pair swaps exactly. It
 removes the static mismatch by construction, so it is not the offset of
 the count, which section 5.7 reads from mismatch samples of ``dc`` at zero
 input. Its planted fault, pair 2 wired to its own
-sides in both chop states, gave 0.477% FS in the same CI run.
+sides in both chop states, is caught by that row in the same CI run.
 
 The drawn array's own configuration (``signoff/dac_array.toml``) runs
 ``offset`` and ``gain`` on the extracted array alone and gave the same
 0.773% FS for ``array_offset_sigma``, 0.00004% FS for
-``array_offset_chopped_sigma`` and 0.336% for ``array_gain_sigma``, with no
-DRC error in Magic or KLayout and an LVS match of 183 devices and 15 ports.
+``array_offset_chopped_sigma`` and 0.292% for ``array_gain_sigma`` (0.336%
+before the steered nets were shortened), and its DRC, LVS and extraction
+checks passed.
 On the schematic (``signoff sim ... --schematic``) the sigmas are 0.972% FS
 of offset and 0.313% of gain. The two differ because the extracted devices
 are numbered in another order, so the same seeds draw other values, and
@@ -659,50 +669,69 @@ pC, 0 pC and +1 pC.
 5.6 Simulation time
 -------------------
 
-A CI run of a copy of commit efc6f46's tree (``.ci/run`` on a clean clone, empty HOME,
-eight cores) ended with SIGNOFF PASS for both configurations in 6333 s,
-105.5 minutes. From 53 minutes in, eight recorded runs of section 5.7 at
-the lowest priority (nice 19) shared the machine with it. Its ``spec``
-check of ``meeqsense`` took 4597 s and its faults check 1682 s. The faults
-check caught all five faults of ``meeqsense``, and the key-register fault,
-now aimed at the typical row of the converter's mid-cycle changes, replayed
-one converter run in 28 minutes (713 mid-cycle changes). The split of the
-``spec`` check by bench comes from the times of the files in each run
-folder and is listed below.
+The CI runs below (``.ci/run`` on a clean clone, empty HOME) were made on
+one machine of eight cores on 2026-12-23.
 
-=============  ====  ============  =============
-Bench          Runs  Run time s    Longest run s
-=============  ====  ============  =============
-``dc``         18    21633         1392
-``converter``  3     4687          1739
-``sndr``       6     1201          208
-``flow``       1     800           800
-``ico_start``  3     221           82
-``power``      1     206           206
-``ico_span``   5     172           42
-``startup``    3     121           45
-``offset``     30    76            4
-``gain``       30    72            4
-``icm_loop``   3     31            14
-``ota_loop``   3     10            4
-``logic``      1     8             8
-``ratio``      3     6             2
-=============  ====  ============  =============
+- Commit 19a0434 (the circuits of the code register), eight cores: SIGNOFF
+  PASS for both configurations in 2250 s, 37.5 minutes. Its ``spec`` check
+  of ``meeqsense`` took 1644 s and its faults check 583 s, with all five
+  faults caught; the key-register fault replayed one converter run in
+  424 s. From 25 minutes in, one to four simulations of the trace of
+  design notes section 1.10 shared the machine.
+- Commit d39d619 (the shortened steered nets of the array), on two cores
+  (``taskset -c 0,1``, on which signoff ran two jobs at a time): 5922 s,
+  98.7 minutes, within the 120 minutes that CI must fit on two cores. Its
+  ``spec`` check took 5280 s and its faults check 587 s. It ended with
+  SIGNOFF FAIL on one row, ``midcycle_changes`` (design notes, section
+  1.11); every other row and all five faults passed. The recorded runs of
+  section 5.7 ran beside it on the other six cores.
+- Commit 8133fdf (the damped trapezoidal rule), eight cores: stopped after
+  12 of its 18 ``dc`` runs, two of which had moved keys within the cycle
+  (design notes, section 1.11).
+- Commit 183f528 (the plain rule again, ``midcycle_changes`` listed in
+  ``signoff/pending``), eight cores: 2022 s, 33.7 minutes, exit 0. SIGNOFF
+  PASS for ``dac_array`` and SIGNOFF OPEN for ``meeqsense``: its ``spec``
+  check (1407 s) met 29 of 30 rows, and ``midcycle_changes`` gave 1 in the
+  same nominal run as at commit d39d619, open under its pending row (the
+  item was reported as an error, because the row's ``out_of_reach`` named
+  its attempts as text where signoff reads record files; the row no longer
+  names them). Its faults check caught all five faults in 590 s.
 
-The benches total 487 CPU-minutes, against 548 in the CI run at commit
-d571cfb, which shared the machine with up to 14 simulations at a time, and
-131 in the CI run at commit 4c1f2f9 on another machine of the same kind.
-The first 10 us of a ``dc`` run took 72 s of CPU at typical and 84 s at
-slow_cold with the circuits of commit 037b954, against 70 s and 76 s with
-the keys and level shifter of commit 233bac7 in the same deck, so the code
-register costs about 4% to 10% of a channel run; most of the growth over
-commit 4c1f2f9 comes from the machine. A ``converter`` run takes about as
-long as a ``dc`` run, because the six register flip-flops cost more than
-the rest of its quantizer path. The eighteen ``dc`` runs and three
-``converter`` runs fill eight cores for about three rounds of 20 to 29
-minutes, and the key-register fault adds one converter run after them, so
-the run stays far above the 30 minutes aimed at; on two cores it would
-exceed the 120 minutes that CI must fit, and no two-core run was made.
+The split of each ``spec`` check by bench comes from the times of the
+files in each run folder.
+
+=============  ====  ==========================  ==========================
+Bench          Runs  Run time s (longest),       Run time s (longest),
+                     19a0434, eight cores        d39d619, two cores
+=============  ====  ==========================  ==========================
+``dc``         18    8601 (608)                  8036 (554)
+``converter``  3     1239 (442)                  1196 (438)
+``sndr``       6     817 (145)                   528 (95)
+``flow``       1     391                         305
+``ico_span``   5     95 (25)                     84 (19)
+``power``      1     79                          62
+``ico_start``  3     77 (28)                     64 (23)
+``startup``    3     62 (24)                     35 (14)
+``gain``       30    50 (3)                      29 (1)
+``offset``     30    33 (1)                      29 (1)
+``icm_loop``   3     11 (4)                      11 (4)
+``logic``      1     6                           4
+``ota_loop``   3     5 (2)                       4 (2)
+``ratio``      3     3 (1)                       2 (1)
+=============  ====  ==========================  ==========================
+
+The benches total 191 CPU-minutes on eight cores and 173 on two, where
+fewer jobs share the memory and the flow's threads. A ``dc`` run alone
+took 305 s at typical and zero input, against 582 s for the same run
+among eight in CI. The faults add about 26 CPU-minutes, most of them the
+mirror fault's six ``sndr`` runs (about 17 minutes) and the key fault's
+converter run (about 7). A CI run of a copy of commit efc6f46's tree,
+with the circuits of commit 19a0434, had taken 6333 s on eight cores of
+another machine of this kind (its benches 487 CPU-minutes), so the
+machine sets much of the time. The eighteen ``dc`` runs and three
+``converter`` runs fill eight cores for about three rounds, and the
+converter runs start only after the locked rows' runs, so the run stays
+above the 30 minutes aimed at; ``signoff/pending`` lists that.
 
 5.7 Runs beyond the locked points
 ---------------------------------

@@ -435,7 +435,7 @@ Without mismatch the count moved from -0.070 to -0.153% FS, the scatter of
 a changed simulator path. ``signoff/pending`` keeps the events listed.
 
 With the steered nets of the array shortened (commit d39d619), the CI run
-of that commit (two cores) stopped on one nominal ``dc`` run: at typical,
+of that commit (two cores) failed one row on one nominal ``dc`` run: at typical,
 -60% FS, +/-10 uA range, KBM crossed mid-rail 12 ns after rising edge 219
 (``midcycle_changes`` = 1). A copy of that deck cut short at 44.6 us and
 writing every node at every time point the simulator took showed the
@@ -450,8 +450,21 @@ KBM fell back to 0. The same copy with ngspice's damping of the
 trapezoidal rule (``xmu=0.4`` against its default 0.5) took another path
 from the start, showed no ringing on those nodes, and moved no key in that
 window. That setting went into the channel decks (commit 8133fdf) as a
-fourth attempt; the CI run of that commit judges it (datasheet, section
-5.6).
+fourth attempt, and it did worse, as the Gear rule had: of the first twelve
+``dc`` runs of its CI run, fast_hot at -60% FS in the +/-2.5 uA range moved
+KAM and KBM away and back 162 to 196 ns after edges 176 and 224 (four
+crossings), and typical at -60% FS in the same range moved D1 174 ns after
+edge 250, against one crossing in all eighteen runs undamped. The run was
+stopped there, the decks went back to the plain trapezoidal rule (commit
+183f528), and the row ``midcycle_changes`` stands in ``signoff/pending``
+with these four attempts while a run shows such an event. Every register output that moved in these runs
+moved far from a clock edge, with its flip-flop's clock steady, which no
+drawn flip-flop can do. The CI run of commit 183f528 gave the same single
+event and ended with SIGNOFF OPEN; in that commit the row had named its
+attempts in ``out_of_reach`` as text, which signoff reads as the paths of
+record files, so the item was reported as an error under its pending row.
+The row no longer names them there, and the attempts stand in this
+section.
 
 1.3 DAC full scale low
 ----------------------
@@ -830,6 +843,17 @@ divider between 200 kOhm and 50 kOhm in either commit moved no figure by
 more than 0.03 degrees. The margin stays above the 45-degree row at every
 corner and crossing, so the feed is kept, and the bench keeps the array's
 own feed, which gives the lower figure.
+
+With the steered nets of the array shortened (commit d39d619) the margins
+of the +/-2.5 uA range fell again, from 69.0, 67.9 and 67.9 degrees at
+typical, slow_cold and fast_hot (CI run at commit 19a0434) to 62.8, 56.0
+and 64.6 degrees (CI run at commit d39d619), and those of the +/-10 uA
+range moved from 67.1, 70.6 and 63.5 to 66.0, 70.1 and 61.9 degrees. In the
++/-2.5 uA range the parked sub-units' nodes, whose tracks are now short,
+hang on the dump node, so dump carries less capacitance and the path from
+PREF through dump and NREF of the paragraph above is filtered less; that
+reading was not checked with a run of its own. Every margin stays above
+the 45-degree row.
 
 
 4. Quantizer path

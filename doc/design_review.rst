@@ -379,7 +379,11 @@ larger reference, and are not built yet.
        at ``converter_midcycle_typical``, one converter run. With mismatch,
        keys still moved within the cycle in three of ten zero-input samples;
        traced to the simulator (design notes, section 1.11), listed in
-       ``signoff/pending``.
+       ``signoff/pending``. With the steered nets of the array shortened,
+       one nominal ``dc`` run of the CI runs at commits d39d619 and 183f528
+       showed the same event (typical, -60% FS, +/-10 uA range), and the
+       row ``midcycle_changes`` stands in ``signoff/pending`` with its four
+       recorded attempts.
    * - R9
      - ``offset_chopped_sigma`` averages the operating points of the two
        chop states, so it removes the static mismatch by construction, and

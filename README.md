@@ -34,36 +34,34 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
-CI run at commit d571cfb (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` on both configurations, eight cores, on a machine shared with
-recorded runs; its spec check took 5222 s; a CI run of a copy of commit efc6f46's tree,
-with the same circuits and decks, gave the same worst figures for every row
-that was compared, in 6333 s for the whole run), in which the DAC
+CI run at commit 183f528 (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on both configurations, eight cores), in which the DAC
 and offset array is simulated as extracted from its drawn layout
 (capacitance only) and every other block as its schematic. "Model" figures
 come from the real-number model, built in that run from block simulations of
 the same corner, and the digital top's from its RTL and its routed layout in
 the same run. "Schematic" figures come from `signoff sim ... --schematic` at
-typical with the circuits of commit 8de2bb8, whose array is that of d571cfb; the DC
+typical with the circuits of commit 8de2bb8, whose array was drawn with
+every track over every row; the DC
 figures of the schematic were not rerun after the gain path and chopping
 were added. Section 5 of the datasheet has every point.
 
 | Row of the specification | Limit | Extracted | Schematic | Bench |
 |---|---|---|---|---|
-| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.32 to +0.22% FS | | `dc` |
-| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.48 to +0.22% FS | | `dc` |
+| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.24 to +0.05% FS | | `dc` |
+| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.24 to +0.05% FS | | `dc` |
 | Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.773% FS | 0.972% FS | `offset` |
 | Offset sigma of the drawn array alone | 2% FS (stretch 1%) | 0.773% FS | | `offset` in `dac_array.toml` |
 | Supply power, +/-10 uA range, typical | 1 mW | 0.612 mW | | `power` |
 | Ratio of the two full scales | 3.94 to 4.06 | 3.9999 to 4.0000 | | `ratio` |
 | OTA differential phase margin, both ranges | 55 deg | 70.4 deg | | `ota_loop` |
 | OTA output common-mode phase margin, both ranges | 45 deg | 107.6 deg | | `ota_loop` |
-| Input common-mode loop phase margin, both ranges | 45 deg | 63.5 deg | | `icm_loop` |
-| Highest ICO frequency | 2.5 MHz | 2.046 MHz | | `ico_span` |
+| Input common-mode loop phase margin, both ranges | 45 deg | 56.0 deg | | `icm_loop` |
+| Highest ICO frequency | 2.5 MHz | 2.044 MHz | | `ico_span` |
 | ICO start-up from any state | 2 periods | 0.43 periods | | `ico_start` |
-| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.17 to +0.41% FS (model less extracted) | | `dc` |
-| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.81 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
-| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.81 dB, missed | | `sndr` |
+| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.00 to +0.30% FS (model less extracted) | | `dc` |
+| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.80 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
+| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.80 dB, missed | | `sndr` |
 | Decimator words in error against a direct sum | 0 | 0 of 266 | | `logic` |
 | Decimator output bits unknown after reset | 0 | 0 | | `logic` |
 | Digital top slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.123 ns (hold, fast) | | `flow` |
@@ -74,28 +72,32 @@ The project's own rows are listed below, from the same runs.
 | Row of the project | Limit | Extracted | Schematic | Bench |
 |---|---|---|---|---|
 | Input common mode less VCM | +/-50 mV | -15.0 to +14.0 mV | | `dc` |
-| Full-scale step sigma from IREF, +/-2.5 uA range (30 samples) | 0.4% | 0.336% (array extracted, bias schematic) | 0.313% | `gain` |
-| Same, drawn array alone | 0.4% | 0.336% | | `gain` in `dac_array.toml` |
+| Full-scale step sigma from IREF, +/-2.5 uA range (30 samples) | 0.4% | 0.292% (array extracted, bias schematic) | 0.313% | `gain` |
+| Same, drawn array alone | 0.4% | 0.292% | | `gain` in `dac_array.toml` |
 | Offset sigma, mean of both chop states' operating points, static (30 samples) | 0.1% FS | 0.00004% FS | 0.00005% FS | `offset` |
 | Start-up from a 2 us VDD ramp, IREF on | 20 us | 17.9 us (slow_cold) | 17.4 us (slow_cold) | `startup` |
-| D1, D0 or a key crossing mid-rail more than 5 ns after a rising edge, whole channel, every input and range | 0 | 0 | | `dc` |
+| D1, D0 or a key crossing mid-rail more than 5 ns after a rising edge, whole channel, every input and range | 0 | 1 in one of 18 runs (typical, -60% FS, +/-10 uA), a latch lost in the simulation; pending with four attempts | | `dc` |
 | Same, quantizer path, 1000 cycles with ring edges across both clock edges | 0 | 0 | | `converter` |
 | Key skew, unit leaving XP less unit leaving XM | +/-0.05 ns | -0.0003 to +0.0001 ns | | `converter` |
-| Charge-balanced count at zero input, both ranges, no mismatch | +/-0.15% FS | -0.14 to -0.02% FS | | `dc` |
+| Charge-balanced count at zero input, both ranges, no mismatch | +/-0.15% FS | -0.10 to -0.00% FS | | `dc` |
 | ICO centre frequency, and at the supply and capacitor crossings | 1.125 to 1.375 MHz | 1.171 to 1.335 MHz | | `ico_span` |
-| Highest ICO frequency at 1.62 V, fast, low capacitors | 2.4 MHz | 1.999 MHz | | `ico_span` |
+| Highest ICO frequency at 1.62 V, fast, low capacitors | 2.4 MHz | 1.998 MHz | | `ico_span` |
 
-The drawn array passes Magic's and KLayout's DRC with no error, and LVS
-matches 183 devices and 15 ports. Every locked row and every row of the
-project's own is met. IREF enters the array's NMOS reference diode, which
+The drawn array passes signoff's DRC, LVS and extraction checks. Every
+locked row is met, and every row of the project's own but
+`midcycle_changes`, which one nominal `dc` run missed when a holding latch
+of the code register lost its state in the simulation (design notes,
+section 1.11); `signoff/pending` lists it with its four recorded attempts,
+so `meeqsense` ends with SIGNOFF OPEN, not SIGNOFF PASS. IREF enters the array's NMOS reference diode, which
 took the full-scale sigma from 2.73% (the bias chain, commit 480dea1) to
 0.34%. In the operating points of the two chop states the chopped input
 mirrors leave under 0.0001% FS of the raw offset, a static figure. D1, D0
 and the four keys come from one register of six identical flip-flops, so
 every code holds for its whole clock period and the DAC and the count move
-together: no `dc` or `converter` run showed a code or key moving within the
-cycle, and the charge-balanced count at zero input lies within -0.14% to
--0.02% FS at every corner without mismatch (it reached +0.64% FS before).
+together: no `converter` run and 17 of the 18 `dc` runs showed no code or
+key moving within the cycle, and the charge-balanced count at zero input
+lies within -0.10% to -0.00% FS at every corner without mismatch (it
+reached +0.64% FS before the register).
 Ten mismatch samples at zero input in the +/-2.5 uA range (`make
 dc_mismatch`, the count, a dynamic figure) gave a sigma of 0.54% FS, from
 -0.96% to +1.26% FS, with the array first drawn. Ammeters in sample 6 traced
