@@ -13,15 +13,18 @@ XMT2   ctail IB    VSS   VSS   sky130_fd_pr__nfet_01v8     W=8     L=1    ad=2.3
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-XM1    n1p   INP   tail  VSS   sky130_fd_pr__nfet_01v8_lvt W=20    L=1    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ lvt, inputs sit at VCM
-XM2    n1m   INM   tail  VSS   sky130_fd_pr__nfet_01v8_lvt W=20    L=1    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ lvt, inputs sit at VCM
+XM1    n1p   INP   tail  VSS   sky130_fd_pr__nfet_01v8_lvt W=48    L=2.5  ad=13.92 as=13.92 pd=96.58  ps=96.58  $ lvt at VCM, 120 um2 for 0.7 mV pair sigma
+XM2    n1m   INM   tail  VSS   sky130_fd_pr__nfet_01v8_lvt W=48    L=2.5  ad=13.92 as=13.92 pd=96.58  ps=96.58  $ lvt at VCM, 120 um2 for 0.7 mV pair sigma
 
 * The diode and cross-coupled loads (8:7) hold the first-stage CM at a low
 * impedance, while the differential load is about 1/8 of the diode.
-XM3    n1p   n1p   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=6     L=0.75 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ diode
-XM4    n1m   n1m   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=6     L=0.75 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ diode
-XM5    n1p   n1m   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=5.25  L=0.75 ad=1.522 as=1.522 pd=11.08  ps=11.08  $ 7/8 of the diode
-XM6    n1m   n1p   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=5.25  L=0.75 ad=1.522 as=1.522 pd=11.08  ps=11.08  $ 7/8 of the diode
+* The loads are long because their Vth mismatch, referred to the input by
+* their gm, sets most of the offset; at a fixed current gm times sigma
+* falls as 1/L once they leave weak inversion.
+XM3    n1p   n1p   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=20    L=4    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ diode, L=4 for offset, Vsg 0.61 V
+XM4    n1m   n1m   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=20    L=4    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ diode, L=4 for offset, Vsg 0.61 V
+XM5    n1p   n1m   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=17.5  L=4    ad=5.075 as=5.075 pd=35.58  ps=35.58  $ 7/8 of the diode
+XM6    n1m   n1p   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=17.5  L=4    ad=5.075 as=5.075 pd=35.58  ps=35.58  $ 7/8 of the diode
 
 * The bleed keeps the output stage alive when the inputs start near VSS
 * (reset ties them to the outputs), so that no state with both stages off
@@ -32,10 +35,13 @@ XM8    n1m   IB    VSS   VSS   sky130_fd_pr__nfet_01v8     W=0.5   L=4    ad=0.1
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-XM9    OUTP  n1p   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=130   L=0.75 ad=37.7  as=37.7  pd=260.58 ps=260.58 $ 70 uA at load density, weak inversion for gm
-XM10   OUTM  n1m   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=130   L=0.75 ad=37.7  as=37.7  pd=260.58 ps=260.58 $ 70 uA at load density, weak inversion for gm
-XM11   OUTP  cmn   VSS   VSS   sky130_fd_pr__nfet_01v8     W=48    L=1    ad=13.92 as=13.92 pd=96.58  ps=96.58  $ 70 uA, set by the CMFB
-XM12   OUTM  cmn   VSS   VSS   sky130_fd_pr__nfet_01v8     W=48    L=1    ad=13.92 as=13.92 pd=96.58  ps=96.58  $ 70 uA, set by the CMFB
+* XM9 and XM10 are 1 um long against the loads' 4 um, which keeps their
+* gate at n1p small for the second pole. Their current still follows the
+* loads' Vsg within 2% over the corners.
+XM9    OUTP  n1p   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=115   L=1    ad=33.35 as=33.35 pd=230.58 ps=230.58 $ 85 uA at the loads' Vsg, gm for the margin
+XM10   OUTM  n1m   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=115   L=1    ad=33.35 as=33.35 pd=230.58 ps=230.58 $ 85 uA at the loads' Vsg, gm for the margin
+XM11   OUTP  cmn   VSS   VSS   sky130_fd_pr__nfet_01v8     W=60    L=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 85 uA, set by the CMFB
+XM12   OUTM  cmn   VSS   VSS   sky130_fd_pr__nfet_01v8     W=60    L=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 85 uA, set by the CMFB
 
 * ----------------------------------------------------------------------------
 * Miller compensation
@@ -53,10 +59,10 @@ XRSP   OUTP  vs    VSS   sky130_fd_pr__res_high_po_0p35 l=900    $ 1 MOhm, light
 XRSM   OUTM  vs    VSS   sky130_fd_pr__res_high_po_0p35 l=900    $ 1 MOhm, light load on the outputs
 XMC1   cmp   vs    ctail VSS   sky130_fd_pr__nfet_01v8_lvt W=8     L=1    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ lvt, inputs sit at VCM
 XMC2   cmr   VCM   ctail VSS   sky130_fd_pr__nfet_01v8_lvt W=8     L=1    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ lvt, inputs sit at VCM
-XMC3   cmp   cmp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=6     L=0.75 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 5 uA diode, same density as the loads
+XMC3   cmp   cmp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=6     L=0.75 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 5 uA diode
 XMC4   cmr   cmr   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=6     L=0.75 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ balances the pair
 XMC5   cmn   cmp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=6     L=0.75 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 1:1 into the sink reference
-XMC6   cmn   cmn   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ sink reference, 1:12
+XMC6   cmn   cmn   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ sink reference, 1:15
 
 * ----------------------------------------------------------------------------
 * Wiring
