@@ -78,9 +78,14 @@ against the idle integrating capacitors.
 3.2 Integrator (``integrator``, ``ota``)
 ----------------------------------------
 
-The OTA's first stage is an lvt NMOS pair (10 uA tail) with diode and
-cross-coupled PMOS loads in the ratio 8:7. The second stage is a PMOS common
-source of about 70 uA a side. The output common mode is sensed by two 1 MOhm
+The OTA's first stage is an lvt NMOS pair (10 uA tail, W/L = 48/2.5) with
+diode and cross-coupled PMOS loads in the ratio 8:7 (L = 4). The loads are
+long because their threshold mismatch, referred to the input through their
+transconductance, had set most of the input offset. The input offset sigma
+is 0.76 mV (``ota_offset``, 30 samples at typical), against 2.94 mV with the
+earlier 20/1 pair and 0.75 um loads. The second stage is a PMOS common
+source of about 85 uA a side, 1 um long so that its gate keeps the second
+pole high, and the DC gain is about 60 dB. The output common mode is sensed by two 1 MOhm
 poly resistors and compared with VCM by an lvt NMOS pair, whose current sets
 the second-stage sinks. Compensation is 4 pF with a 6.7 kOhm nulling resistor
 a side. All PMOS devices are lvt, because the kit's regular PMOS needs 1.2 to
@@ -380,12 +385,12 @@ block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 "Model" means the real-number model of section 3.7, built from block
 simulations of the same corner (array extracted, every other block
 schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
-figures of sections 5.1 and 5.2 come from the CI run at commit 183f528,
-whose circuits are those of commit d39d619 (the code register, with every
-steered net of the array drawn only over the rows that hold its tiles).
+figures of sections 5.1 and 5.2 come from the CI run at commit 6ff4979
+(the code register, every steered net of the array drawn only over the
+rows that hold its tiles, and the OTA resized for a smaller input offset).
 Those of sections 5.3, 5.8 and 5.9 come from the CI run at commit d571cfb,
 whose array still drew every track over every row; in the CI run at commit
-183f528 the model's SNDR gave 66.80 to 72.27 dB against 66.81 to 72.28 dB
+6ff4979 the model's SNDR gave 66.81 to 72.28 dB against 66.81 to 72.28 dB
 there, and the logic and flow rows the same figures, but those tables were
 not redrawn. Older runs are named where they are still quoted, and section
 5.6 gives the times of the CI runs.
@@ -393,8 +398,8 @@ not redrawn. Older runs are named where they are still quoted, and section
 5.1 DC transfer
 ---------------
 
-The table lists the ``dc`` figures of the CI run at commit 183f528, with the
-array extracted (the circuits of commit d39d619). The channel starts from reset, runs 40 cycles, and counts
+The table lists the ``dc`` figures of the CI run at commit 6ff4979, with the
+array extracted. The channel starts from reset, runs 40 cycles, and counts
 400 cycles with CHOP toggling every 25 clocks, as the product runs.
 ``err_pct`` is 100 (2 mean - frac) with the triangular window of the plan,
 held to +/-2% FS at typical and +/-4% FS at every corner. ``count_err`` is
@@ -410,42 +415,44 @@ mean input common mode less VCM, held to +/-50 mV by the project's row
 Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct  midcycle
                          % FS       % FS       V        mV       MHz    model
 =========  =====  =====  =========  =========  =======  =======  =====  =========  ========
-typical    +0.6   0      -0.12      -0.10      0.112     +4.6    1.74   +0.07     0
-typical    -0.6   0      +0.05      +0.03      0.115     +4.6    1.81   +0.00     0
-typical    +0.0   0      -0.10      -0.07      0.069     +4.6    1.52   +0.10     0
-typical    +0.6   1      -0.12      -0.12      0.122     +5.3    1.75   +0.07     0
-typical    -0.6   1      -0.24      -0.12      0.150     +5.5    1.73   +0.30     1
-typical    +0.0   1      -0.13      -0.10      0.084     +5.3    1.52   +0.13     0
-slow_cold  +0.6   0      -0.11      -0.14      0.103    -15.0    1.66   +0.07     0
-slow_cold  -0.6   0      +0.02      +0.05      0.108    -15.0    1.66   +0.02     0
-slow_cold  +0.0   0      -0.03      -0.00      0.060    -15.0    1.37   +0.03     0
-slow_cold  +0.6   1      -0.06      -0.11      0.154    -14.4    1.81   +0.02     0
-slow_cold  -0.6   1      +0.01      -0.01      0.120    -14.4    1.67   +0.03     0
-slow_cold  +0.0   1      -0.03      -0.02      0.069    -14.4    1.37   +0.03     0
-fast_hot   +0.6   0      -0.16      -0.20      0.127    +13.3    1.91   +0.10     0
-fast_hot   -0.6   0      +0.05      +0.07      0.133    +13.3    1.90   +0.01     0
-fast_hot   +0.0   0      +0.00      -0.01      0.080    +13.3    1.68   +0.00     0
-fast_hot   +0.6   1      -0.16      -0.17      0.141    +14.0    1.90   +0.10     0
-fast_hot   -0.6   1      +0.00      +0.01      0.136    +14.0    1.86   +0.07     0
-fast_hot   +0.0   1      -0.05      -0.05      0.089    +14.0    1.65   +0.05     0
+typical    +0.6   0      -0.15      -0.11      0.112      +4.6    1.75   +0.10     0
+typical    -0.6   0      +0.08      +0.01      0.176      +4.6    1.96   -0.03     0
+typical    +0.0   0      -0.11      -0.08      0.070      +4.6    1.51   +0.11     0
+typical    +0.6   1      -0.13      -0.12      0.132      +5.3    1.76   +0.08     0
+typical    -0.6   1      -0.00      +0.00      0.134      +5.3    1.74   +0.06     0
+typical    +0.0   1      -0.09      -0.09      0.088      +5.3    1.52   +0.09     0
+slow_cold  +0.6   0      -0.13      -0.14      0.105     -15.0    1.66   +0.09     0
+slow_cold  -0.6   0      -0.02      +0.05      0.158     -15.0    1.85   +0.07     0
+slow_cold  +0.0   0      -0.02      -0.02      0.053     -15.0    1.36   +0.02     0
+slow_cold  +0.6   1      -0.16      -0.11      0.151     -14.4    1.82   +0.12     1
+slow_cold  -0.6   1      -0.00      -0.01      0.125     -14.4    1.66   +0.04     0
+slow_cold  +0.0   1      -0.02      -0.04      0.073     -14.4    1.37   +0.02     0
+fast_hot   +0.6   0      -0.18      -0.21      0.132     +13.3    1.92   +0.11     0
+fast_hot   -0.6   0      +0.00      -0.01      0.126     +13.3    1.89   +0.07     0
+fast_hot   +0.0   0      -0.10      -0.01      0.132     +13.3    1.90   +0.10     0
+fast_hot   +0.6   1      -0.15      -0.15      0.146     +14.0    1.93   +0.08     0
+fast_hot   -0.6   1      +0.01      +0.02      0.152     +14.0    1.94   +0.05     0
+fast_hot   +0.0   1      -0.05      -0.04      0.098     +14.0    1.63   +0.05     0
 =========  =====  =====  =========  =========  =======  =======  =====  =========  ========
 
 Every point meets its rows but one run of ``midcycle_changes``. The DC
 figures of the schematic were not rerun since the gain path and chopping
 were added. ``count_err_pct`` carries no quantization residue, and at
-+/-60% FS it shows the loop's own gain error of -0.10% to -0.20% at +60% FS
++/-60% FS it shows the loop's own gain error of -0.11% to -0.21% at +60% FS
 (-0.14% to -0.47% before the steered nets of the array were shortened),
 which the later gain calibration is meant to remove. At zero input it lies
-between -0.10% and -0.00% FS, held to +/-0.15% FS by the project's row
+between -0.09% and -0.01% FS, held to +/-0.15% FS by the project's row
 ``count_zero``, against -0.14% to -0.02% FS with the first drawing of the
 array and -0.34% to +0.64% FS before the code register (design notes,
 section 1.9). ``dc`` also counts the
 crossings of D1, D0 and the four keys more than 5 ns after a rising edge
 from edge 0 (``midcycle_changes``), which the project's row of that name
-holds at 0: every run gave 0 but typical at -60% FS in the +/-10 uA range,
-where a holding latch of the register lost its state in the simulation
-(design notes, section 1.11); ``signoff/pending`` lists that row with its
-four recorded attempts. The count split at the chop edges
+holds at 0: every run gave 0 but slow_cold at +60% FS in the +/-10 uA
+range, where KBP moved 198 ns after rising edge 273 when a holding latch
+of the register lost its state in the simulation (design notes, section
+1.11; at commits d39d619 and 183f528 it was typical at -60% FS in the same
+range); the row names its five recorded attempts as out of reach, and
+``signoff/pending`` lists it. The count split at the chop edges
 (``count_low_pct``, ``count_high_pct``) scatters by up to +/-0.6% FS
 without mismatch, because the state is read at 16 window ends, and no row
 holds it.
@@ -457,7 +464,9 @@ and runs it without noise, chopped in step with the transistors, from reset,
 for 40 cycles and then 20 000 counted cycles with the same triangular
 window. The model's long record keeps its own quantization residue below
 0.01% FS, so ``agree_pct`` carries the scatter of the 400-cycle transistor
-figure and whatever the model leaves out. It lies within -0.00 to +0.30% FS.
+figure and whatever the model leaves out. It lies within -0.03 to +0.12% FS.
+With the resized OTA the peak swing at -60% FS in the +/-2.5 uA range rose
+to 0.176 V at typical (0.115 V before), still half of the OTA's swing.
 The figure below plots both errors.
 
 .. image:: dc_transfer.png
@@ -471,18 +480,18 @@ the CI run at commit d571cfb (``make plots``).
 
 The locked rows on the blocks are listed below with their worst value over
 the three corners (and both ranges where the row has them), from the CI run
-at commit 183f528. Every bench that contains the array simulated it
+at commit 6ff4979. Every bench that contains the array simulated it
 extracted, and every other block as its schematic.
 
 ==================================  ===============  ==================  ==========================
 Row                                 Limit            Result              Bench
 ==================================  ===============  ==================  ==========================
-Supply power, +/-10 uA range        at most 1 mW     0.612 mW (typical)  ``power``
+Supply power, +/-10 uA range        at most 1 mW     0.677 mW (typical)  ``power``
 Offset sigma, +/-2.5 uA range       at most 2% FS    0.773% FS           ``offset``, 30 samples
 Ratio of the full scales            3.94 to 4.06     3.9999 to 4.0000    ``ratio``
-OTA differential phase margin       at least 55 deg  70.4 deg            ``ota_loop``
-OTA output CM phase margin          at least 45 deg  107.6 deg           ``ota_loop``
-Input CM loop phase margin          at least 45 deg  56.0 deg            ``icm_loop``
+OTA differential phase margin       at least 55 deg  63.0 deg            ``ota_loop``
+OTA output CM phase margin          at least 45 deg  112.7 deg           ``ota_loop``
+Input CM loop phase margin          at least 45 deg  55.8 deg            ``icm_loop``
 Highest ICO frequency               at most 2.5 MHz  2.044 MHz           ``ico_span``
 ICO start-up                        at most 2        0.43 periods        ``ico_start``
 ==================================  ===============  ==================  ==========================
@@ -498,11 +507,18 @@ Row (project's own)                 Limit            Result              Bench
 Full-scale step sigma from IREF     at most 0.4%     0.292%              ``gain``, 30 samples
 Chopped offset sigma, static        at most 0.1% FS  0.00004% FS         ``offset``, 30 samples
 Start-up from a 2 us VDD ramp       at most 20 us    17.9 us             ``startup``
-Code moving within the cycle        0                0 (``converter``),  ``dc``, ``converter``
-                                                     1 in one ``dc`` run
+Code moving within the cycle        0                1 in one run        ``dc``
+Same, quantizer path                0                0                   ``converter``
 Key skew, leaving XP less XM        +/-0.05 ns       -0.0003 ns          ``converter``
-Count at zero input, no mismatch    +/-0.15% FS      -0.10% FS           ``dc``
+Count at zero input, no mismatch    +/-0.15% FS      -0.09% FS           ``dc``
+OTA input offset sigma              at most 1.2 mV   0.758 mV            ``ota_offset``, 30 samples
 ==================================  ===============  ==================  ==========================
+
+``ota_offset`` runs the OTA alone in unity feedback at VCM with its bias
+current and prints the input offset, INP less INM, which is XP less XM with
+the sign turned in the integrator. The OTA's power and its margins moved
+with its resize (section 3.2): 0.677 mW against 0.612 mW, and 63.0 against
+70.4 degrees of differential margin in the +/-2.5 uA range at fast_hot.
 
 ``gain`` runs the bias block (schematic) and the extracted array with IREF
 from its pin source, and prints the error of the DAC's full-scale step
@@ -601,45 +617,59 @@ transconductor, whose clamp flattens the curve beyond about 0.25 V.
 
 Each block's shortest bench was run once at the four crossings that the
 supply, temperature and passives ranges allow beyond the sign-off corners
-(``make crossings`` at commit 2802761). Benches that contain the array used
-the extracted array, and the others the schematic. The table lists the
-figures that a row judges, with both ranges where the bench has them.
+(``make crossings`` at commit bcdd5f4, with ``converter`` for the first
+time). The OTA was then resized (section 3.2), and ``ota_loop``,
+``icm_loop`` and ``power`` were run again at the crossings with the new OTA
+in a copy of that commit carrying the change; the other benches do not
+contain the OTA. Benches that contain the array used the extracted array,
+and the others the schematic. The table lists the figures that a row
+judges, with both ranges where the bench has them (lowest..highest).
 ``offset`` and ``gain`` ran without mismatch, where their figures are near
 zero by symmetry, so they show only that the operating point converged
 (``offset_pct`` and ``offset_chopped_pct`` at most 4e-7% FS, ``gain_pct``
-0.07% to 0.12%). The run preceded the code register and the stronger level
-shifter (commit 037b954). It was not repeated since, and ``converter`` has
-not been run at the crossings, so ``signoff/pending`` lists both.
+0.07% to 0.12%).
 
 =================================  ===========  ===========  ============  ============  ============
 Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1.98 V,   Limit
                                    -40 C        85 C         -40 C, low    85 C, high
-                                   high R, C    low R, C     R and C       R and C
+                                                             R and C       R and C
 =================================  ===========  ===========  ============  ============  ============
-``ratio`` fs_ratio                 3.99996      3.99992      3.99988       3.99996       3.94..4.06
-``ota_loop`` pm_deg, RANGE 0 / 1   87.8 / 131   71.6 / 104   99.0 / 112    77.0 / 117    >= 55
-``ota_loop`` cm_pm_deg, 0 / 1      110 / 132    107 / 138    120 / 136     108 / 138     >= 45
-``icm_loop`` pm_deg, 0 / 1         68.5 / 70.2  68.7 / 64.0  67.3 / 63.4   69.9 / 70.4   >= 45
-``ico_span`` f0_mhz                1.184        1.297        1.171         1.335         1.125..1.375
-``ico_span`` fmax_mhz              1.889        1.999        1.857         2.045         <= 2.4
-``ico_start`` start_periods        0.43         -0.35        0.68          -0.28         <= 2
-``power`` p_mw, either range       0.685        0.516        0.532         0.657         <= 1
-``startup`` start_us               13.9         15.0         18.4          14.9          <= 20
+``ratio`` fs_ratio                 4.0000       3.9999       3.9999        4.0000        3.94..4.06
+``ota_loop`` pm_deg                81.5..125    65.0..98.8   94.0..107     70.4..113     >= 55
+``ota_loop`` cm_pm_deg             110..114     112..122     123..127      110..113      >= 45
+``icm_loop`` pm_deg                60.3..69.2   61.8..63.0   59.7..61.8    61.3..69.2    >= 45
+``ico_span`` f0_mhz                1.184        1.296        1.170         1.334         1.125..1.375
+``ico_span`` fmax_mhz              1.888        1.998        1.856         2.043         <= 2.4
+``ico_start`` start_periods        0.41         0.41         0.41          0.40          <= 2
+``power`` p_mw, either range       0.784        0.594        0.615         0.747         <= 1
+``startup`` start_us               14.0         15.3         18.4          15.0          <= 20
+``converter`` midcycle_changes     0            0            0             00
+``converter`` key_skew_ns          -0.138       +0.0001      -0.085        +0.0003       -0.05..0.05
+``converter`` counts_lost          0            2            0             0none
 =================================  ===========  ===========  ============  ============  ============
 
-No block stopped working and every figure meets its row. The input
-common-mode loop's margin in the +/-2.5 uA range fell from 82 to 88 degrees
-before the gain path and chopping were added to 67 to 70 degrees now,
-because the bias block's feed from the NREF line adds a second path back to
-the loop (design notes, section 3.13), and the margin stays above the
-45-degree row at every corner and crossing. The VCM divider's extra 14 uA shows in ``power``. The
-OTA's DC gain
-was 52.8 to 54.9 dB and its differential unity-gain frequency 2.5 to
-7.7 MHz at these points, against the plan's 60 dB and 15 MHz, targets that
-were dropped after the comparison of section 5.8. ``power`` saves only the supply current, so it shows
-that bias, converters and keys draw their current at the crossings but not
-that they convert; the channel's conversion is shown by ``dc`` at the three
-corners.
+Every figure meets its row except ``key_skew_ns`` at the two slow
+crossings. In each of those runs one flip-flop of the code register lost
+its state in the simulation 2 to 3 ns after a rising edge: the key rose as
+it should and fell back within 5 ns, so ``midcycle_changes`` stays 0, and
+both keys of that unit then sat near 0 V for the rest of the cycle. The
+difference of the two keys rang about zero there and added about a hundred
+crossings to the mean, which sets the skew figure. A copy of the
+slow_low_passives run that wrote every node showed the master latch flip
+opposite to its input in a 0.53 ns step in which the input fell, the event
+of design notes, section 1.11. ``signoff/pending`` lists the two misses.
+
+The input common-mode loop's margin in the +/-2.5 uA range fell from 82
+to 88 degrees before the gain path and chopping were added to about 60 to
+70 degrees now, because the bias block's feed from the NREF line adds a
+second path back to the loop (design notes, section 3.13), and the margin
+stays above the 45-degree row at every corner and crossing. The VCM
+divider's extra 14 uA and the resized OTA's 36 uA show in ``power``. The
+OTA's DC gain is 59.3 to 60.3 dB at these points (52.8 to 54.9 dB before
+the resize) and its differential unity-gain frequency 2.5 to 8.4 MHz.
+``power`` saves only the supply current, so it shows that bias,
+converters and keys draw their current at the crossings but not that they
+convert. The channel's conversion is shown by ``dc`` at the three corners.
 
 5.5 RANGE change while running
 ------------------------------
@@ -696,31 +726,42 @@ one machine of eight cores on 2026-12-23.
   item was reported as an error, because the row's ``out_of_reach`` named
   its attempts as text where signoff reads record files; the row no longer
   names them). Its faults check caught all five faults in 590 s.
+- Commit 6ff4979 (the resized OTA, ``midcycle_changes`` out of reach),
+  eight cores: 2703 s, 45.1 minutes, exit 0. SIGNOFF PASS for
+  ``dac_array`` and SIGNOFF OPEN for ``meeqsense``: its ``spec`` check
+  (1962 s) met 30 of 31 rows, and ``midcycle_changes`` gave 1 in one
+  nominal run (slow_cold, +60% FS, +/-10 uA range), reported as unmet and
+  out of reach. Its faults check caught all five faults in 713 s. Nothing
+  else ran on the machine, yet ``converter`` and ``flow``, which the OTA
+  does not enter, took 35% and 27% longer than at commit 183f528, so the
+  machine was slower in this run. It was not repeated on two cores.
 
 The split of each ``spec`` check by bench comes from the times of the
 files in each run folder.
 
-=============  ====  ==========================  ==========================
-Bench          Runs  Run time s (longest),       Run time s (longest),
-                     19a0434, eight cores        d39d619, two cores
-=============  ====  ==========================  ==========================
-``dc``         18    8601 (608)                  8036 (554)
-``converter``  3     1239 (442)                  1196 (438)
-``sndr``       6     817 (145)                   528 (95)
-``flow``       1     391                         305
-``ico_span``   5     95 (25)                     84 (19)
-``power``      1     79                          62
-``ico_start``  3     77 (28)                     64 (23)
-``startup``    3     62 (24)                     35 (14)
-``gain``       30    50 (3)                      29 (1)
-``offset``     30    33 (1)                      29 (1)
-``icm_loop``   3     11 (4)                      11 (4)
-``logic``      1     6                           4
-``ota_loop``   3     5 (2)                       4 (2)
-``ratio``      3     3 (1)                       2 (1)
-=============  ====  ==========================  ==========================
+==============  ====  ==========================  ==========================  ==========================
+Bench           Runs  Run time s (longest),       Run time s (longest),       Run time s (longest),
+                      19a0434, eight cores        d39d619, two cores          6ff4979, eight cores
+==============  ====  ==========================  ==========================  ==========================
+``dc``          18    8601 (608)                  8036 (554)                  10020 (640)
+``converter``   3     1239 (442)                  1196 (438)                  1611 (605)
+``sndr``        6     817 (145)                   528 (95)                    657 (117)
+``flow``        1     391                         305                         372
+``ico_span``    5     95 (25)                     84 (19)                     99 (22)
+``power``       1     79                          62                          102
+``ico_start``   3     77 (28)                     64 (23)                     81 (29)
+``startup``     3     62 (24)                     35 (14)                     41 (15)
+``gain``        30    50 (3)                      29 (1)                      38 (2)
+``offset``      30    33 (1)                      29 (1)                      45 (2)
+``icm_loop``    3     11 (4)                      11 (4)                      14 (5)
+``logic``       1     6                           4                           5
+``ota_loop``    3     5 (2)                       4 (2)                       5 (2)
+``ratio``       3     3 (1)                       2 (1)                       3 (1)
+``ota_offset``  30    -                           -                           8 (0)
+==============  ====  ==========================  ==========================  ==========================
 
-The benches total 191 CPU-minutes on eight cores and 173 on two, where
+The benches total 191 CPU-minutes on eight cores and 173 on two at
+commits 19a0434 and d39d619 (218 at commit 6ff4979), where
 fewer jobs share the memory and the flow's threads. A ``dc`` run alone
 took 305 s at typical and zero input, against 582 s for the same run
 among eight in CI. The faults add about 26 CPU-minutes, most of them the
@@ -746,6 +787,8 @@ chopping and the code register; their single-input cases at typical were
 repeated on a copy of commit efc6f46, whose circuits are those of commit
 037b954, and are given after the first table of cases. The mismatch
 samples at +/-60% FS ran at commit 8de2bb8 and again at commit d39d619.
+Of these runs only the mismatch samples at zero input were repeated with the
+resized OTA of section 3.2, and the others were made with the earlier OTA.
 The overload runs, the mismatch samples and the channel cases at typical
 were repeated at commit d39d619 (the shortened steered nets of the array),
 beside the CI run of that commit; each table names its commit. A figure that misses the
@@ -1060,6 +1103,50 @@ other did with less effect; design notes section 1.11 traces such moves
 to the simulator. Every sample without a mid-cycle change but sample 6
 lies within +/-0.09% FS. ``signoff/pending`` lists the misses.
 
+The OTA was then resized for a smaller input offset (section 3.2), and the
+same command ran again on a copy of commit bcdd5f4 carrying that change
+(the circuits of commit 6ff4979, ``--out build/runs/ota_dc_zero -j 5``),
+all 22 runs to their end. The OTA's draws differ from those above because
+its devices changed.
+
+=======  =====  ==========  ==========  ==========  ========  ========
+Seed     RANGE  count_err   CHOP low    CHOP high   midcycle  XP - XM
+                % FS        % FS        % FS                  mV
+=======  =====  ==========  ==========  ==========  ========  ========
+none     0      -0.080      -0.55       +0.39       0         -0.00
+1        0      -0.109      +0.75       -0.93       0         -0.00
+2        0      -0.076      +1.30       -1.44       0         -0.19
+3        0      -0.053      +0.28       -0.31       0         +0.14
+4        0      -0.003      +0.36       -0.46       0         -1.15
+5        0      +0.013      +0.08       -0.14       0         +0.13
+6        0      -0.146      +0.04       -0.10       0         +2.35
+7        0      +0.229      +1.65       -1.26       1         -0.32
+8        0      +0.042      -0.42       +0.42       0         -1.02
+9        0      -0.042      -1.01       +1.00       0         -1.19
+10       0      -0.065      +0.38       -0.46       0         +0.59
+none     1      -0.091      -0.06       -0.13       0         +0.04
+1        1      -0.076      -0.12       -0.03       0         -0.04
+2        1      -0.085      -0.21       +0.04       0         -0.19
+3        1      -0.042      +0.10       -0.20       0         +0.09
+4        1      +0.019      +0.45       -0.40       2         -1.15
+5        1      -0.038      +0.23       -0.31       0         +0.17
+6        1      -0.098      -0.37       +0.17       0         +2.35
+7        1      -0.123      -0.04       -0.22       0         -0.27
+8        1      +0.069      -0.02       +0.15       1         -1.06
+9        1      -0.048      +0.34       -0.43       0         -1.19
+10       1      -0.032      -0.38       +0.32       0         +0.59
+=======  =====  ==========  ==========  ==========  ========  ========
+
+The sigma of the ten samples is 0.099% FS in the +/-2.5 uA range and
+0.054% FS in the +/-10 uA range (0.14 and 0.09% FS before), with means of
+-0.02% and -0.05% FS, and XP less XM now lies within -1.2 to +2.4 mV.
+Samples 1, 6 and 7 of the +/-2.5 uA range and 7 of the +/-10 uA range lie
+beyond the 0.1% FS aimed at. Sample 7 of the former moved a key within the
+cycle (+0.23% FS), as samples 4 and 8 of the latter did with less effect,
+and the others lie close to the nominal runs' -0.08 and -0.09% FS, the
+residue of the state read at the window's ends (design notes, section 1.9).
+``signoff/pending`` lists the misses.
+
 5.8 Model SNDR
 --------------
 
@@ -1133,8 +1220,9 @@ to g = 1.01 without the loop losing its tone. Why the nonlinear loop stays
 bounded beyond the linear limit was not traced. The highest g of the
 corners and crossings, 0.452, lies well inside this range.
 
-The OTA's loop falls short of the plan's targets (unity-gain frequency of
-2.4 to 7.6 MHz against 15 MHz, DC gain of 52.8 to 55 dB against 60 dB), so
+The OTA's loop fell short of the plan's targets (unity-gain frequency of
+2.4 to 7.6 MHz against 15 MHz, DC gain of 52.8 to 55 dB against 60 dB,
+before the resize of section 3.2 brought the gain to about 60 dB), so
 its effect was measured with the model at the worst corner. ``make
 ota_compare`` (commit 3c2e955) ran ``sndr`` at slow_cold with the measured
 OTA and with an ideal one (120 dB, 1 GHz) in its place, with the same noise
@@ -1202,3 +1290,4 @@ KLayout DRC of the GDS (kit deck)      0
 The -40 C Liberty files give the least hold slack of the kit's slow and fast
 sets (0.153 ns at ff, 100 C). One SPEF at the nominal RC is used at both
 corners.
+

@@ -324,9 +324,29 @@ itself: 30 samples of the OTA alone in unity feedback at typical (a deck
 of this trace, not kept) gave a sigma of 3.23 mV, 2.91 mV with an input
 pair of 16 times the area and 1.48 mV with first-stage loads of 16 times
 the area, so the lvt PMOS loads (W=6 and 5.25, L=0.75) set most of it.
-Larger loads move the second stage's current and poles with them, and
-that redesign, or chopping the OTA, is not built; ``signoff/pending``
-lists the samples beyond 0.1% FS.
+
+The OTA was resized for it. Once the loads leave weak inversion, their
+transconductance times their threshold sigma falls as 1/L at a fixed
+current, so the loads went to L = 4 (W = 20 and 17.5, Vsg 0.61 V). The
+20/1 input pair alone gave 1.73 mV with the kit's lvt mismatch, so it went
+to 48/2.5, which keeps its W/L and transconductance (118 uS). The second
+stage stays 1 um long, because loads' length on its gate would have moved
+the second pole down about threefold; its current still follows the loads'
+Vsg within 2% over the corners, and it went from 70 to 85 uA a side to give
+back the margin at fast_hot. The project's own deck ``ota_offset`` and its
+row ``ota_offset_sigma`` (at most 1.2 mV, 30 samples at typical) hold the
+figure: 0.76 mV against 2.94 mV for the earlier OTA in the same deck
+(``signoff sim signoff/meeqsense.toml ota_offset --corner typical
+--samples 30``). The differential margin fell by about 7 degrees (63.0
+degrees at fast_hot in the +/-2.5 uA range, against the 55-degree row),
+the DC gain rose from 54 to 60 dB, and the OTA draws 36 uA more. The ten
+zero-input samples of ``make dc_mismatch`` then gave a sigma of 0.099% FS
+in the +/-2.5 uA range and 0.054% FS in the +/-10 uA range (0.14 and 0.09%
+FS before), sample 6 at -0.146% FS (-0.29 before); sample 7 holds a key
+moved within the cycle (section 1.11), and the nominal runs read -0.080 and
+-0.091% FS, so the samples scatter about a common residue of the state read
+at the window's ends (section 1.9). ``signoff/pending`` lists the samples
+beyond 0.1% FS.
 
 1.11 Latches that lost their state in the simulation
 ----------------------------------------------------
@@ -465,6 +485,31 @@ attempts in ``out_of_reach`` as text, which signoff reads as the paths of
 record files, so the item was reported as an error under its pending row.
 The row no longer names them there, and the attempts stand in this
 section.
+
+A fifth attempt followed from the truncation estimate. With a relative
+tolerance, the trapezoidal estimate of ngspice (read in a public copy of its
+source) accepts a step in which a device charge jumps by any amount as long
+as ``trtol * reltol`` is above about 0.0056, and the channel decks run at
+0.021 (``reltol=3e-3`` and the default ``trtol=7``), so a latch that flips
+within one step passes the test and the step after it may even grow.
+``trtol=1.8`` should reject such a step and retry it shorter. The decks of
+20 runs of ``make dc_mismatch`` at +/-60% FS (commit d39d619, mismatch
+samples 4, 5, 8 and 9 and the nominal run, both inputs and ranges) were run
+again with that one option: eight moved keys, against seven of the same 20
+without it, at 38% more CPU time. Two of the new events were traced with
+every node written. Each began with a converter's sampler changing in the
+step after the ring's output swung rail to rail, and the register's master
+latch flipped one step after its input did, while internal nodes of the
+decode gates, held only by capacitance between two off transistors, stood
+at -3.7 to +48 V. The device models begin every time point from terminal
+voltages extrapolated along the last step, and no option of this ngspice
+turns that off, so the simulator settings that were tried move the events
+and do not remove them. Each of the five attempts is also kept as a
+record of its own (``Mid-cycle changes, attempt 1`` to ``5``), which the row
+``midcycle_changes`` names as out of reach, and ``signoff/pending`` keeps it
+open. The same kind of event left both keys
+of one unit low for a cycle in the converter runs at two crossings, 2 to 3
+ns after the edge (datasheet, section 5.4).
 
 1.3 DAC full scale low
 ----------------------

@@ -382,8 +382,9 @@ larger reference, and are not built yet.
        ``signoff/pending``. With the steered nets of the array shortened,
        one nominal ``dc`` run of the CI runs at commits d39d619 and 183f528
        showed the same event (typical, -60% FS, +/-10 uA range), and the
-       row ``midcycle_changes`` stands in ``signoff/pending`` with its four
-       recorded attempts.
+       row ``midcycle_changes`` stands in ``signoff/pending`` as out of
+       reach after five recorded attempts (the register, the Gear rule, a
+       5 ns step limit, damping, ``trtol=1.8``).
    * - R9
      - ``offset_chopped_sigma`` averages the operating points of the two
        chop states, so it removes the static mismatch by construction, and
@@ -407,12 +408,16 @@ larger reference, and are not built yet.
        part: every steered net of the array (the key nodes and the chopped
        units' nodes) is drawn only over the rows that hold its tiles, which
        takes the count's slope against XP less XM from -0.101 to -0.020%
-       FS a mV without mismatch. The OTA's own offset (sigma 3.2 mV, set
-       mostly by its first-stage loads) is not reduced.
+       FS a mV without mismatch. The OTA's first-stage loads (L = 4) and
+       inputs (48/2.5) were then resized, which takes its input offset
+       sigma from 2.94 to 0.76 mV.
      - ``make dc_mismatch``: ten samples at zero input, typical, on
        ``count_err_pct`` (datasheet, section 5.7): sigma 0.54% FS in the
-       +/-2.5 uA range at commit 037b954, 0.14% FS at commit d39d619 with
-       samples 6 and 10 beyond 0.1% FS, listed in ``signoff/pending``.
+       +/-2.5 uA range at commit 037b954, 0.14% FS at commit d39d619 and
+       0.099% FS with the resized OTA (0.054% FS in the +/-10 uA range),
+       samples beyond 0.1% FS listed in ``signoff/pending``. The project's
+       own row ``ota_offset_sigma`` (at most 1.2 mV, 30 samples, ``ota_offset``)
+       holds the OTA's part in CI.
    * - R10
      - 30 samples of ``gain`` at slow_cold, +/-2.5 uA range, gave a sigma
        of 0.400% (range -0.85 to +0.90%), at the project's 0.4% limit,

@@ -34,7 +34,7 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
-CI run at commit 183f528 (`.ci/run` on a clean clone with an empty HOME,
+CI run at commit 6ff4979 (`.ci/run` on a clean clone with an empty HOME,
 `signoff run` on both configurations, eight cores), in which the DAC
 and offset array is simulated as extracted from its drawn layout
 (capacitance only) and every other block as its schematic. "Model" figures
@@ -48,20 +48,20 @@ were added. Section 5 of the datasheet has every point.
 
 | Row of the specification | Limit | Extracted | Schematic | Bench |
 |---|---|---|---|---|
-| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.24 to +0.05% FS | | `dc` |
-| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.24 to +0.05% FS | | `dc` |
+| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.15 to +0.08% FS | | `dc` |
+| DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.18 to +0.08% FS | | `dc` |
 | Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.773% FS | 0.972% FS | `offset` |
 | Offset sigma of the drawn array alone | 2% FS (stretch 1%) | 0.773% FS | | `offset` in `dac_array.toml` |
-| Supply power, +/-10 uA range, typical | 1 mW | 0.612 mW | | `power` |
+| Supply power, +/-10 uA range, typical | 1 mW | 0.677 mW | | `power` |
 | Ratio of the two full scales | 3.94 to 4.06 | 3.9999 to 4.0000 | | `ratio` |
-| OTA differential phase margin, both ranges | 55 deg | 70.4 deg | | `ota_loop` |
-| OTA output common-mode phase margin, both ranges | 45 deg | 107.6 deg | | `ota_loop` |
-| Input common-mode loop phase margin, both ranges | 45 deg | 56.0 deg | | `icm_loop` |
+| OTA differential phase margin, both ranges | 55 deg | 63.0 deg | | `ota_loop` |
+| OTA output common-mode phase margin, both ranges | 45 deg | 112.7 deg | | `ota_loop` |
+| Input common-mode loop phase margin, both ranges | 45 deg | 55.8 deg | | `icm_loop` |
 | Highest ICO frequency | 2.5 MHz | 2.044 MHz | | `ico_span` |
 | ICO start-up from any state | 2 periods | 0.43 periods | | `ico_start` |
-| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.00 to +0.30% FS (model less extracted) | | `dc` |
-| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.80 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
-| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.80 dB, missed | | `sndr` |
+| Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.03 to +0.12% FS (model less extracted) | | `dc` |
+| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.81 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
+| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.81 dB, missed | | `sndr` |
 | Decimator words in error against a direct sum | 0 | 0 of 266 | | `logic` |
 | Decimator output bits unknown after reset | 0 | 0 | | `logic` |
 | Digital top slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.123 ns (hold, fast) | | `flow` |
@@ -76,10 +76,11 @@ The project's own rows are listed below, from the same runs.
 | Same, drawn array alone | 0.4% | 0.292% | | `gain` in `dac_array.toml` |
 | Offset sigma, mean of both chop states' operating points, static (30 samples) | 0.1% FS | 0.00004% FS | 0.00005% FS | `offset` |
 | Start-up from a 2 us VDD ramp, IREF on | 20 us | 17.9 us (slow_cold) | 17.4 us (slow_cold) | `startup` |
-| D1, D0 or a key crossing mid-rail more than 5 ns after a rising edge, whole channel, every input and range | 0 | 1 in one of 18 runs (typical, -60% FS, +/-10 uA), a latch lost in the simulation; pending with four attempts | | `dc` |
+| D1, D0 or a key crossing mid-rail more than 5 ns after a rising edge, whole channel, every input and range | 0 | 1 in one of 18 runs (slow_cold, +60% FS, +/-10 uA), a latch lost in the simulation; out of reach after five recorded attempts | | `dc` |
 | Same, quantizer path, 1000 cycles with ring edges across both clock edges | 0 | 0 | | `converter` |
+| Integrator OTA input offset sigma, alone in unity feedback (30 samples) | 1.2 mV | 0.758 mV | | `ota_offset` |
 | Key skew, unit leaving XP less unit leaving XM | +/-0.05 ns | -0.0003 to +0.0001 ns | | `converter` |
-| Charge-balanced count at zero input, both ranges, no mismatch | +/-0.15% FS | -0.10 to -0.00% FS | | `dc` |
+| Charge-balanced count at zero input, both ranges, no mismatch | +/-0.15% FS | -0.09 to -0.01% FS | | `dc` |
 | ICO centre frequency, and at the supply and capacitor crossings | 1.125 to 1.375 MHz | 1.171 to 1.335 MHz | | `ico_span` |
 | Highest ICO frequency at 1.62 V, fast, low capacitors | 2.4 MHz | 1.998 MHz | | `ico_span` |
 
@@ -87,8 +88,9 @@ The drawn array passes signoff's DRC, LVS and extraction checks. Every
 locked row is met, and every row of the project's own but
 `midcycle_changes`, which one nominal `dc` run missed when a holding latch
 of the code register lost its state in the simulation (design notes,
-section 1.11); `signoff/pending` lists it with its four recorded attempts,
-so `meeqsense` ends with SIGNOFF OPEN, not SIGNOFF PASS. IREF enters the array's NMOS reference diode, which
+section 1.11); the row names its five recorded attempts as out of reach and
+`signoff/pending` lists it, so `meeqsense` ends with SIGNOFF OPEN, not
+SIGNOFF PASS. IREF enters the array's NMOS reference diode, which
 took the full-scale sigma from 2.73% (the bias chain, commit 480dea1) to
 0.34%. In the operating points of the two chop states the chopped input
 mirrors leave under 0.0001% FS of the raw offset, a static figure. D1, D0
@@ -96,7 +98,7 @@ and the four keys come from one register of six identical flip-flops, so
 every code holds for its whole clock period and the DAC and the count move
 together: no `converter` run and 17 of the 18 `dc` runs showed no code or
 key moving within the cycle, and the charge-balanced count at zero input
-lies within -0.10% to -0.00% FS at every corner without mismatch (it
+lies within -0.09% to -0.01% FS at every corner without mismatch (it
 reached +0.64% FS before the register).
 Ten mismatch samples at zero input in the +/-2.5 uA range (`make
 dc_mismatch`, the count, a dynamic figure) gave a sigma of 0.54% FS, from
@@ -107,13 +109,18 @@ across (11.46 mV there), which neither CHOP nor the rotation reverses
 (design notes, section 1.10). The array now draws each such net only over
 the rows that hold its tiles, which takes the count's slope against that
 offset from -0.101 to -0.020% FS a mV and the sigma of the ten samples to
-0.14% FS (0.09% FS in the +/-10 uA range, commit d39d619); the sample with
-the 11.4 mV offset still reads -0.29% FS, and the OTA's offset itself is
-not reduced. Some mismatch samples moved a key within the cycle, which was
+0.14% FS (0.09% FS in the +/-10 uA range, commit d39d619). The OTA's
+first-stage loads (L = 4) and inputs were then resized, which takes its
+input offset sigma from 2.94 to 0.76 mV (`ota_offset`, a row of the
+project's own) and the sigma of the ten samples to 0.099% FS (0.054% FS in
+the +/-10 uA range); four samples still lie beyond 0.1% FS, one of them
+with a key moved within the cycle. Some mismatch samples moved a key within the cycle, which was
 traced to the simulator: it let a holding latch lose its state in the step
 after its input swung rail to rail within one step (design notes, section
-1.11); the Gear rule made it worse without mismatch, and a 5 ns step limit
-over the ten samples still moved a key in two of them. `signoff/pending` lists both, the latter after three attempts. The stretch row of the model's SNDR is missed by about
+1.11); the Gear rule and a damped trapezoidal rule made it worse without
+mismatch, and a 5 ns step limit and a tighter truncation error (`trtol=1.8`)
+moved the events to other cycles. `signoff/pending` lists both, the latter
+after five recorded attempts. The stretch row of the model's SNDR is missed by about
 7 dB, because the in-band noise of the array's units fills the band, and
 `signoff/pending` lists it with the parts not built yet (the offset-trim DAC
 and the gain-calibration mode) and the recorded runs outside CI that missed
