@@ -473,7 +473,7 @@ The figure below plots both errors.
    :width: 90%
 
 The figure is drawn by ``doc/plots/dc_transfer.py`` from the ``dc`` runs of
-the CI run at commit d571cfb (``make plots``).
+the CI run at commit 6ff4979 (``make plots``).
 
 5.2 Block rows
 --------------
@@ -605,7 +605,7 @@ loop unstable at g = 0.54. The model carries the same delay, and ``make
 loop_margin`` runs its ``sndr`` with g raised through Cint (section 5.8).
 
 The model reads the rings through the curves below, taken by
-``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit d571cfb
+``model/ico_curve.sp`` in the ``sndr`` runs of the CI run at commit 6ff4979
 and drawn by ``doc/plots/ico_curve.py``. The right panel folds in the
 transconductor, whose clamp flattens the curve beyond about 0.25 V.
 
@@ -1195,7 +1195,7 @@ the model gives 74.5 dB at slow_cold, set by a third harmonic near
 
 The spectrum at the worst corner is shown below, drawn by
 ``doc/plots/spectrum.py`` from the ``sndr`` runs of the CI run at commit
-d571cfb.
+6ff4979.
 
 .. image:: spectrum.png
    :width: 90%
