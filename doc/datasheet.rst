@@ -682,7 +682,8 @@ after clock edge 200. Each counted code stands for 2 IFS over one period.
 The charge counted less the charge that flowed was -1 pC in the +/-2.5 uA
 range, -4 pC in the +/-10 uA range and +4 pC in the toggled run, against a
 total of 160 pC. The run at commit fb77444, before the gain path, gave 0,
-0 and +8 pC.
+0 and +8 pC, and a run with the resized OTA of section 3.2 (commit
+35ff045) gave -1, -4 and +7 pC.
 
 The charge error of a run is the change of the charge held by the integrator
 between the start and the end of the count, which a few codes of loop state
@@ -692,7 +693,8 @@ the OTA outputs, so the integrator voltage is kept while the charge it
 stands for grows fourfold. In the run at commit fb77444 the state at edge
 200 was about 1.6 codes (-0.163 V between the outputs), and with the toggled
 run ending in the +/-10 uA range its +8 pC lay within these bounds, as the
-+4 pC of the present run does; the error does not accumulate. An
++4 and +7 pC of the later runs do (1.75 codes of 4 pC); the error does not
+accumulate. An
 earlier run of the same bench, before the fix of design review R1, gave -2
 pC, 0 pC and +1 pC.
 
@@ -787,39 +789,37 @@ chopping and the code register; their single-input cases at typical were
 repeated on a copy of commit efc6f46, whose circuits are those of commit
 037b954, and are given after the first table of cases. The mismatch
 samples at +/-60% FS ran at commit 8de2bb8 and again at commit d39d619.
-Of these runs only the mismatch samples at zero input were repeated with the
-resized OTA of section 3.2, and the others were made with the earlier OTA.
+The overload runs, the RANGE toggle, the channel cases at typical and the
+mismatch samples at zero input were repeated with the resized OTA of
+section 3.2 (commit 35ff045); the mismatch samples at +/-60% FS were not.
 The overload runs, the mismatch samples and the channel cases at typical
 were repeated at commit d39d619 (the shortened steered nets of the array),
 beside the CI run of that commit; each table names its commit. A figure that misses the
 bound it is compared with stays in the table and in ``signoff/pending``.
 
 Overload (``make overload``) runs ``dc`` at +/-95% FS at slow_cold, where the
-integrator has the least swing. The table gives its figures at commit
-d39d619 (extracted array, run beside the CI run of that commit), and in
-brackets those of commit 037b954. The run before the gain path (commit
+integrator has the least swing. The table gives its figures with the
+resized OTA of section 3.2 (commit 35ff045, extracted array), and in
+brackets those of commit d39d619. The run before the gain path (commit
 d603a12) peaked at 0.188 V.
 
 =====  =====  ==============  ==============  ==============  =======  =====  ========
 frac   RANGE  err_pct         count_err       swing_v         xcm_mv   fico   midcycle
               % FS            % FS            V               mV       MHz
 =====  =====  ==============  ==============  ==============  =======  =====  ========
-+0.95  0      +0.32 (+0.44)   +0.05 (+0.05)   0.186 (0.152)   -15.0    1.89   1 (1)
-+0.95  1      -0.12 (-0.05)   -0.12 (-0.16)   0.146 (0.212)   -14.5    1.80   0 (0)
--0.95  0      +0.17 (+0.11)   +0.07 (+0.13)   0.220 (0.131)   -15.0    1.86   1 (0)
--0.95  1      +0.32 (+0.06)   +0.16 (+0.06)   0.180 (0.143)   -14.5    1.88   1 (0)
++0.95  0      -0.12 (+0.32)   -0.16 (+0.05)   0.129 (0.186)   -15.0    1.81   0 (1)
++0.95  1      -0.11 (-0.12)   -0.11 (-0.12)   0.148 (0.146)   -14.5    1.80   0 (0)
+-0.95  0      -0.36 (+0.17)   -0.05 (+0.07)   0.200 (0.220)   -15.0    1.87   1 (1)
+-0.95  1      +0.03 (+0.32)   +0.03 (+0.16)   0.149 (0.180)   -14.5    1.81   0 (1)
 =====  =====  ==============  ==============  ==============  =======  =====  ========
 
-The peak swing of 0.220 V stays under the OTA's +/-0.35 V, so the switched
-Cint holds a code unit to 0.05 V a side in both ranges. Three of the four
-runs moved one key within the cycle: KAP 120 ns after rising edge 76 at
--95% FS in the +/-2.5 uA range, KAM 106 ns after edge 236 at -95% FS in the
-+/-10 uA range, and KAM 44 ns after edge 199 at +95% FS in the +/-2.5 uA
-range (read on the deck's 2 ns grid). No clock edge is near any of them, so
-they are of the kind that design notes section 1.11 traces to the
-simulator, a holding latch of the register losing its state; at commit
-037b954 one run had moved KAP 6.9 ns after its edge. ``signoff/pending``
-lists them.
+The peak swing of 0.200 V stays under the OTA's +/-0.35 V, so the switched
+Cint holds a code unit to 0.05 V a side in both ranges. One of the four
+runs moved one key within the cycle: KBM 111 ns after rising edge 214 at
+-95% FS in the +/-2.5 uA range (read on the deck's 2 ns grid), against
+three of four at commit d39d619. No clock edge is near it, so it is of the
+kind that design notes section 1.11 traces to the simulator, a holding
+latch of the register losing its state. ``signoff/pending`` lists it.
 
 Further channel cases (``make channel_cases`` at typical, and the same bench
 at slow_cold and fast_hot by ``signoff sim benches/cases.toml cases
@@ -928,6 +928,37 @@ the cycle each, of the kind that design notes section 1.11 traces to the
 simulator. The input common mode still moves by +115 to -105 mV with one
 input driven, and ``signoff/pending`` keeps that miss; the cases at
 slow_cold and fast_hot were not repeated.
+
+The sixteen cases at typical ran again with the resized OTA of section 3.2
+(``make channel_cases`` at commit 35ff045, extracted array).
+
+==========  ====================  =====  ========  =======  =======  ========
+Corner      Case                  RANGE  err_pct   xcm_mv   swing_v  midcycle
+                                         % FS      mV       V
+==========  ====================  =====  ========  =======  =======  ========
+typical     INP alone, +90% FS    0      -0.13      +114.0  0.141    0
+typical     INP alone, -90% FS    0      +0.06      -104.7  0.143    0
+typical     INM alone, +90% FS    0      -0.16      -104.7  0.149    0
+typical     INM alone, -90% FS    0      +0.10      +114.0  0.144    0
+typical     INP alone, +90% FS    1      -0.14      +114.6  0.156    0
+typical     INP alone, -90% FS    1      +0.06      -104.1  0.152    0
+typical     INM alone, +90% FS    1      -0.14      -104.1  0.158    0
+typical     INM alone, -90% FS    1      +0.07      +114.6  0.150    0
+typical     both, +99% FS         0      -0.15        +4.6  0.155    0
+typical     both, -99% FS         0      +0.10        +4.6  0.155    0
+typical     both, +99% FS         1      -0.18        +5.3  0.171    0
+typical     both, -99% FS         1      +0.01        +5.3  0.245    0
+typical     +150% to +30% FS      0      -0.04        +4.6  0.080    0
+typical     -150% to +30% FS      0      -0.19        +4.6  0.091    0
+typical     +150% to +30% FS      1      -0.03        +5.3  0.090    0
+typical     -150% to +30% FS      1      -0.18        +5.3  0.110    0
+==========  ====================  =====  ========  =======  =======  ========
+
+Every case meets the +/-2% FS row, within -0.19% to +0.10% FS, and no
+register output moved within the cycle in any of them. The input common
+mode still moves by +115 to -105 mV with one input driven, a miss that
+``signoff/pending`` keeps, because the input common-mode loop is
+proportional and the OTA does not enter it.
 
 Mismatch samples of ``dc`` (``make dc_mismatch``, ``signoff sim`` at
 typical on the schematic, commit 8de2bb8) run five fixed seeds, named by their number, at +/-60% FS in
