@@ -11,12 +11,13 @@ Vdd       vdd      0        {vdd}
 * ----------------------------------------------------------------------------
 * Bias and common mode
 * ----------------------------------------------------------------------------
-* IB comes from VDD, as the bias block's PMOS output sources it, and VCM is
-* the divider's VDD/2.
+* IB comes from VDD, as the bias block's PMOS output sources it, and VCM
+* from the divider's VDD/2 through its 25 kOhm.
 Iota      vdd      ib       2.5u
 Rota      vdd      ib       20meg
 Cota      ib       0        1p
-Vcm       vcm      0        {vdd/2}
+Vcm       vcm_src  0        {vdd/2}
+Rcm       vcm_src  vcm      25k
 
 * ----------------------------------------------------------------------------
 * Unity feedback
