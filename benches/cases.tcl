@@ -51,8 +51,8 @@ if {[catch {
     set table [channel::simulate [channel::setting cases SIGNOFF_DIR] cases $fields]
     set figures [channel::figures $table $frac $vdd]
 
-    # The burst itself is judged over its last 110 cycles, after the dc
-    # bench's 40 settling cycles, to show how far the loop was overdriven.
+    # The burst itself is judged over its last 110 cycles, after 40
+    # settling cycles, to show how far the loop was overdriven.
     if {$burst != 0} {
         set channel::settle 40
         set channel::counted [expr {$burst_cycles - 40}]

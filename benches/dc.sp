@@ -1,6 +1,6 @@
 meeqsense dc transfer, whole channel on transistors
 * ============================================================================
-* dc.sp   whole channel, reset, 40 cycles, then 400 counted cycles
+* dc.sp   whole channel, reset, 20 cycles, then 400 counted cycles
 * ============================================================================
 * Run through channel.tcl, which fills in the @...@ fields and reads the
 * table that wrdata writes.

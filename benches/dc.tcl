@@ -25,13 +25,14 @@ if {[catch {
     set figures [channel::figures $table $frac $vdd]
 
     # model from the block simulations of this corner, without noise
-    set parameters [model::parameters $dir $fields $vdd $hirange]
-    model::write_parameters [file join $dir model.params] [list $parameters] $corner
+    set parameters [model::parameters $dir $fields $vdd $hirange {} 0]
+    model::write_parameters [file join $dir model.params] [list $parameters] $corner \
+        "the block simulations of this run, without the noise analysis"
     set settle $channel::settle
-    set codes [model::simulate $dir dc_model $root [dict create \
+    set model_codes [model::simulate $dir dc_model $root [dict create \
         params [file join $dir model.params] hirange $hirange idiff $idiff \
-        cycles [expr {$settle + $model_cycles}]]]
-    set model_mean [meas::triangle_mean [lrange $codes $settle end]]
+        states [file join $dir dc_model.states] cycles [expr {$settle + $model_cycles}]]]
+    set model_mean [meas::triangle_mean [lrange $model_codes $settle end]]
     dict set figures model_mean_code $model_mean
 
     # charge balance, with the code unit of this corner from the array's
@@ -49,6 +50,13 @@ if {[catch {
         dict set figures count_${level}_pct $value
     }
     dict set figures agree_pct [expr {200.0 * ($model_mean - [dict get $figures mean_code])}]
+
+    # lag of the first integrator, transistors and model
+    dict set figures lag_b [dict get [channel::lag $table $codes $frac $unit_v] b]
+    set model_states [lmap across [lrange [spectrum::read_record [file join $dir dc_model.states]] $settle end] {
+        expr {-$across / $unit_v}
+    }]
+    dict set figures model_lag_b [dict get [channel::state_lag $model_states [lrange $model_codes $settle end-1] $frac] b]
 } message]} {
     puts stderr "dc: $message"
     exit 1

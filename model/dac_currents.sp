@@ -1,6 +1,6 @@
 meeqsense model parameters: array currents and integrating capacitance
 * ============================================================================
-* dac_currents.sp   array currents per key state, and Cint
+* dac_currents.sp   array currents per key state, Cint and its bank, input nodes
 * ============================================================================
 * Run through model.tcl, which fills in the @...@ fields.
 .include @HEADER@
@@ -48,6 +48,10 @@ rchop     chop_src chop     1k
 
 xarray    vdd 0 xp xm kap kam kbp kbm range chop pref nref ib_pcas ib_ncas ibias dac_array
 xicm      vdd 0 xp xm vcm ib_icm pref icmfb
+
+* sense-mirror outputs, as the channel deck loads INP and INM
+csrcp     xp       0        @SOURCE@
+csrcm     xm       0        @SOURCE@
 
 * ----------------------------------------------------------------------------
 * Integrating capacitance
@@ -114,5 +118,27 @@ end
 ac lin 1 10k 10k
 let cint = (abs(i(vcxp)) + abs(i(vcxm))) / 2 / (2 * pi * 10e3 * 0.5)
 echo "cint $&cint"
+
+* Series resistance of the bank a side, mostly the range switches, from the
+* real part of its impedance at 1 MHz. At 10 kHz the conductance across the
+* bank would swamp it.
+ac lin 1 1meg 1meg
+let rs = (real(0.5 / i(vcxp)) - real(0.5 / i(vcxm))) / 2
+echo "rs $&rs"
+
+* Capacitance of each input node besides Cint, in the differential mode at
+* 1 MHz, where the loop settles: the array, the input common-mode loop and
+* the source on one side, and the integrator's own input node on the other.
+* The integrator's outputs move with its inputs, so Cint carries nothing.
+* The imaginary part leaves out the conductance of the array.
+alter vcxp acmag = 0.5
+alter vcxm acmag = 0.5
+alter vcxm acphase = 180
+alter vxp acmag = 0.5
+alter vxm acmag = 0.5
+alter vxm acphase = 180
+ac lin 1 1meg 1meg
+let cx = (abs(imag(i(vxp))) + abs(imag(i(vxm))) + abs(imag(i(vcxp))) + abs(imag(i(vcxm)))) / 2 / (2 * pi * 1e6 * 0.5)
+echo "cx $&cx"
 .endc
 .end

@@ -25,6 +25,8 @@ module meeqsense_model (
     localparam int STEPS  = 5;
 
     real cint      [2];
+    real cx        [2];
+    real rs        [2];
     real ota_gain  [2];
     real ota_ugf   [2];
     real noise_a   [2];
@@ -129,6 +131,8 @@ module meeqsense_model (
             $fatal(1, "meeqsense_model: parameter file %s cannot be read", path);
         seen_array = '{0, 0};
         cint       = '{0.0, 0.0};
+        cx         = '{-1.0, -1.0};
+        rs         = '{-1.0, -1.0};
         ota_gain   = '{0.0, 0.0};
         ota_ugf    = '{0.0, 0.0};
         noise_a    = '{-1.0, -1.0};
@@ -141,11 +145,15 @@ module meeqsense_model (
             count = $sscanf(line, "%s", key);
             if (count != 1)
                 continue;
-            if (key == "cint" || key == "ota_gain" || key == "ota_ugf" || key == "noise") begin
+            if (key == "cint" || key == "cx" || key == "rs" || key == "ota_gain" || key == "ota_ugf" || key == "noise") begin
                 if ($sscanf(line, "%s %d %f", key, range_index, a) != 3 || range_index < 0 || range_index > 1)
                     $fatal(1, "meeqsense_model: %s line %0d is garbled", path, line_number);
                 if (key == "cint")
                     cint[range_index] = a;
+                else if (key == "cx")
+                    cx[range_index] = a;
+                else if (key == "rs")
+                    rs[range_index] = a;
                 else if (key == "ota_gain")
                     ota_gain[range_index] = a;
                 else if (key == "ota_ugf")
@@ -177,7 +185,7 @@ module meeqsense_model (
         $fclose(handle);
 
         for (int k = 0; k < 2; k++)
-            have_range[k] = seen_array[k] == 2 ** (2 * STATES) - 1 && cint[k] > 0.0 &&
+            have_range[k] = seen_array[k] == 2 ** (2 * STATES) - 1 && cint[k] > 0.0 && cx[k] >= 0.0 && rs[k] >= 0.0 &&
                             ota_gain[k] > 1.0 && ota_ugf[k] > 0.0 && noise_a[k] >= 0.0;
         if (!have_range[0] && !have_range[1])
             $fatal(1, "meeqsense_model: %s holds no complete range", path);
@@ -191,6 +199,8 @@ module meeqsense_model (
     // ideal integral of the input current and the OTA's output, both as the
     // differential integrator output intp - intm in volts
     real    ideal_out, v_out;
+    // voltage across Cint, output less input node
+    real    across;
     real    phase_p, phase_m;
     real    last_edge;
     bit     level_p, level_m;
@@ -248,6 +258,7 @@ module meeqsense_model (
         chop_state = 0;
         ideal_out  = 0.0;
         v_out      = 0.0;
+        across     = 0.0;
         d1 <= 1'b0;
         d0 <= 1'b0;
     endtask
@@ -261,7 +272,7 @@ module meeqsense_model (
     // phase integration.
     task automatic advance(input real span, input bit integrating);
         int  r;
-        real i_diff, ramp, dt, a, b, decay, e1, z0, v0;
+        real i_diff, ramp, drop, dt, a, b, decay, e1, z0, v0, v_in;
         real f_start_p, f_start_m;
 
         r  = range_sel ? 1 : 0;
@@ -277,6 +288,9 @@ module meeqsense_model (
         end else begin
             ramp = 0.0;
         end
+        // The bank's series resistance, mostly the range switches, adds its
+        // drop to the output that the loop aims at.
+        drop  = rs[r] * cint[r] * ramp;
         b     = 2.0 * 3.141592653589793 * ota_ugf[r];
         a     = b * (1.0 + ota_gain[r]) / ota_gain[r];
         decay = $exp(-a * dt);
@@ -290,12 +304,20 @@ module meeqsense_model (
             v0 = v_out;
             ideal_out = z0 + ramp * dt;
             if (integrating) begin
-                v_out = decay * v0 + b * (z0 * e1 + ramp * (dt - e1) / a);
+                v_out = decay * v0 + b * ((z0 + drop) * e1 + ramp * (dt - e1) / a);
                 read_rings(v_out);
             end
             phase_p += (f_start_p + ring_p) * dt;
             phase_m += (f_start_m + ring_m) * dt;
         end
+
+        // Neither ideal_out nor v_out is the charge on Cint. ideal_out is all
+        // the charge delivered, divided by Cint, and v_out lags it and the
+        // drop while the OTA settles. The lag leaves v_in on the input nodes,
+        // whose cx holds that part of the charge until it moves on to Cint:
+        // Cint (v_out - v_in - ideal_out - drop) = cx v_in.
+        v_in   = (v_out - ideal_out - drop) * cint[r] / (cint[r] + cx[r]);
+        across = v_out - v_in;
     endtask
 
     // ------------------------------------------------------------------------

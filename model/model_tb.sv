@@ -21,8 +21,8 @@ module model_tb;
     // ------------------------------------------------------------------------
     // Run settings
     // ------------------------------------------------------------------------
-    string  codes_path;
-    int     cycles, hirange, handle;
+    string  codes_path, states_path;
+    int     cycles, hirange, handle, states_handle;
     real    idiff, amplitude, frequency;
     bit     unchopped;
 
@@ -41,6 +41,12 @@ module model_tb;
         handle = $fopen(codes_path, "w");
         if (handle == 0)
             $fatal(1, "model_tb: cannot write %s", codes_path);
+        states_handle = 0;
+        if ($value$plusargs("states=%s", states_path)) begin
+            states_handle = $fopen(states_path, "w");
+            if (states_handle == 0)
+                $fatal(1, "model_tb: cannot write %s", states_path);
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -80,9 +86,15 @@ module model_tb;
         i_inm = -value / 2.0;
         if (rst_n && $realtime > RELEASE_NS + PERIOD_NS / 2.0) begin
             $fdisplay(handle, "%0d", d1 ? -1 : (d0 ? 1 : 0));
+            // The model moves its state only at rising edges, so the value
+            // read here is the one of the edge that opened this cycle.
+            if (states_handle != 0)
+                $fdisplay(states_handle, "%.9e", dut.across);
             written++;
             if (written == cycles) begin
                 $fclose(handle);
+                if (states_handle != 0)
+                    $fclose(states_handle);
                 $finish;
             end
         end

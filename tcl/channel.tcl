@@ -8,7 +8,7 @@ namespace eval channel {
     # clock and counting windows of the dc bench
     variable period       200e-9
     variable first_edge   500e-9
-    variable settle       40
+    variable settle       20
     variable counted      400
     # CHOP turns at every 25th rising edge after reset release, starting
     # at edge 24, as the logic's generator does from the decimator's count
@@ -198,12 +198,8 @@ proc channel::state {table at unit_v} {
     return [expr {-$across / $unit_v}]
 }
 
-# Error of the count by the charge balance, in % FS. The codes of cycles
-# first to last sum to their count times Id / (2 IFS) less the change of the
-# integrator state from edge first to edge last + 1. spans lists pairs of
-# cycle numbers from edge 0; codes holds the counted cycles from settle on.
-proc channel::span_error {table codes spans frac unit_v} {
-    variable settle
+# The code unit and the codes of the counted window, checked.
+proc channel::check_window {codes unit_v} {
     variable counted
     if {![string is double -strict $unit_v] || $unit_v <= 0} {
         error "code unit '$unit_v' V is not a positive number"
@@ -211,6 +207,16 @@ proc channel::span_error {table codes spans frac unit_v} {
     if {[llength $codes] != $counted} {
         error "[llength $codes] codes where $counted were counted"
     }
+}
+
+# Error of the count by the charge balance, in % FS. The codes of cycles
+# first to last sum to their count times Id / (2 IFS) less the change of the
+# integrator state from edge first to edge last + 1. spans lists pairs of
+# cycle numbers from edge 0; codes holds the counted cycles from settle on.
+proc channel::span_error {table codes spans frac unit_v} {
+    variable settle
+    variable counted
+    check_window $codes $unit_v
     set total 0.0
     set cycles 0
     foreach {first last} $spans {
@@ -252,6 +258,48 @@ proc channel::count_by_chop {table codes frac unit_v} {
     return [dict create \
         low  [span_error $table $codes [dict get $spans low] $frac $unit_v] \
         high [span_error $table $codes [dict get $spans high] $frac $unit_v]]
+}
+
+# Lag of the first integrator: the least-squares fit of du(k) = a x(k) +
+# b x(k-1), with du(k) the change of the state from edge k to edge k + 1 and
+# x(k) = frac / 2 - code(k). The code of cycle k is the one that D1 and D0
+# show half a period after edge k, which the keys hold from edge k to edge
+# k + 1. states lists the state at edges 0 to n, in codes, and codes the n
+# codes of cycles 0 to n - 1. Returns a and b.
+proc channel::state_lag {states codes frac} {
+    if {![string is double -strict $frac]} {
+        error "input '$frac' is not a number"
+    }
+    if {[llength $states] != [llength $codes] + 1} {
+        error "[llength $states] states for [llength $codes] codes; one more state than codes is needed"
+    }
+    set steps {}
+    set drive {}
+    foreach before [lrange $states 0 end-1] after [lrange $states 1 end] code $codes {
+        if {![string is double -strict $before] || ![string is double -strict $after]} {
+            error "state '$before' or '$after' is not a number"
+        }
+        if {$code ni {-1 0 1}} {
+            error "'$code' is not a code"
+        }
+        lappend steps [expr {$after - $before}]
+        lappend drive [expr {$frac / 2.0 - $code}]
+    }
+    lassign [meas::lag_fit $steps $drive] a b
+    return [dict create a $a b $b]
+}
+
+# The same over the counted window of a run, the state read from the table
+# at each rising edge.
+proc channel::lag {table codes frac unit_v} {
+    variable settle
+    variable counted
+    check_window $codes $unit_v
+    set states {}
+    for {set k $settle} {$k <= $settle + $counted} {incr k} {
+        lappend states [state $table [edge $k] $unit_v]
+    }
+    return [state_lag $states $codes $frac]
 }
 
 # Crossings of the register's outputs more than guard after a rising edge,

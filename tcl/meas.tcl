@@ -6,7 +6,7 @@ package require Tcl 8.6
 namespace eval meas {
     namespace export read_table interpolate sample codes triangle_mean plain_mean \
         crossings max_frequency peak_deviation late_crossings delays count_within \
-        quiet_edge nearest
+        quiet_edge nearest lag_fit
 }
 
 # ----------------------------------------------------------------------------
@@ -257,6 +257,47 @@ proc meas::nearest {times edges} {
         }
     }
     return $closest
+}
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+# Least-squares fit of response(k) = a drive(k) + b drive(k-1) over k = 1 to
+# the end; the first response has no drive before it and is left out.
+# Returns a and b.
+proc meas::lag_fit {response drive} {
+    if {[llength $response] != [llength $drive]} {
+        error "[llength $response] responses against [llength $drive] drive values"
+    }
+    if {[llength $drive] < 4} {
+        error "[llength $drive] samples are too few for a fit of two terms"
+    }
+    foreach value [concat $response $drive] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+
+    # normal equations
+    set xx 0.0
+    set xz 0.0
+    set zz 0.0
+    set xy 0.0
+    set zy 0.0
+    foreach y [lrange $response 1 end] x [lrange $drive 1 end] z [lrange $drive 0 end-1] {
+        set xx [expr {$xx + $x * $x}]
+        set xz [expr {$xz + $x * $z}]
+        set zz [expr {$zz + $z * $z}]
+        set xy [expr {$xy + $x * $y}]
+        set zy [expr {$zy + $z * $y}]
+    }
+    set determinant [expr {$xx * $zz - $xz * $xz}]
+    if {$determinant <= 1e-9 * $xx * $zz || $xx == 0.0} {
+        error "the drive does not tell its present from its past, so a and b cannot be told apart"
+    }
+    return [list [expr {($xy * $zz - $zy * $xz) / $determinant}] \
+                 [expr {($zy * $xx - $xy * $xz) / $determinant}]]
 }
 
 package provide meeqsense::meas 1.0

@@ -17,6 +17,8 @@ namespace eval model {
     # noise band of the SNDR row, Hz
     variable band_low 5.0
     variable band_high 10e3
+    # sense-mirror output on INP and INM, as the channel deck holds it, F
+    variable source_capacitance 2e-12
 }
 
 # ----------------------------------------------------------------------------
@@ -45,8 +47,12 @@ proc model::log_values {log tag count} {
 # Block simulations
 # ----------------------------------------------------------------------------
 
-# Net currents into XP and XM for each chop and key state, and Cint a side.
+# Net currents into XP and XM for each chop and key state, Cint a side, the
+# series resistance of its bank, and the capacitance of each input node
+# besides Cint.
 proc model::array_currents {dir fields} {
+    variable source_capacitance
+    dict set fields source $source_capacitance
     set deck [channel::fill [file join [dict get $fields root] model dac_currents.sp] $fields]
     set log [channel::ngspice $dir dac_currents $deck]
     set result {}
@@ -56,6 +62,8 @@ proc model::array_currents {dir fields} {
         }
     }
     dict set result cint [log_values $log cint 1]
+    dict set result rs [log_values $log rs 1]
+    dict set result cx [log_values $log cx 1]
     return $result
 }
 
@@ -133,8 +141,11 @@ proc model::whole_period_mean {time values t0 t1} {
 
 # DC gain and unity-gain frequency of the integrator loop, from the ota_loop
 # bench deck itself with the run's own models and cells. It prints one set
-# of figures a range, range 0 first.
+# of figures a range, range 0 first. The sense-mirror outputs are added
+# beside the array's stand-in, as the channel carries them, because the
+# loop's unity-gain frequency falls with the capacitance of its input nodes.
 proc model::ota {dir fields hirange} {
+    variable source_capacitance
     set root [dict get $fields root]
     set handle [open [file join $root benches ota_loop.sp] r]
     set lines [split [read $handle] \n]
@@ -145,10 +156,16 @@ proc model::ota {dir fields hirange} {
             continue
         }
         lappend deck $line
+        if {[regexp {^XD([PM])\s+(\S+)\s+(\S+)\s} $line -> side node ground]} {
+            lappend deck "Csource$side $node $ground $source_capacitance"
+        }
         if {[llength $deck] == 1} {
             lappend deck ".include [dict get $fields header]" ".include [dict get $fields netlist]" \
                 ".include $root/spice/integrator.spice"
         }
+    }
+    if {[llength [lsearch -all -glob $deck Csource*]] != 2} {
+        error "ota_loop no longer holds the array's stand-ins XDP and XDM"
     }
     set log [channel::ngspice $dir ota_loop [join $deck \n]]
     set gains [regexp -all -inline -line {^dc_gain_db = (\S+)$} $log]
@@ -189,8 +206,9 @@ proc model::noise {dir fields} {
 
 # Every parameter of the model at the run's corner, in one range. The ring
 # curve does not depend on the range, so a curve already taken at this
-# corner can be passed in.
-proc model::parameters {dir fields vdd hirange {curve {}}} {
+# corner can be passed in. A model that runs without noise skips the noise
+# analysis, and its parameter file then gives a density of zero.
+proc model::parameters {dir fields vdd hirange {curve {}} {with_noise 1}} {
     dict set fields hirange $hirange
     set result [array_currents $dir $fields]
     if {$curve eq ""} {
@@ -198,7 +216,11 @@ proc model::parameters {dir fields vdd hirange {curve {}}} {
     }
     dict set result curve $curve
     dict set result ota [ota $dir $fields $hirange]
-    dict set result noise [noise $dir $fields]
+    if {$with_noise} {
+        dict set result noise [noise $dir $fields]
+    } else {
+        dict set result noise [dict create density 0.0]
+    }
     dict set result hirange $hirange
     return $result
 }
@@ -219,6 +241,8 @@ proc model::write_parameters {path ranges corner {origin "the block simulations 
     foreach parameters $ranges {
         set r [dict get $parameters hirange]
         puts $handle [format "%-10s %d %.6e" cint $r [dict get $parameters cint]]
+        puts $handle [format "%-10s %d %.6e" cx $r [dict get $parameters cx]]
+        puts $handle [format "%-10s %d %.6e" rs $r [dict get $parameters rs]]
         puts $handle [format "%-10s %d %.6e" ota_gain $r [dict get $parameters ota gain]]
         puts $handle [format "%-10s %d %.6e" ota_ugf $r [dict get $parameters ota ugf]]
         puts $handle [format "%-10s %d %.6e" noise $r [dict get $parameters noise density]]

@@ -231,8 +231,8 @@ test chop-whole {the whole window counts the high cycles outside the split too} 
 
 test span-outside {a span beyond the counted window fails} -body {
     set table [synthetic $five 1.5e6 1.0e6 0.10 -0.25]
-    channel::span_error $table [channel::codes $table 1.8] {30 60} 0.8 0.1
-} -returnCodes error -result {cycles 30 to 60 lie outside the counted window}
+    channel::span_error $table [channel::codes $table 1.8] [list [expr {$channel::settle - 10}] 60] 0.8 0.1
+} -returnCodes error -result "cycles [expr {$channel::settle - 10}] to 60 lie outside the counted window"
 
 # ----------------------------------------------------------------------------
 # Code held over the cycle
@@ -272,5 +272,125 @@ test midcycle-before-reset {changes before edge 0 are not counted} -body {
 test chop-source {CHOP turns after edge 24, then every 25 periods} -body {
     channel::chop_source
 } -result {pulse(0 {vdd} 5.3005e-06 0.5n 0.5n 4.9995e-06 1e-05)}
+
+# ----------------------------------------------------------------------------
+# Lag of the first integrator
+# ----------------------------------------------------------------------------
+# The state of a record whose codes repeat pattern, grown by a x(k) + b x(k-1)
+# a cycle in codes of unit (V) and written on the given outputs (intp, intm or
+# both, split evenly). It moves only from 20 ns to 180 ns into each cycle, so
+# the grid points around the edges read it exactly.
+proc lagging {pattern frac a b unit {sides {intp}}} {
+    set table [synthetic $pattern 1.5e6 1.0e6 0.10 -0.25]
+    set states {0.0}
+    set before [expr {$frac / 2.0}]
+    for {set k 0} {$k < 445} {incr k} {
+        set x [expr {$frac / 2.0 - [lindex $pattern [expr {$k % [llength $pattern]}]]}]
+        lappend states [expr {[lindex $states end] + $a * $x + $b * $before}]
+        set before $x
+    }
+    set share [expr {1.0 / [llength $sides]}]
+    foreach side $sides {
+        set sign [expr {$side eq "intp" ? -1.0 : 1.0}]
+        dict set table $side [lmap t [dict get $table time] v [dict get $table $side] {
+            set position [expr {($t - [channel::edge 0]) / $channel::period}]
+            set u 0.0
+            if {$position > 0} {
+                set k [expr {int(floor($position))}]
+                set moved [expr {min(1.0, max(0.0, (($position - $k) * 200.0 - 20.0) / 160.0))}]
+                set u [expr {[lindex $states $k] + $moved * ([lindex $states [expr {$k + 1}]] - [lindex $states $k])}]
+            }
+            expr {$v + $sign * $share * $u * $unit}
+        }]
+    }
+    return $table
+}
+
+proc lag {table frac unit} {
+    set found [channel::lag $table [channel::codes $table 1.8] $frac $unit]
+    list [format %.3f [dict get $found a]] [format %.3f [dict get $found b]]
+}
+
+# codes of mean 0.3 with no period shorter than ten cycles
+set mixed {1 0 0 1 1 0 -1 1 0 0}
+
+test lag-known {a = 0.9 and b = 0.1 on intp are found} -body {
+    lag [lagging $mixed 0.6 0.9 0.1 0.1] 0.6 0.1
+} -result {0.900 0.100}
+
+test lag-swapped {a = 0.1 and b = 0.9 are found, not their exchange} -body {
+    lag [lagging $mixed 0.6 0.1 0.9 0.1] 0.6 0.1
+} -result {0.100 0.900}
+
+test lag-both-sides {the state split between intp and intm reads the same} -body {
+    lag [lagging $mixed 0.6 0.9 0.1 0.1 {intp intm}] 0.6 0.1
+} -result {0.900 0.100}
+
+test lag-intm {the state on intm alone reads the same} -body {
+    lag [lagging $mixed 0.6 0.9 0.1 0.1 intm] 0.6 0.1
+} -result {0.900 0.100}
+
+test lag-unit {a code unit twice as large halves a and b} -body {
+    lag [lagging $mixed 0.6 0.9 0.1 0.1] 0.6 0.2
+} -result {0.450 0.050}
+
+test lag-sign {a state that grows with the code gives negative terms} -body {
+    lag [lagging $mixed 0.6 -0.9 -0.1 0.1] 0.6 0.1
+} -result {-0.900 -0.100}
+
+test lag-negative-input {a = 0.92 and b = 0.08 at -60% FS} -body {
+    lag [lagging [lmap code $mixed { expr {-$code} }] -0.6 0.92 0.08 0.1] -0.6 0.1
+} -result {0.920 0.080}
+
+test lag-states {a = 0.8 and b = 0.2 from states given in codes} -body {
+    set found [channel::state_lag {0 0.5 0.4 0.9 0.8 1.3} {-1 0 -1 0 -1} -0.6]
+    lmap name {a b} { format %.3f [dict get $found $name] }
+} -result {0.800 0.200}
+
+test lag-short-codes {fewer codes than the counted window fails} -body {
+    set table [lagging $mixed 0.6 0.9 0.1 0.1]
+    channel::lag $table [lrange [channel::codes $table 1.8] 1 end] 0.6 0.1
+} -returnCodes error -result {399 codes where 400 were counted}
+
+test lag-garbled-code {a code other than -1, 0 or 1 fails} -body {
+    channel::state_lag {0 0.1 0.2 0.3 0.4 0.5} {1 0 2 0 1} 0.6
+} -returnCodes error -result {'2' is not a code}
+
+test lag-garbled-state {a state that is no number fails} -body {
+    channel::state_lag {0 0.1 nan? 0.3 0.4 0.5} {1 0 -1 0 1} 0.6
+} -returnCodes error -result {state '0.1' or 'nan?' is not a number}
+
+test lag-garbled-input {an input that is no number fails} -body {
+    channel::state_lag {0 0.1 0.2 0.3 0.4 0.5} {1 0 -1 0 1} 60%
+} -returnCodes error -result {input '60%' is not a number}
+
+test lag-garbled-unit {a code unit that is no positive number fails} -body {
+    set table [lagging $mixed 0.6 0.9 0.1 0.1]
+    channel::lag $table [channel::codes $table 1.8] 0.6 0
+} -returnCodes error -result {code unit '0' V is not a positive number}
+
+test lag-missing-state {as many states as codes fails} -body {
+    channel::state_lag {0 0.1 0.2 0.3 0.4} {1 0 -1 0 1} 0.6
+} -returnCodes error -match glob -result {5 states for 5 codes*}
+
+test lag-too-short {two cycles are too few for the fit} -body {
+    channel::state_lag {0 0.1 0.2} {1 0} 0.6
+} -returnCodes error -match glob -result {2 samples are too few*}
+
+test lag-missing-output {a table without intm fails} -body {
+    set table [lagging $mixed 0.6 0.9 0.1 0.1]
+    dict unset table intm
+    channel::lag $table [channel::codes $table 1.8] 0.6 0.1
+} -returnCodes error -match glob -result {*intm*}
+
+test lag-short-run {a run that stops before the last edge fails} -body {
+    set table [lagging $mixed 0.6 0.9 0.1 0.1]
+    set end [expr {[channel::edge [expr {$channel::settle + $channel::counted}]] - $channel::period / 2}]
+    set last [lsearch -sorted -real -bisect [dict get $table time] $end]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 0 $last]
+    }
+    channel::lag $table [lrepeat 400 0] 0.6 0.1
+} -returnCodes error -match glob -result {*outside the waveform*}
 
 cleanupTests

@@ -180,4 +180,55 @@ test nearest-empty {no times fails} -body {
     meas::nearest {} {0 10}
 } -returnCodes error -match glob -result {no times or no edges*}
 
+# ----------------------------------------------------------------------------
+# Lag fit
+# ----------------------------------------------------------------------------
+# response(k) = a drive(k) + b drive(k-1) on a drive that repeats 1 0 0 -1 0
+proc lagged {a b {count 40}} {
+    set pattern {1 0 0 -1 0}
+    set drive {}
+    set response {}
+    set before 0
+    for {set k 0} {$k < $count} {incr k} {
+        set now [lindex $pattern [expr {$k % 5}]]
+        lappend drive $now
+        lappend response [expr {$a * $now + $b * $before}]
+        set before $now
+    }
+    return [list $response $drive]
+}
+
+proc fitted {response drive} {
+    lmap value [meas::lag_fit $response $drive] { format %.3f $value }
+}
+
+test lag-known {a = 0.9 and b = 0.1 are found} -body {
+    fitted {*}[lagged 0.9 0.1]
+} -result {0.900 0.100}
+
+test lag-swapped {a = 0.1 and b = 0.9 are not taken for each other} -body {
+    fitted {*}[lagged 0.1 0.9]
+} -result {0.100 0.900}
+
+test lag-sign {a response against its drive gives negative terms} -body {
+    fitted {*}[lagged -0.6 -0.4]
+} -result {-0.600 -0.400}
+
+test lag-lengths {responses and drive of unequal length fail} -body {
+    lassign [lagged 0.9 0.1] response drive
+    meas::lag_fit [lrange $response 1 end] $drive
+} -returnCodes error -result {39 responses against 40 drive values}
+
+test lag-short {three samples are too few} -body {
+    meas::lag_fit {1 0 -1} {1 0 -1}
+} -returnCodes error -match glob -result {3 samples are too few*}
+
+test lag-garbled {a value that is no number fails} -body {
+    meas::lag_fit {1 0 x -1 0} {1 0 0 -1 0}
+} -returnCodes error -result {'x' is not a number}
+
+test lag-constant {a drive that never changes cannot split a from b} -body {
+    meas::lag_fit [lrepeat 20 1.0] [lrepeat 20 1.0]
+} -returnCodes error -match glob -result {*cannot be told apart}
+
 cleanupTests
