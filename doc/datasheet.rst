@@ -270,9 +270,13 @@ comes from.
 =====================  ===================================================  ===============================
 Part                   Model                                                Source (deck)
 =====================  ===================================================  ===============================
-Integrator             Cint a side, Id - I(array) integrated                ``model/dac_currents.sp``, AC at 10 kHz
-OTA                    Single pole, DC gain A0 and loop unity-gain          ``benches/ota_loop.sp`` as it stands
-                       frequency ft, solved exactly for a current ramp
+Integrator             Cint a side, Id - I(array) integrated, the bank's    ``model/dac_currents.sp``, AC at 10 kHz
+                       series resistance Rs (mostly the range switches)     (Cint) and 1 MHz (Rs, Cx)
+                       and the capacitance Cx of each input node besides
+                       Cint
+OTA                    Single pole, DC gain A0 and loop unity-gain          ``benches/ota_loop.sp`` with 2 pF of
+                       frequency ft, solved exactly for a current ramp      sense-mirror output added a side
+                       and aimed at the ideal integral plus the drop on Rs
 Transconductor         Control current of each ring against intp - intm,    ``model/ico_curve.sp``, 15 levels
 and mirrors            a table that holds the clamp                         from -0.5 to +0.5 V
 Rings                  Phase in half-periods, advanced by the ring's        ``model/ico_curve.sp``, frequency
@@ -290,7 +294,12 @@ Noise                  White Id noise of the in-band density, seeded        ``mo
 
 The array decks feed the array, the input common-mode loop and the
 transconductor from the bias block and IREF, as the top level does, and hold
-XP and XM at VCM. Noise is an estimate from ``.noise``, because ngspice has no
+XP and XM at VCM. Like the channel deck, the array deck and the model's copy
+of ``ota_loop`` load XP and XM with 2 pF each for the sense-mirror outputs,
+because the loop's unity-gain frequency falls with the capacitance of its
+input nodes (2.69 MHz with it against 3.08 MHz without, at typical in the
++/-2.5 uA range, from the model parameters of commits ed443e3 and
+791de69). Noise is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The
 analysis holds the array at a code of zero, keeps the integrator at its
 operating point with 1e11 H across Cint, and refers the noise of the array,
@@ -306,6 +315,67 @@ which is zero without mismatch), the leakage and output resistance of the
 array at the virtual ground, the OTA's slewing and its second pole,
 metastability of the converters, flicker noise as a spectrum (only its
 in-band power), the rings' phase noise, and supply and substrate coupling.
+
+The first integrator passes part of each code's charge to Cint one cycle late,
+because the charge waits on the capacitance of XP and XM while the OTA
+settles, and the late part acts as added loop delay. ``dc`` fits
+du(k) = a x(k) + b x(k-1) by least squares, with u(k) the charge across Cint
+at rising edge k in codes (the voltage across the bank over the code step),
+x(k) = frac/2 - y(k), and y(k) the code that the keys hold from edge k to
+edge k + 1. It prints b as ``lag_b`` for the transistors, over the 399 counted
+cycles that follow a counted one, and as ``model_lag_b`` for the model, over
+its 20 000 cycles after settling. No row judges either, and section 5.1
+gives both at every point of the CI run at commit a28b6d6. The table gives
+a and b of ``dc`` runs of a copy of commit 866bb0d carrying the model of
+commit ed443e3, with 40 settling cycles (``signoff sim
+signoff/meeqsense.toml dc``, one run a point), with a read from each run's
+tables by the same fit.
+
+=========  =====  =====  ===========  ===========  =====  ======
+Corner     Input  RANGE  Transistors  Transistors  Model  Model
+           % FS          a            b            a      b
+=========  =====  =====  ===========  ===========  =====  ======
+typical      +60  0      0.933        +0.076       0.931  +0.063
+typical        0  0      0.931        +0.077       0.932  +0.064
+typical      -60  0      0.933        +0.077       0.931  +0.063
+slow_cold    +60  0      0.941        +0.062       0.946  +0.052
+fast_hot     +60  0      0.922        +0.088       0.922  +0.071
+typical      +60  1      0.986        +0.013       0.994  +0.006
+typical        0  1      0.986        +0.014       0.994  +0.006
+typical      -60  1      0.986        +0.014       0.994  +0.006
+slow_cold    -60  1      1.014        -0.014       1.030  -0.030
+fast_hot     -60  1      0.980        +0.020       0.987  +0.013
+=========  =====  =====  ===========  ===========  =====  ======
+
+In the +/-2.5 uA range a + b is 1.00 to 1.01, so no charge is lost, and 6 to
+9% of a code's charge reaches Cint one cycle late. The part of du(k) that x(k)
+leaves unexplained follows the change of XP - XM over the cycle with a
+correlation of -0.9991 to -0.9999, as 3.45 to 3.60 pF a side would hold it. A
+copy of the channel deck with 0 V sources in the array's outputs (typical,
++60% FS, commit 866bb0d) splits the 3.50 pF of that point into 2.00 pF of
+sense-mirror output, 0.72 pF of integrator input, input common-mode loop and
+wire, and 0.79 pF at the array's outputs. Most of the array's share follows
+the code step rather than the node voltage, because the steered units settle
+after each key edge. The array deck's AC run gives Cx = 3.11 pF at typical, of
+which 0.67 pF is the integrator's own input node, and with the charge on
+3.11 pF added back to the state, b falls to 0.007 or 0.008. In the +/-10 uA
+range the 40 pF of Cint leaves the input nodes a smaller share and the loop
+settles faster. There the drop on the range switches (Rs of 28 Ohm at
+fast_hot, 41 Ohm at typical and 175 Ohm at slow_cold) reads as charge that
+came early, so b lies between -0.014 and +0.020.
+
+Before the model held Cx and Rs (commit 791de69), it put no charge on the
+input nodes, and its b was zero by construction. Its b now lies 0.007 to 0.018
+below the transistors', because its OTA is a single pole and lags less. The
+OTA output intp - intm, fitted in the same way, gives b of 0.267 for the model
+against 0.298 for the transistors at typical, +60% FS, +/-2.5 uA. The change
+left the model's mean code the same to four digits at the six typical points:
+``agree_pct`` is -0.03 to +0.11% FS with the model of commit ed443e3, the
+same with that of commit 791de69 at +60% FS in the +/-2.5 uA range, and the
+same at the other five points from the model alone rebuilt with the earlier
+parameters. ``sndr`` at slow_cold in the +/-2.5 uA range gave 66.811 dB
+with the model of commit 791de69 and 66.825 dB with that of commit
+ed443e3, each on a copy of commit 866bb0d.
 
 3.8 Digital top (``rtl/meeqsense_logic.sv``)
 --------------------------------------------
@@ -350,8 +420,12 @@ those edges, and the model's testbench from its own count of edges.
 
 The channel decks (``benches/dc.sp``, ``benches/power.sp``) run with
 ``reltol=3e-3``, the KLU solver and device bypass off, and mark the
-simulator's time with breakpoints just after each rising clock edge. Section
-1 of the design notes gives the reasons.
+simulator's time with breakpoints just after each rising clock edge. The
+marks keep the steps near 0.1 ns while the register's latches resolve;
+without them every ``dc`` run moved codes within the cycle. ``dc`` settles
+20 cycles after reset release before its 400 counted cycles. Section 1 of
+the design notes gives the reasons, and section 1.12 there the cost of a
+run and the settings tried to lower it.
 
 The tolerance was checked against ``reltol=1e-3`` at two points and two
 corners, on the schematic with its estimated wire loads and the default
@@ -385,9 +459,12 @@ block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 "Model" means the real-number model of section 3.7, built from block
 simulations of the same corner (array extracted, every other block
 schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
-figures of sections 5.1 and 5.2 come from the CI run at commit 6ff4979
-(the code register, every steered net of the array drawn only over the
-rows that hold its tiles, and the OTA resized for a smaller input offset).
+figures of section 5.1 come from the two-core CI run at commit a28b6d6 (20
+settling cycles in ``dc`` and the model with the capacitance of its input
+nodes, section 3.7), and those of section 5.2 from the CI run at commit
+6ff4979 (the code register, every steered net of the array drawn only over
+the rows that hold its tiles, and the OTA resized for a smaller input
+offset), whose circuits commit a28b6d6 keeps.
 Those of sections 5.3, 5.8 and 5.9 come from the CI run at commit d571cfb,
 whose array still drew every track over every row; in the CI run at commit
 6ff4979 the model's SNDR gave 66.81 to 72.28 dB against 66.81 to 72.28 dB
@@ -398,9 +475,10 @@ not redrawn. Older runs are named where they are still quoted, and section
 5.1 DC transfer
 ---------------
 
-The table lists the ``dc`` figures of the CI run at commit 6ff4979, with the
-array extracted. The channel starts from reset, runs 40 cycles, and counts
-400 cycles with CHOP toggling every 25 clocks, as the product runs.
+The table lists the ``dc`` figures of the two-core CI run at commit
+a28b6d6, with the array extracted. The channel starts from reset, settles
+20 cycles, and counts 400 cycles with CHOP toggling every 25 clocks, as the
+product runs.
 ``err_pct`` is 100 (2 mean - frac) with the triangular window of the plan,
 held to +/-2% FS at typical and +/-4% FS at every corner. ``count_err`` is
 ``count_err_pct``, the plain sum of the counted codes corrected by the change
@@ -409,49 +487,53 @@ integrator state read from the voltage across Cint and the code unit of that
 corner taken from the array's full-scale step and Cint. ``swing_v`` is the
 peak integrator swing a side, against +/-0.35 V of OTA swing, ``xcm_mv`` the
 mean input common mode less VCM, held to +/-50 mV by the project's row
-``input_common_mode``, and ``fico`` the highest ICO frequency seen.
+``input_common_mode``, and ``fico`` the highest ICO frequency seen. The two
+``lag_b`` columns give the fraction of a code's charge that reaches Cint a
+cycle late, for the transistors and for the model (section 3.7).
 
-=========  =====  =====  =========  =========  =======  =======  =====  =========  ========
-Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct  midcycle
-                         % FS       % FS       V        mV       MHz    model
-=========  =====  =====  =========  =========  =======  =======  =====  =========  ========
-typical    +0.6   0      -0.15      -0.11      0.112      +4.6    1.75   +0.10     0
-typical    -0.6   0      +0.08      +0.01      0.176      +4.6    1.96   -0.03     0
-typical    +0.0   0      -0.11      -0.08      0.070      +4.6    1.51   +0.11     0
-typical    +0.6   1      -0.13      -0.12      0.132      +5.3    1.76   +0.08     0
-typical    -0.6   1      -0.00      +0.00      0.134      +5.3    1.74   +0.06     0
-typical    +0.0   1      -0.09      -0.09      0.088      +5.3    1.52   +0.09     0
-slow_cold  +0.6   0      -0.13      -0.14      0.105     -15.0    1.66   +0.09     0
-slow_cold  -0.6   0      -0.02      +0.05      0.158     -15.0    1.85   +0.07     0
-slow_cold  +0.0   0      -0.02      -0.02      0.053     -15.0    1.36   +0.02     0
-slow_cold  +0.6   1      -0.16      -0.11      0.151     -14.4    1.82   +0.12     1
-slow_cold  -0.6   1      -0.00      -0.01      0.125     -14.4    1.66   +0.04     0
-slow_cold  +0.0   1      -0.02      -0.04      0.073     -14.4    1.37   +0.02     0
-fast_hot   +0.6   0      -0.18      -0.21      0.132     +13.3    1.92   +0.11     0
-fast_hot   -0.6   0      +0.00      -0.01      0.126     +13.3    1.89   +0.07     0
-fast_hot   +0.0   0      -0.10      -0.01      0.132     +13.3    1.90   +0.10     0
-fast_hot   +0.6   1      -0.15      -0.15      0.146     +14.0    1.93   +0.08     0
-fast_hot   -0.6   1      +0.01      +0.02      0.152     +14.0    1.94   +0.05     0
-fast_hot   +0.0   1      -0.05      -0.04      0.098     +14.0    1.63   +0.05     0
-=========  =====  =====  =========  =========  =======  =======  =====  =========  ========
+=========  =====  =====  =========  =========  =======  =======  =====  =========  ========  ======  ======
+Corner     frac   RANGE  err_pct    count_err  swing_v  xcm_mv   fico   agree_pct  midcycle  lag_b   lag_b
+                         % FS       % FS       V        mV       MHz    model                         model
+=========  =====  =====  =========  =========  =======  =======  =====  =========  ========  ======  ======
+typical    +0.6   0      -0.14      -0.11      0.112      +4.7   1.75   +0.09      0         +0.076  +0.063
+typical    -0.6   0      +0.08      +0.01      0.176      +4.7   1.96   -0.03      0         +0.077  +0.063
+typical    +0.0   0      -0.08      -0.06      0.069      +4.7   1.51   +0.08      0         +0.077  +0.064
+typical    +0.6   1      -0.12      -0.12      0.132      +5.3   1.76   +0.07      0         +0.013  +0.006
+typical    -0.6   1      -0.02      +0.00      0.134      +5.3   1.74   +0.07      0         +0.014  +0.006
+typical    +0.0   1      -0.09      -0.08      0.088      +5.3   1.52   +0.09      0         +0.014  +0.006
+slow_cold  +0.6   0      -0.13      -0.12      0.105     -15.0   1.66   +0.09      0         +0.062  +0.052
+slow_cold  -0.6   0      -0.04      +0.02      0.158     -15.0   1.85   +0.08      0         +0.063  +0.052
+slow_cold  +0.0   0      -0.02      -0.02      0.053     -15.0   1.36   +0.02      0         +0.062  +0.052
+slow_cold  +0.6   1      -0.16      -0.11      0.151     -14.4   1.82   +0.12      1         -0.015  -0.030
+slow_cold  -0.6   1      -0.02      +0.00      0.125     -14.4   1.66   +0.06      0         -0.014  -0.030
+slow_cold  +0.0   1      -0.02      -0.02      0.073     -14.4   1.37   +0.02      0         -0.014  -0.030
+fast_hot   +0.6   0      -0.18      -0.20      0.132     +13.3   1.92   +0.11      0         +0.088  +0.071
+fast_hot   -0.6   0      +0.00      +0.03      0.126     +13.3   1.89   +0.07      0         +0.090  +0.071
+fast_hot   +0.0   0      -0.06      +0.03      0.132     +13.3   1.90   +0.06      0         +0.088  +0.071
+fast_hot   +0.6   1      -0.15      -0.16      0.146     +14.0   1.93   +0.08      0         +0.019  +0.013
+fast_hot   -0.6   1      +0.01      +0.02      0.152     +14.0   1.94   +0.06      0         +0.020  +0.013
+fast_hot   +0.0   1      -0.04      -0.04      0.098     +14.0   1.63   +0.04      0         +0.019  +0.013
+=========  =====  =====  =========  =========  =======  =======  =====  =========  ========  ======  ======
 
 Every point meets its rows but one run of ``midcycle_changes``. The DC
 figures of the schematic were not rerun since the gain path and chopping
 were added. ``count_err_pct`` carries no quantization residue, and at
-+/-60% FS it shows the loop's own gain error of -0.11% to -0.21% at +60% FS
++/-60% FS it shows the loop's own gain error of -0.11% to -0.20% at +60% FS
 (-0.14% to -0.47% before the steered nets of the array were shortened),
 which the later gain calibration is meant to remove. At zero input it lies
-between -0.09% and -0.01% FS, held to +/-0.15% FS by the project's row
+between -0.08% and +0.03% FS (-0.09% to -0.01% FS with 40 settling cycles
+at commit 6ff4979), held to +/-0.15% FS by the project's row
 ``count_zero``, against -0.14% to -0.02% FS with the first drawing of the
 array and -0.34% to +0.64% FS before the code register (design notes,
 section 1.9). ``dc`` also counts the
 crossings of D1, D0 and the four keys more than 5 ns after a rising edge
 from edge 0 (``midcycle_changes``), which the project's row of that name
 holds at 0: every run gave 0 but slow_cold at +60% FS in the +/-10 uA
-range, where KBP moved 198 ns after rising edge 273 when a holding latch
-of the register lost its state in the simulation (design notes, section
-1.11; at commits d39d619 and 183f528 it was typical at -60% FS in the same
-range); the row names its five recorded attempts as out of reach, and
+range, the same run as in the CI runs at commits 6ff4979 and c4b1cfa, where
+a holding latch of the register lost its state in the simulation (design
+notes, section 1.11; at commits d39d619 and 183f528 it was typical at -60%
+FS in the same range); the row names its six recorded attempts as out of
+reach, and
 ``signoff/pending`` lists it. The count split at the chop edges
 (``count_low_pct``, ``count_high_pct``) scatters by up to +/-0.6% FS
 without mismatch, because the state is read at 16 window ends, and no row
@@ -461,10 +543,11 @@ holds it.
 to +/-1% FS by ``model_agreement`` at -60%, 0 and +60% FS. ``dc`` builds the
 model at its own corner and input from the block simulations of section 3.7
 and runs it without noise, chopped in step with the transistors, from reset,
-for 40 cycles and then 20 000 counted cycles with the same triangular
+for 20 cycles and then 20 000 counted cycles with the same triangular
 window. The model's long record keeps its own quantization residue below
 0.01% FS, so ``agree_pct`` carries the scatter of the 400-cycle transistor
-figure and whatever the model leaves out. It lies within -0.03 to +0.12% FS.
+figure and whatever the model leaves out. It lies within -0.03 to +0.12% FS
+in the CI run at commit a28b6d6, as at commit 6ff4979.
 With the resized OTA the peak swing at -60% FS in the +/-2.5 uA range rose
 to 0.176 V at typical (0.115 V before), still half of the OTA's swing.
 The figure below plots both errors.
@@ -662,8 +745,10 @@ of design notes, section 1.11. ``signoff/pending`` lists the two misses.
 The input common-mode loop's margin in the +/-2.5 uA range fell from 82
 to 88 degrees before the gain path and chopping were added to about 60 to
 70 degrees now, because the bias block's feed from the NREF line adds a
-second path back to the loop (design notes, section 3.13), and the margin
-stays above the 45-degree row at every corner and crossing. The VCM
+second path back to the loop through the array's dump node, which carries
+less capacitance since the steered nets were shortened (design notes,
+section 3.13), and the margin stays above the 45-degree row at every corner
+and crossing. The VCM
 divider's extra 14 uA and the resized OTA's 36 uA show in ``power``. The
 OTA's DC gain is 59.3 to 60.3 dB at these points (52.8 to 54.9 dB before
 the resize) and its differential unity-gain frequency 2.5 to 8.4 MHz.
@@ -738,29 +823,36 @@ one machine of eight cores on 2026-12-23.
   does not enter, took 35% and 27% longer than at commit 183f528, so the
   machine was slower in this run. It was not repeated on two cores.
 
+- Commit a28b6d6 (20 settling cycles in ``dc``, no noise analysis in
+  its model, the model with the input nodes' capacitance, the mirror fault
+  on one ``sndr`` run), two cores (``taskset -c 0,1``, on which signoff ran
+  two jobs at a time), clean clone and empty HOME: 7838 s, 130.6
+  minutes, exit 0. SIGNOFF PASS for ``dac_array`` and SIGNOFF OPEN for ``meeqsense``: its ``spec`` check (7071 s) met 31 of 32 rows, and ``midcycle_changes`` gave 1 in the same nominal run as at commit 6ff4979 (slow_cold, +60% FS, +/-10 uA range), open under its pending row. Its faults check caught all five faults in 701 s. The run took longer than the 120 minutes that CI must fit on two cores; its 18 ``dc`` runs took 10 063 s against 8036 s at commit d39d619 on two cores. For its first 78 minutes the
+  mismatch runs of section 5.7 ran on the other six cores.
+
 The split of each ``spec`` check by bench comes from the times of the
 files in each run folder.
 
-==============  ====  ==========================  ==========================  ==========================
-Bench           Runs  Run time s (longest),       Run time s (longest),       Run time s (longest),
-                      19a0434, eight cores        d39d619, two cores          6ff4979, eight cores
-==============  ====  ==========================  ==========================  ==========================
-``dc``          18    8601 (608)                  8036 (554)                  10020 (640)
-``converter``   3     1239 (442)                  1196 (438)                  1611 (605)
-``sndr``        6     817 (145)                   528 (95)                    657 (117)
-``flow``        1     391                         305                         372
-``ico_span``    5     95 (25)                     84 (19)                     99 (22)
-``power``       1     79                          62                          102
-``ico_start``   3     77 (28)                     64 (23)                     81 (29)
-``startup``     3     62 (24)                     35 (14)                     41 (15)
-``gain``        30    50 (3)                      29 (1)                      38 (2)
-``offset``      30    33 (1)                      29 (1)                      45 (2)
-``icm_loop``    3     11 (4)                      11 (4)                      14 (5)
-``logic``       1     6                           4                           5
-``ota_loop``    3     5 (2)                       4 (2)                       5 (2)
-``ratio``       3     3 (1)                       2 (1)                       3 (1)
-``ota_offset``  30    -                           -                           8 (0)
-==============  ====  ==========================  ==========================  ==========================
+==============  ====  ==========================  ==========================  ==========================  ==========================
+Bench           Runs  Run time s (longest),       Run time s (longest),       Run time s (longest),       Run time s (longest),
+                      19a0434, eight cores        d39d619, two cores          6ff4979, eight cores        a28b6d6, two cores
+==============  ====  ==========================  ==========================  ==========================  ==========================
+``dc``          18    8601 (608)                  8036 (554)                  10020 (640)                 10063 (661)
+``converter``   3     1239 (442)                  1196 (438)                  1611 (605)                  2046 (779)
+``sndr``        6     817 (145)                   528 (95)                    657 (117)                   812 (149)
+``flow``        1     391                         305                         372                         421
+``ico_span``    5     95 (25)                     84 (19)                     99 (22)                     108 (25)
+``power``       1     79                          62                          102                         126
+``ico_start``   3     77 (28)                     64 (23)                     81 (29)                     82 (28)
+``startup``     3     62 (24)                     35 (14)                     41 (15)                     50 (19)
+``gain``        30    50 (3)                      29 (1)                      38 (2)                      34 (2)
+``offset``      30    33 (1)                      29 (1)                      45 (2)                      43 (2)
+``icm_loop``    3     11 (4)                      11 (4)                      14 (5)                      17 (6)
+``logic``       1     6                           4                           5                           6
+``ota_loop``    3     5 (2)                       4 (2)                       5 (2)                       7 (2)
+``ratio``       3     3 (1)                       2 (1)                       3 (1)                       4 (2)
+``ota_offset``  30    -                           -                           8 (0)                       9 (0)
+==============  ====  ==========================  ==========================  ==========================  ==========================
 
 The benches total 191 CPU-minutes on eight cores and 173 on two at
 commits 19a0434 and d39d619 (218 at commit 6ff4979), where
@@ -775,6 +867,11 @@ machine sets much of the time. The eighteen ``dc`` runs and three
 ``converter`` runs fill eight cores for about three rounds, and the
 converter runs start only after the locked rows' runs, so the run stays
 above the 30 minutes aimed at; ``signoff/pending`` lists that.
+
+In the two-core run at commit a28b6d6 the benches took 231
+CPU-minutes by the times of their run folders, 168 of them the 18
+``dc`` runs, against the budget of 85, and the faults 14.3
+CPU-minutes against the budget of 10 (design notes, section 1.12).
 
 5.7 Runs beyond the locked points
 ---------------------------------
@@ -1177,6 +1274,87 @@ cycle (+0.23% FS), as samples 4 and 8 of the latter did with less effect,
 and the others lie close to the nominal runs' -0.08 and -0.09% FS, the
 residue of the state read at the window's ends (design notes, section 1.9).
 ``signoff/pending`` lists the misses.
+
+With 20 settling cycles in ``dc`` (commit 9ae6c63, the resized OTA), both
+commands ran again on a clean clone of that commit (``signoff sim
+benches/mismatch.toml dc --corner typical --at frac=0.6,-0.6 --at
+hirange=0,1 -j 5`` and the same at ``--at frac=0 --samples 10``, extracted
+array), all 66 runs to their end, on six cores beside the two-core CI run
+of section 5.6. The first table gives the +/-60% FS points.
+
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========
+Seed     RANGE  count_err   count_err   err_pct     err_pct     xcm_mv   midcycle
+                +60% FS     -60% FS     +60% FS     -60% FS     +60% FS  +60 / -60
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========
+none     0           -0.11       +0.01       -0.14       +0.08     +4.7  0 / 0
+1        0           -0.22       +0.12       -0.17       +0.08    +27.9  0 / 0
+2        0           -0.16       +0.24       -0.23       +0.20     -3.6  1 / 0
+3        0           -0.10       +0.03       -0.13       +0.01    -17.6  0 / 0
+4        0           +0.27       -0.08       +0.25       -0.24     -7.3  0 / 2
+5        0           -0.23       +0.20       -0.24       +0.18    +13.3  0 / 0
+6        0           -0.24       +0.06       -0.28       +0.12    +17.9  0 / 0
+7        0           -0.21       +0.25       -0.32       +0.27    +15.6  1 / 0
+8        0           -0.17       +0.14       -0.21       +0.16     -4.5  0 / 0
+9        0           -0.27       +0.14       -0.23       +0.18     -1.5  0 / 0
+10       0           +0.26       -0.42       +0.28       -0.36    +11.5  0 / 0
+none     1           -0.12       +0.00       -0.12       -0.02     +5.3  0 / 0
+1        1           -0.14       -0.01       -0.12       -0.03    +27.5  0 / 0
+2        1           -0.18       +0.16       -0.18       +0.05     -2.4  0 / 2
+3        1           +0.01       -0.12       +0.01       -0.12    -17.1  0 / 0
+4        1           +0.08       -0.21       +0.02       -0.20     -8.1  0 / 0
+5        1           -0.29       +0.18       -0.28       +0.18    +12.9  0 / 0
+6        1           -0.28       +0.11       -0.29       +0.12    +18.0  0 / 0
+7        1           -0.29       +0.15       -0.29       +0.15    +16.0  0 / 0
+8        1           -0.16       +0.03       -0.17       +0.04     -6.0  0 / 0
+9        1           -0.16       +0.05       -0.16       +0.06     -1.0  0 / 0
+10       1           +0.14       -0.25       +0.12       -0.24    +11.5  0 / 0
+=======  =====  ==========  ==========  ==========  ==========  =======  ==========
+
+Every point meets both bounds: ``count_err_pct`` lies within -0.42% to
++0.27% FS (-0.80% to +0.70% FS at commit d39d619, before the OTA was
+resized) and ``err_pct`` within -0.36% to +0.28% FS. Four of the 44 runs
+moved a key within the cycle (six crossings), against seven of 44 at
+commit d39d619. The second table gives the zero-input points.
+
+=======  =====  ==========  ==========  ==========  ========
+Seed     RANGE  count_err   CHOP low    CHOP high   midcycle
+                % FS        % FS        % FS
+=======  =====  ==========  ==========  ==========  ========
+none     0          -0.065       -0.47       +0.34         0
+1        0          -0.115       +0.70       -0.91         0
+2        0          +0.003       +1.21       -1.38         0
+3        0          -0.016       +0.26       -0.32         0
+4        0          +0.031       +0.53       -0.37         0
+5        0          -0.024       +0.04       -0.13         0
+6        0          -0.074       -0.10       -0.19         0
+7        0          +0.152       +1.60       -1.20         1
+8        0          -0.008       -0.42       +0.56         0
+9        0          -0.029       -0.92       +0.89         0
+10       0          +0.005       +0.39       -0.44         0
+none     1          -0.083       -0.06       -0.11         0
+1        1          -0.085       -0.12       -0.03         0
+2        1          -0.074       -0.22       +0.05         0
+3        1          -0.034       +0.10       -0.18         0
+4        1          +0.020       +0.45       -0.40         2
+5        1          -0.039       +0.23       -0.31         0
+6        1          -0.103       -0.38       +0.18         0
+7        1          -0.132       -0.06       -0.20         0
+8        1          +0.043       -0.04       +0.13         1
+9        1          -0.063       +0.34       -0.45         0
+10       1          -0.034       -0.38       +0.33         0
+=======  =====  ==========  ==========  ==========  ========
+
+The sigma of the ten samples is 0.070% FS in the +/-2.5 uA range and
+0.053% FS in the +/-10 uA range (0.099 and 0.054% FS with 40 settling
+cycles), with means of -0.01% and -0.05% FS. Samples 1 and 7 of the
++/-2.5 uA range (-0.115 and +0.152% FS) and 6 and 7 of the +/-10 uA range
+(-0.103 and -0.132% FS) lie beyond the 0.1% FS aimed at. Three of the 22
+runs moved keys within the cycle (sample 7 of the one range, samples 4 and
+8 of the other), as three did with 40 settling cycles. The 66 runs give 7
+runs with such an event against 10 in the last recorded runs (7 of 44 at
++/-60% FS at commit d39d619 and 3 of 22 at zero input with the resized
+OTA), so the shorter settling did not make the events more frequent. ``signoff/pending`` lists
+the misses.
 
 5.8 Model SNDR
 --------------

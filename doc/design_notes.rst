@@ -511,6 +511,127 @@ open. The same kind of event left both keys
 of one unit low for a cycle in the converter runs at two crossings, 2 to 3
 ns after the edge (datasheet, section 5.4).
 
+A sixth attempt took the kit's cells as extracted from the kit's layout,
+since the kit's cell netlists carry no junction areas. The converter at
+slow_cold with a 1.98 V supply then lost two counts and gave a key skew of
++0.799 ns from seven register events, against none lost and -0.138 ns with
+the kit's SPICE (record ``Mid-cycle changes, attempt 6``), so the cells
+stay as the kit's SPICE. A charge tolerance of 1e-16 C, below the charge
+swing of a kit latch node, kept one event and added one over eleven
+zero-input runs at about 25% more time. The marker of section 1.12 shows
+the mechanism from the other side: without its short steps after the
+rising edge the register's latches resolved tens of ns late in every run.
+
+1.12 Simulation cost of the channel deck
+----------------------------------------
+
+A ``dc`` run alone (typical, zero input, +/-2.5 uA range, commit 866bb0d)
+took 293.5 s for 29 929 time points and 151 610 Newton iterations on 5199
+equations, 68% of it in device evaluation. Probes of 20 cycles of the same
+deck, cycles 10 to 30, with every time point written (commit 866bb0d),
+show where the points go. The table gives the points a cycle by cause.
+
+=================================================  ==============
+Cause                                              Points a cycle
+=================================================  ==============
+Rising clock edge, -0.5 to +15 ns                  36.0
+of which the marker's four breakpoints             16.1
+Falling clock edge, -0.5 to +15 ns                 19.0
+Between the edges (ring stages, 20 ns step limit)  9.2
+CHOP edges (5 points every 25 cycles)              0.2
+Total                                              64.1
+=================================================  ==============
+
+Each breakpoint cuts the next step to a tenth of the gap to the following
+one and restarts the rule at first order, and a step can at most double
+the one before, so every edge costs about a dozen points whatever the
+circuit does. Between the edges the truncation error of the ring stages
+holds the steps near the 20 ns limit (a 50 ns limit saved 0.3 points a
+cycle, a 10 ns limit cost 8.6). The two rings' outputs change about once a
+cycle and their stages about five times.
+
+The iterations a point come from the rings. The table gives them for
+probes of 10 to 20 us at typical.
+
+=======================================================  ==================
+Deck                                                     Iterations a point
+=======================================================  ==================
+One kit inverter, held still                             2.0
+The same, driven by a 1 MHz sine                         3.0
+Bias, transconductor and mirrors (``ico_curve``, rings   2.0
+removed)
+With one ring                                            3.5
+With both rings                                          3.6
+With both rings and the converters' first flip-flops     4.4
+Whole channel, clock held low                            4.4
+Whole channel                                            4.9
+=======================================================  ==================
+
+The starved rings keep some node in transition at every time point, and
+no tolerance moved the count (below). The channel holds 905 MOSFETs: the
+decode and code register 318, the array 232 (with 925 extracted
+capacitors), the two converters 136, the integrator 71, the rings 54, the
+bias 37, the input common-mode loop 24, the transconductor 15, the
+mirrors 8 and the clock buffer 10, and the deck adds its clock buffer and
+the decimator's two input flip-flops. Each instance of a kit transistor
+carries its own copy of the model's 48 bins, because the model cards sit
+inside the kit's subcircuit with instance parameters in them, so every
+transistor takes about 0.8 MB. A probe of 300 kit transistors held still
+cost 3.85 us each an iteration against 2.45 us for the same transistors on
+one shared card of the same bin, so about a third of the device time goes
+to the kit's model layout, which the project cannot change. The deck is
+then bound by memory, and a run among others slows more than its CPU
+share says. The same point at commit 9ae6c63 (144 224 iterations) took
+661 s of CPU with two other channel runs beside it on this machine,
+against 293.5 s alone for 151 610 iterations at commit 866bb0d.
+
+The levers below were each judged against the CI run at commit 866bb0d
+(the figures of datasheet section 5.1), on the iterations, on
+``count_err_pct`` and on the mid-cycle changes.
+
+1. The marker removed from ``dc`` and ``converter`` (commit 866bb0d with
+   the marker lines cut, six typical points). Points fell by 16 to 17% and
+   iterations by 11 to 16% against the same runs with the marker, but
+   every run moved codes within the
+   cycle (9 to 17 crossings of D1, D0 and the keys), ``count_err_pct``
+   reached -1.9% FS, and ``converter`` gave 117 mid-cycle changes with a
+   key delay of 36.6 ns against 0.48 ns. The marker keeps the steps near
+   0.1 ns while the register's latches resolve, and without it they grew
+   to 0.25 ns within the first nanosecond, which the truncation estimate
+   allows because a latch node's charge lies below ``chgtol``. Not kept.
+2. Tolerances, on 20-cycle probes without the marker: ``abstol=1e-10``,
+   ``vntol=1e-4``, ``rshunt=1e12``, ``gmin=1e-11``, ``trtol=10``,
+   ``reltol`` of 4e-3 and 5e-3, and ``itl4=6`` each left the iterations
+   within -3% and +2% of the probe. ``chgtol=1e-13`` took 17% fewer points
+   at 6.0 iterations a point, the same iterations, and with
+   ``reltol=5e-3`` beside it 15% fewer, a setting that section 1.2 had
+   found to move the points. With the clock held low, ``reltol=1e-2``,
+   ``abstol=1e-6`` and ``vntol=1e-3`` still took 4.0 iterations a point
+   against 4.4. Not kept.
+3. A clock without breakpoints: 0.2 ns edges shaped by a behavioural
+   ``tanh`` source, or a 5 MHz sine, each through the 50 Ohm source, the
+   former also with 1 or 5 pF on the clock input. The runs took 12 to 13
+   points a cycle,
+   because 20 ns steps crossed whole clock edges, and the codes of the
+   first 29 cycles differed from the deck's. Not kept.
+4. 20 settling cycles in place of 40 (with the noise analysis of lever 5,
+   six typical points): 4.7% fewer iterations; ``count_err_pct`` within
+   0.015% FS of the baseline at every point, the mean of each range within
+   0.007% FS, ``agree_pct`` within 0.03% FS and no mid-cycle change. Kept.
+5. The model of ``dc`` runs without noise, so its ``.noise`` analysis
+   (1.5 s a run) is left out. Kept.
+6. The ring curve's windows cut by a third, read from the ``ico_curve``
+   table of a typical ``dc`` run: the frequencies moved by up to 0.3%, 5.3
+   kHz in the difference of the two rings, for about 7 s a run. Not taken,
+   since ``model_sndr`` and ``model_agreement`` rest on that curve.
+7. ``converter`` with 100 cycles a level in place of 200 (with the marker):
+   the nearest ring edge came 0.14 and 0.50 ns from the rising and falling
+   clock edges, against 0.034 and 0.024 ns in 1000 cycles, and the shorter
+   run moved a key within the cycle once (key skew -0.126 ns). Not kept.
+8. The mirror fault aimed at ``model_sndr_typical``, one point of
+   ``model_sndr``: one ``sndr`` run in place of six, 52.96 dB under the
+   fault at typical in the +/-2.5 uA range. Kept.
+
 1.3 DAC full scale low
 ----------------------
 
@@ -894,11 +1015,43 @@ of the +/-2.5 uA range fell again, from 69.0, 67.9 and 67.9 degrees at
 typical, slow_cold and fast_hot (CI run at commit 19a0434) to 62.8, 56.0
 and 64.6 degrees (CI run at commit d39d619), and those of the +/-10 uA
 range moved from 67.1, 70.6 and 63.5 to 66.0, 70.1 and 61.9 degrees. In the
-+/-2.5 uA range the parked sub-units' nodes, whose tracks are now short,
-hang on the dump node, so dump carries less capacitance and the path from
-PREF through dump and NREF of the paragraph above is filtered less; that
-reading was not checked with a run of its own. Every margin stays above
-the 45-degree row.
++/-2.5 uA range dump joins the twelve nodes of the parked sub-units, and
+the extracted wiring of that group fell with the change from 1242 fF to
+579 fF, of which 612 fF had coupled to the other steered nets. The
+reading that dump now carries less capacitance and filters the path of the
+paragraph above less was checked at slow_cold in the +/-2.5 uA range with
+the array extracted. The first row below is ``signoff sim
+signoff/meeqsense.toml icm_loop --corner slow_cold`` at commit 866bb0d
+(array layout of commit d39d619), run once as it stands and once with the
+layout script of commit 19a0434. The other rows are copies of the deck of
+each run, changed as named and kept outside the project, with the bench's
+Tian probe.
+
+============================================  ================  ================
+Copy of the deck                              Layout of         Layout of
+                                              d39d619, deg      19a0434, deg
+                                              (crossover)       (crossover)
+============================================  ================  ================
+As the bench                                  55.8 (66.9 kHz)   67.7 (137 kHz)
+662 fF from dump to VSS                       65.9 (83.3 kHz)   not run
+Dump held by 1 uF to VSS                      68.1 (131 kHz)    69.1 (123 kHz)
+IBIAS from an 8/20 mirror of an ideal 2.5 uA  87.1 (53.5 kHz)   88.1 (153 kHz)
+NREF held by 1 uF to VSS                      71.8 (148 kHz)    58.0 (251 kHz)
+============================================  ================  ================
+
+In the copies as the bench, dump moved at +53.8 dB of PREF at 100 kHz and
++51.0 dB at 160 kHz with the layout of d39d619, against +51.6 and +48.6 dB
+with that of 19a0434, and NREF at -4.2 and -4.4 dB against -6.0 and
+-6.4 dB. The reading holds. With dump held, or IBIAS fed from its own
+mirror, the two layouts differ by 1.0 degree, and the 662 fF put back from
+dump to VSS recovers 10.1 of the 11.9 degrees. The path also lowers the
+loop gain, so this case crosses over at 66.9 kHz and not near 160 kHz.
+Holding NREF alone is no mend, since it raised the crossover of both
+layouts and left the older one with 58.0 degrees. The +/-10 uA range,
+where dump is idle, gave 69.7 and 70.2 degrees in the two runs of the
+bench. Typical, fast_hot, the schematic array and the path's own loop gain
+(the -11.2 dB above) were not run again. Every margin stays above the
+45-degree row.
 
 
 4. Quantizer path

@@ -465,3 +465,120 @@ larger reference, and are not built yet.
        +/-0.05 ns by ``converter_key_skew``: -0.0003 to +0.0001 ns
        (``signoff sim`` at commit 037b954). ``count_zero`` within
        +/-0.15% FS.
+
+5. Findings on the whole-codes landing and the simulation cost
+==============================================================
+
+The landed channel with the code register was run on a clean clone and its
+``dc`` waveforms were read cycle by cycle again (R11 to R14). The plan's
+budget for the simulation cost (plan, section 8.9) was then read by one
+reviewer with no part in it, against the requirements, the plan, the
+``dc`` bench and the datasheet's run times, without simulation (T1 to
+T5). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - CI's cost left no margin for a slower or two-core machine: 44.6
+       minutes on eight cores and 240 CPU-minutes at commit 866bb0d, 99.5
+       minutes on two cores, 105 minutes on eight cores of another
+       machine of this kind. The 18 ``dc`` runs took about 167 of the
+       benches' 218 CPU-minutes, one alone 293.5 s.
+     - serious
+     - A budget for the cost with the levers that may meet it, judged
+       as T1 to T5 say. Kept: 20 settling cycles, no noise analysis in
+       ``dc``, the mirror fault aimed at one ``sndr`` run. Tried and not
+       kept: the breakpoint marker removed, the tolerances, a clock
+       without breakpoints, step limits, shorter ring-curve windows, a
+       shorter ``converter`` (design notes, section 1.12).
+     - CI on a clean clone timed on two cores and on eight (datasheet,
+       section 5.6); the budget rows missed stand in ``signoff/pending``.
+   * - R12
+     - A sixth attempt at the mid-cycle events, with the kit's cells
+       extracted from their layout, gave the converter at slow_cold with a
+       1.98 V supply two lost counts and a key skew of +0.799 ns, and at
+       slow_low_passives four mid-cycle changes, against none with the
+       kit's SPICE. ``chgtol=1e-16`` kept one event and added one over
+       eleven zero-input runs.
+     - minor
+     - The cells stay the kit's SPICE. The row stays out of reach with six
+       recorded attempts.
+     - The record ``Mid-cycle changes, attempt 6`` (the slow_cold run
+       repeated at commit 866bb0d, the same three figures), named in the
+       row's ``out_of_reach``.
+   * - R13
+     - A least-squares fit of the charge across Cint, du_k = a x_k +
+       b x_(k-1), gave b = 0.06 to 0.09 in the +/-2.5 uA range at every
+       corner and -0.015 to +0.02 in the +/-10 uA range: part of a code's
+       charge reaches Cint one cycle late, which acts as added loop delay,
+       and the model's agreement was judged on mean codes alone.
+     - minor
+     - ``dc`` prints the lag of the transistors and of the model's run
+       (``lag_b``, ``model_lag_b``). The charge waits on the input nodes
+       (2 pF of sense-mirror output, the array, the input common-mode loop
+       and the OTA input) while the OTA settles. The model now holds that
+       capacitance and the Cint bank's series resistance, both from the
+       array deck, and its OTA loop carries the 2 pF.
+     - ``dc`` at every point of the two-core CI run at commit a28b6d6:
+       the model's b lies 0.006 to 0.019 below the transistors' (0.052 to
+       0.071 against 0.062 to 0.090 in the +/-2.5 uA range); ``sndr``
+       moved by at most 0.02 dB (datasheet, sections 3.7 and 5.1).
+   * - R14
+     - The input common-mode loop's margin fell with each change of the
+       array, 85.6, 69.0, 56.0 and 55.8 degrees at worst, and the path
+       through dump and NREF named in design notes section 3.13 had not
+       been checked with a run of its own. The README carried a page of
+       history after its tables.
+     - minor
+     - The path was checked at slow_cold in the +/-2.5 uA range: putting
+       back the 662 fF that dump lost recovers 10.1 of the 11.9 degrees
+       (design notes, section 3.13). No mend was asked, and the margin
+       holds the 45-degree row. The README keeps its tables and the
+       sources and misses of its figures.
+     - ``icm_loop`` at every corner in CI; the README.
+   * - T1
+     - A lever test of 0.1% FS on ``err_pct`` rejects harmless levers,
+       since five runs of one point that differ only in rounding gave 0.18
+       to 1.23% FS.
+     - serious
+     - ``err_pct`` is left out of the lever test (its rows still hold it).
+       The mean ``count_err_pct`` of each range stays within 0.05% FS of
+       the baseline and every point within 0.2% FS.
+     - Design notes, section 1.12.
+   * - T2
+     - Levers compared each with the run before it can add up past a row
+       while every test passes.
+     - serious
+     - Every lever is compared with the CI run at commit 866bb0d.
+     - Design notes, section 1.12.
+   * - T3
+     - One event in 21 runs cannot show a doubled rate of mid-cycle
+       events, and one event moves about 0.23% FS at zero input.
+     - serious
+     - The final set of levers is run once over ``make dc_mismatch`` at
+       both inputs and zero, its events counted against the last recorded
+       count.
+     - ``make dc_mismatch`` (datasheet, section 5.7).
+   * - T4
+     - A budget of 80 minutes on two cores fails on a machine of this
+       kind that ran the benches 2.55 times slower.
+     - serious
+     - 50 minutes on two cores and 25 on eight, a factor of 2.4 kept.
+     - CI timed on two cores (datasheet, section 5.6).
+   * - T5
+     - Shortening the model's block simulations inside ``dc`` moves the
+       model's curve near the clamp and ``model_sndr``, which a test of
+       transistor figures cannot see.
+     - serious
+     - Such a lever must keep ``agree_pct`` within 0.1% FS and
+       ``sndr_db`` within 0.2 dB; the noise analysis, which the model of
+       ``dc`` does not use, goes first.
+     - Design notes, section 1.12: the noise analysis was left out, and
+       shorter ring-curve windows were not taken.

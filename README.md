@@ -35,20 +35,23 @@ of the plan's review with the runs that cover them in `doc/design_review.rst`.
 The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
 CI run at commit 6ff4979 (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` on both configurations, eight cores), in which the DAC
-and offset array is simulated as extracted from its drawn layout
-(capacitance only) and every other block as its schematic. "Model" figures
-come from the real-number model, built in that run from block simulations of
-the same corner, and the digital top's from its RTL and its routed layout in
-the same run. "Schematic" figures come from `signoff sim ... --schematic` at
-typical with the circuits of commit 8de2bb8, whose array was drawn with
-every track over every row; the DC
-figures of the schematic were not rerun after the gain path and chopping
-were added. Section 5 of the datasheet has every point.
+`signoff run` on both configurations, eight cores), those of `dc` and
+`sndr` from the two-core CI run at commit a28b6d6 (the same circuits, 20
+settling cycles in `dc` and the model with its input nodes' capacitance),
+in both of which the DAC and
+offset array is simulated as extracted from its drawn layout (capacitance
+only) and every other block as its schematic. "Model" figures come from the
+real-number model, built in that run from block simulations of the same
+corner, and the digital top's from its RTL and its routed layout in the same
+run. "Schematic" figures come from `signoff sim ... --schematic` with the
+circuits of commit 8de2bb8, whose array was drawn with every track over
+every row, at typical unless a corner is named. The DC figures of the
+schematic were not rerun after the gain path and chopping were added.
+Section 5 of the datasheet has every point.
 
 | Row of the specification | Limit | Extracted | Schematic | Bench |
 |---|---|---|---|---|
-| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.15 to +0.08% FS | | `dc` |
+| DC error, +/-60% FS, both ranges, typical | +/-2% FS | -0.14 to +0.08% FS | | `dc` |
 | DC error, +/-60% FS, both ranges, every corner | +/-4% FS | -0.18 to +0.08% FS | | `dc` |
 | Offset sigma before trim, +/-2.5 uA range (30 samples) | 2% FS (stretch 1%) | 0.773% FS | 0.972% FS | `offset` |
 | Offset sigma of the drawn array alone | 2% FS (stretch 1%) | 0.773% FS | | `offset` in `dac_array.toml` |
@@ -60,8 +63,8 @@ were added. Section 5 of the datasheet has every point.
 | Highest ICO frequency | 2.5 MHz | 2.044 MHz | | `ico_span` |
 | ICO start-up from any state | 2 periods | 0.43 periods | | `ico_start` |
 | Model mean code against transistors, -60%, 0, +60% FS, both ranges | +/-1% FS | -0.03 to +0.12% FS (model less extracted) | | `dc` |
-| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.81 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
-| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.81 dB, missed | | `sndr` |
+| Model SNDR with injected noise, -3 dBFS, 10 kHz, both ranges | 66 dB | 66.83 dB (model, slow_cold, +/-2.5 uA) | | `sndr` |
+| Model SNDR, +/-2.5 uA range (stretch) | 74 dB | 66.83 dB, missed | | `sndr` |
 | Decimator words in error against a direct sum | 0 | 0 of 266 | | `logic` |
 | Decimator output bits unknown after reset | 0 | 0 | | `logic` |
 | Digital top slack, setup and hold, slow and fast, 5% derate | 0 ns | 0.123 ns (hold, fast) | | `flow` |
@@ -76,62 +79,35 @@ The project's own rows are listed below, from the same runs.
 | Same, drawn array alone | 0.4% | 0.292% | | `gain` in `dac_array.toml` |
 | Offset sigma, mean of both chop states' operating points, static (30 samples) | 0.1% FS | 0.00004% FS | 0.00005% FS | `offset` |
 | Start-up from a 2 us VDD ramp, IREF on | 20 us | 17.9 us (slow_cold) | 17.4 us (slow_cold) | `startup` |
-| D1, D0 or a key crossing mid-rail more than 5 ns after a rising edge, whole channel, every input and range | 0 | 1 in one of 18 runs (slow_cold, +60% FS, +/-10 uA), a latch lost in the simulation; out of reach after five recorded attempts | | `dc` |
+| D1, D0 or a key crossing mid-rail more than 5 ns after a rising edge, whole channel, every input and range | 0 | 1 in one of 18 runs (slow_cold, +60% FS, +/-10 uA), a latch lost in the simulation; out of reach after six recorded attempts | | `dc` |
 | Same, quantizer path, 1000 cycles with ring edges across both clock edges | 0 | 0 | | `converter` |
 | Integrator OTA input offset sigma, alone in unity feedback (30 samples) | 1.2 mV | 0.758 mV | | `ota_offset` |
 | Key skew, unit leaving XP less unit leaving XM | +/-0.05 ns | -0.0003 to +0.0001 ns | | `converter` |
-| Charge-balanced count at zero input, both ranges, no mismatch | +/-0.15% FS | -0.09 to -0.01% FS | | `dc` |
+| Charge-balanced count at zero input, both ranges, no mismatch | +/-0.15% FS | -0.08 to +0.03% FS | | `dc` |
 | ICO centre frequency, and at the supply and capacitor crossings | 1.125 to 1.375 MHz | 1.171 to 1.335 MHz | | `ico_span` |
 | Highest ICO frequency at 1.62 V, fast, low capacitors | 2.4 MHz | 1.998 MHz | | `ico_span` |
 
-The drawn array passes signoff's DRC, LVS and extraction checks. Every
-locked row is met, and every row of the project's own but
-`midcycle_changes`, which one nominal `dc` run missed when a holding latch
-of the code register lost its state in the simulation (design notes,
-section 1.11); the row names its five recorded attempts as out of reach and
-`signoff/pending` lists it, so `meeqsense` ends with SIGNOFF OPEN, not
-SIGNOFF PASS. IREF enters the array's NMOS reference diode, which
-took the full-scale sigma from 2.73% (the bias chain, commit 480dea1) to
-0.34%. In the operating points of the two chop states the chopped input
-mirrors leave under 0.0001% FS of the raw offset, a static figure. D1, D0
-and the four keys come from one register of six identical flip-flops, so
-every code holds for its whole clock period and the DAC and the count move
-together: no `converter` run and 17 of the 18 `dc` runs showed no code or
-key moving within the cycle, and the charge-balanced count at zero input
-lies within -0.09% to -0.01% FS at every corner without mismatch (it
-reached +0.64% FS before the register).
-Ten mismatch samples at zero input in the +/-2.5 uA range (`make
-dc_mismatch`, the count, a dynamic figure) gave a sigma of 0.54% FS, from
--0.96% to +1.26% FS, with the array first drawn. Ammeters in sample 6 traced
-the offset that chopping left: every node that the keys or CHOP move
-between XP and XM carries its capacitance times the OTA's input offset
-across (11.46 mV there), which neither CHOP nor the rotation reverses
-(design notes, section 1.10). The array now draws each such net only over
-the rows that hold its tiles, which takes the count's slope against that
-offset from -0.101 to -0.020% FS a mV and the sigma of the ten samples to
-0.14% FS (0.09% FS in the +/-10 uA range, commit d39d619). The OTA's
-first-stage loads (L = 4) and inputs were then resized, which takes its
-input offset sigma from 2.94 to 0.76 mV (`ota_offset`, a row of the
-project's own) and the sigma of the ten samples to 0.099% FS (0.054% FS in
-the +/-10 uA range); four samples still lie beyond 0.1% FS, one of them
-with a key moved within the cycle. Some mismatch samples moved a key within the cycle, which was
-traced to the simulator: it let a holding latch lose its state in the step
-after its input swung rail to rail within one step (design notes, section
-1.11); the Gear rule and a damped trapezoidal rule made it worse without
-mismatch, and a 5 ns step limit and a tighter truncation error (`trtol=1.8`)
-moved the events to other cycles. `signoff/pending` lists both, the latter
-after five recorded attempts. The stretch row of the model's SNDR is missed by about
-7 dB, because the in-band noise of the array's units fills the band, and
-`signoff/pending` lists it with the parts not built yet (the offset-trim DAC
-and the gain-calibration mode) and the recorded runs outside CI that missed
-or were not repeated since the code register (crossings, overload, mismatch
-samples and further channel cases are in the datasheet). The six planted
-faults of CI (the unit A fault in schematic and layout, a switch strapped in
-the array's layout, a chop pair left on its own sides, a mirror drawn at
-twice its width, a decimator word one bit short, and a key flip-flop clocked
-on the falling edge) are each aimed at one row. The key fault is aimed at
-`converter_midcycle_typical`, one of three rows a corner of the converter's
-mid-cycle changes, so that its replay is one converter run.
+The drawn array passes signoff's DRC, LVS and extraction checks in the
+same CI run. The static offset row is taken from the operating points of the
+two chop states. The offset of the count with mismatch, a dynamic figure,
+comes from the recorded runs of `make dc_mismatch` (datasheet, section 5.7).
+
+Every locked row is met, and every row of the project's own but
+`midcycle_changes`, so `meeqsense` ends with SIGNOFF OPEN, not SIGNOFF PASS.
+That row is out of reach after six recorded attempts, because in one `dc`
+run a holding latch of the code register lost its state in the simulation
+(design notes, section 1.11). The stretch row of the model's
+SNDR is missed by about 7 dB, because the in-band noise of the array's units
+fills the band. The project's budget for the cost of the simulations (a
+`dc` run within 150 s alone, CI within 25 minutes on eight cores and 50 on
+two) is missed, because each clock edge and the starved rings set the cost
+of a `dc` run (design notes, section 1.12). `signoff/pending` lists these,
+with the parts of the
+specification not built yet (the offset-trim DAC and the gain-calibration
+mode) and the recorded runs outside CI that missed or were not repeated
+since the circuits changed, whose figures are in section 5 of the
+datasheet. The design notes keep the history of the figures, with every
+design failure met on the way and its cause.
 
 ## Sign-off
 
