@@ -325,7 +325,7 @@ x(k) = frac/2 - y(k), and y(k) the code that the keys hold from edge k to
 edge k + 1. It prints b as ``lag_b`` for the transistors, over the 399 counted
 cycles that follow a counted one, and as ``model_lag_b`` for the model, over
 its 20 000 cycles after settling. No row judges either, and section 5.1
-gives both at every point of the CI run at commit a28b6d6. The table gives
+gives both at every point of the CI run at commit 51577f2. The table gives
 a and b of ``dc`` runs of a copy of commit 866bb0d carrying the model of
 commit ed443e3, with 40 settling cycles (``signoff sim
 signoff/meeqsense.toml dc``, one run a point), with a read from each run's
@@ -459,12 +459,18 @@ block as its schematic, which is what ``signoff/meeqsense.toml`` simulates.
 "Model" means the real-number model of section 3.7, built from block
 simulations of the same corner (array extracted, every other block
 schematic). "CI run" is ``.ci/run`` on a clean clone of the project. The
-figures of section 5.1 come from the two-core CI run at commit a28b6d6 (20
+figures of section 5.1 come from the two-core CI run at commit 51577f2 (20
 settling cycles in ``dc`` and the model with the capacitance of its input
 nodes, section 3.7), and those of section 5.2 from the CI run at commit
 6ff4979 (the code register, every steered net of the array drawn only over
 the rows that hold its tiles, and the OTA resized for a smaller input
-offset), whose circuits commit a28b6d6 keeps.
+offset), whose circuits commit 51577f2 keeps.
+Commits 791de69, ed443e3, 9ae6c63 and a28b6d6, which some figures below
+name, were made on a line of work that did not land as such: their changes
+landed in commits 89708b2 to 51577f2, and none of them changed a circuit,
+so every transistor run of theirs ran the circuits of commit 866bb0d. The
+channel deck of commit 9ae6c63 (20 settling cycles) is that of commit
+e9254d4, and the model of commit a28b6d6 is that of commit e9254d4.
 Those of sections 5.3, 5.8 and 5.9 come from the CI run at commit d571cfb,
 whose array still drew every track over every row; in the CI run at commit
 6ff4979 the model's SNDR gave 66.81 to 72.28 dB against 66.81 to 72.28 dB
@@ -476,7 +482,9 @@ not redrawn. Older runs are named where they are still quoted, and section
 ---------------
 
 The table lists the ``dc`` figures of the two-core CI run at commit
-a28b6d6, with the array extracted. The channel starts from reset, settles
+51577f2, with the array extracted, which gave the same figures to the
+printed digits as the two-core CI run at commit a28b6d6. The channel
+starts from reset, settles
 20 cycles, and counts 400 cycles with CHOP toggling every 25 clocks, as the
 product runs.
 ``err_pct`` is 100 (2 mean - frac) with the triangular window of the plan,
@@ -547,7 +555,7 @@ for 20 cycles and then 20 000 counted cycles with the same triangular
 window. The model's long record keeps its own quantization residue below
 0.01% FS, so ``agree_pct`` carries the scatter of the 400-cycle transistor
 figure and whatever the model leaves out. It lies within -0.03 to +0.12% FS
-in the CI run at commit a28b6d6, as at commit 6ff4979.
+in the CI runs at commits 51577f2 and a28b6d6, as at commit 6ff4979.
 With the resized OTA the peak swing at -60% FS in the +/-2.5 uA range rose
 to 0.176 V at typical (0.115 V before), still half of the OTA's swing.
 The figure below plots both errors.
@@ -726,9 +734,9 @@ Figure                             ss, 1.98 V,  ff, 1.62 V,  ss, 1.62 V,   ff, 1
 ``ico_start`` start_periods        0.41         0.41         0.41          0.40          <= 2
 ``power`` p_mw, either range       0.784        0.594        0.615         0.747         <= 1
 ``startup`` start_us               14.0         15.3         18.4          15.0          <= 20
-``converter`` midcycle_changes     0            0            0             00
+``converter`` midcycle_changes     0            0            0             0             0
 ``converter`` key_skew_ns          -0.138       +0.0001      -0.085        +0.0003       -0.05..0.05
-``converter`` counts_lost          0            2            0             0none
+``converter`` counts_lost          0            2            0             0             none
 =================================  ===========  ===========  ============  ============  ============
 
 Every figure meets its row except ``key_skew_ns`` at the two slow
@@ -829,30 +837,45 @@ one machine of eight cores on 2026-12-23.
   two jobs at a time), clean clone and empty HOME: 7838 s, 130.6
   minutes, exit 0. SIGNOFF PASS for ``dac_array`` and SIGNOFF OPEN for ``meeqsense``: its ``spec`` check (7071 s) met 31 of 32 rows, and ``midcycle_changes`` gave 1 in the same nominal run as at commit 6ff4979 (slow_cold, +60% FS, +/-10 uA range), open under its pending row. Its faults check caught all five faults in 701 s. The run took longer than the 120 minutes that CI must fit on two cores; its 18 ``dc`` runs took 10 063 s against 8036 s at commit d39d619 on two cores. For its first 78 minutes the
   mismatch runs of section 5.7 ran on the other six cores.
+- Commit 51577f2 (the same circuits, benches and model as commit
+  a28b6d6, landed), two cores (``taskset -c 0,1``), clean clone and empty
+  HOME, with nothing else running on the machine: 4865 s, 81.1 minutes,
+  exit 0, within the 120 minutes that CI must fit on two cores. tcltest
+  passed 132 of 132. SIGNOFF PASS for ``dac_array`` and SIGNOFF OPEN for
+  ``meeqsense``: its ``spec`` check (4373 s) met 31 of 32 rows, and
+  ``midcycle_changes`` gave 1 in the same nominal run as at commits
+  6ff4979 and a28b6d6 (slow_cold, +60% FS, +/-10 uA range), open under
+  its pending row. Its faults check caught all five faults in 451 s. Its
+  18 ``dc`` runs gave the figures of the run at commit a28b6d6 to the
+  printed digits (section 5.1), and ``sndr`` gave 67.246, 66.825 and
+  67.771 dB in the +/-2.5 uA range and 71.291, 70.894 and 72.256 dB in the
+  +/-10 uA range (typical, slow_cold, fast_hot), within 0.02 dB of the
+  CI run at commit 866bb0d (67.233, 66.811, 67.777, 71.300, 70.893 and
+  72.275 dB), before the model held the input nodes' capacitance.
 
 The split of each ``spec`` check by bench comes from the times of the
 files in each run folder.
 
-==============  ====  ==========================  ==========================  ==========================  ==========================
-Bench           Runs  Run time s (longest),       Run time s (longest),       Run time s (longest),       Run time s (longest),
-                      19a0434, eight cores        d39d619, two cores          6ff4979, eight cores        a28b6d6, two cores
-==============  ====  ==========================  ==========================  ==========================  ==========================
-``dc``          18    8601 (608)                  8036 (554)                  10020 (640)                 10063 (661)
-``converter``   3     1239 (442)                  1196 (438)                  1611 (605)                  2046 (779)
-``sndr``        6     817 (145)                   528 (95)                    657 (117)                   812 (149)
-``flow``        1     391                         305                         372                         421
-``ico_span``    5     95 (25)                     84 (19)                     99 (22)                     108 (25)
-``power``       1     79                          62                          102                         126
-``ico_start``   3     77 (28)                     64 (23)                     81 (29)                     82 (28)
-``startup``     3     62 (24)                     35 (14)                     41 (15)                     50 (19)
-``gain``        30    50 (3)                      29 (1)                      38 (2)                      34 (2)
-``offset``      30    33 (1)                      29 (1)                      45 (2)                      43 (2)
-``icm_loop``    3     11 (4)                      11 (4)                      14 (5)                      17 (6)
-``logic``       1     6                           4                           5                           6
-``ota_loop``    3     5 (2)                       4 (2)                       5 (2)                       7 (2)
-``ratio``       3     3 (1)                       2 (1)                       3 (1)                       4 (2)
-``ota_offset``  30    -                           -                           8 (0)                       9 (0)
-==============  ====  ==========================  ==========================  ==========================  ==========================
+==============  ====  ==========================  ==========================  ==========================  ==========================  ==========================
+Bench           Runs  Run time s (longest),       Run time s (longest),       Run time s (longest),       Run time s (longest),       Run time s (longest),
+                      19a0434, eight cores        d39d619, two cores          6ff4979, eight cores        a28b6d6, two cores          51577f2, two cores
+==============  ====  ==========================  ==========================  ==========================  ==========================  ==========================
+``dc``          18    8601 (608)                  8036 (554)                  10020 (640)                 10063 (661)                 6574 (457)
+``converter``   3     1239 (442)                  1196 (438)                  1611 (605)                  2046 (779)                  1149 (421)
+``sndr``        6     817 (145)                   528 (95)                    657 (117)                   812 (149)                   384 (66)
+``flow``        1     391                         305                         372                         421                         232
+``ico_span``    5     95 (25)                     84 (19)                     99 (22)                     108 (25)                    54 (11)
+``power``       1     79                          62                          102                         126                         69
+``ico_start``   3     77 (28)                     64 (23)                     81 (29)                     82 (28)                     41 (14)
+``startup``     3     62 (24)                     35 (14)                     41 (15)                     50 (19)                     19 (7)
+``gain``        30    50 (3)                      29 (1)                      38 (2)                      34 (2)                      17 (1)
+``offset``      30    33 (1)                      29 (1)                      45 (2)                      43 (2)                      23 (1)
+``icm_loop``    3     11 (4)                      11 (4)                      14 (5)                      17 (6)                      9 (3)
+``logic``       1     6                           4                           5                           6                           3
+``ota_loop``    3     5 (2)                       4 (2)                       5 (2)                       7 (2)                       3 (1)
+``ratio``       3     3 (1)                       2 (1)                       3 (1)                       4 (2)                       2 (1)
+``ota_offset``  30    -                           -                           8 (0)                       9 (0)                       4 (0)
+==============  ====  ==========================  ==========================  ==========================  ==========================  ==========================
 
 The benches total 191 CPU-minutes on eight cores and 173 on two at
 commits 19a0434 and d39d619 (218 at commit 6ff4979), where
@@ -870,8 +893,15 @@ above the 30 minutes aimed at; ``signoff/pending`` lists that.
 
 In the two-core run at commit a28b6d6 the benches took 231
 CPU-minutes by the times of their run folders, 168 of them the 18
-``dc`` runs, against the budget of 85, and the faults 14.3
-CPU-minutes against the budget of 10 (design notes, section 1.12).
+``dc`` runs, and the faults 14.3 CPU-minutes, with the mismatch runs
+beside it. In the two-core run at commit 51577f2, alone on the machine,
+the benches took 143 CPU-minutes by the same measure, 110 of them the 18
+``dc`` runs (365 s each, two at a time), against the budget of 85, and the
+faults 9.2 CPU-minutes (the key fault's converter run 6.9, the mirror
+fault's ``sndr`` run 1.3), within the budget of 10 (design notes, section
+1.12). A ``dc`` run alone at typical, zero input, +/-2.5 uA range, took
+257 s for the whole bench on the same day, 231 s of it the transistor
+run, against the budget of 150 s.
 
 5.7 Runs beyond the locked points
 ---------------------------------

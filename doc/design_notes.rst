@@ -632,6 +632,18 @@ The levers below were each judged against the CI run at commit 866bb0d
    ``model_sndr``: one ``sndr`` run in place of six, 52.96 dB under the
    fault at typical in the +/-2.5 uA range. Kept.
 
+With levers 4, 5 and 8 the two-core CI run at commit 51577f2 (``taskset
+-c 0,1``, clean clone, empty HOME, nothing else on the machine) took 81.1
+minutes against 99.5 at commit 866bb0d, which shared the machine for half
+its time: the benches 143 CPU-minutes by the times of their run folders
+(110 of them the 18 ``dc`` runs, 365 s each two at a time) and the faults
+9.2, within their budget of 10. A ``dc`` run alone took 257 s at typical
+and zero input on the same day, 231 s of it the transistor run. The 18
+``dc`` points gave the figures of the CI run at commit a28b6d6 to the
+printed digits. The budgets of a ``dc`` run (150 s), of the benches (85
+CPU-minutes) and of the whole run (50 minutes on two cores) stay missed,
+and ``signoff/pending`` lists them.
+
 1.3 DAC full scale low
 ----------------------
 

@@ -498,8 +498,11 @@ T5). No requirement was eased.
        kept: the breakpoint marker removed, the tolerances, a clock
        without breakpoints, step limits, shorter ring-curve windows, a
        shorter ``converter`` (design notes, section 1.12).
-     - CI on a clean clone timed on two cores and on eight (datasheet,
-       section 5.6); the budget rows missed stand in ``signoff/pending``.
+     - CI on a clean clone timed on two cores: 81.1 minutes at commit
+       51577f2 with nothing else on the machine, the faults 9.2
+       CPU-minutes (datasheet, section 5.6); the eight-core time is that
+       of the landing run. The budget rows missed stand in
+       ``signoff/pending``.
    * - R12
      - A sixth attempt at the mid-cycle events, with the kit's cells
        extracted from their layout, gave the converter at slow_cold with a
@@ -526,7 +529,8 @@ T5). No requirement was eased.
        and the OTA input) while the OTA settles. The model now holds that
        capacitance and the Cint bank's series resistance, both from the
        array deck, and its OTA loop carries the 2 pF.
-     - ``dc`` at every point of the two-core CI run at commit a28b6d6:
+     - ``dc`` at every point of the two-core CI runs at commits a28b6d6 and
+       51577f2 (the same figures):
        the model's b lies 0.006 to 0.019 below the transistors' (0.052 to
        0.071 against 0.062 to 0.090 in the +/-2.5 uA range); ``sndr``
        moved by at most 0.02 dB (datasheet, sections 3.7 and 5.1).

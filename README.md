@@ -36,7 +36,7 @@ The figures below are the worst values over the typical, slow_cold and
 fast_hot corners unless a corner is named. "Extracted" figures come from the
 CI run at commit 6ff4979 (`.ci/run` on a clean clone with an empty HOME,
 `signoff run` on both configurations, eight cores), those of `dc` and
-`sndr` from the two-core CI run at commit a28b6d6 (the same circuits, 20
+`sndr` from the two-core CI run at commit 51577f2 (the same circuits, 20
 settling cycles in `dc` and the model with its input nodes' capacitance),
 in both of which the DAC and
 offset array is simulated as extracted from its drawn layout (capacitance
@@ -101,7 +101,9 @@ SNDR is missed by about 7 dB, because the in-band noise of the array's units
 fills the band. The project's budget for the cost of the simulations (a
 `dc` run within 150 s alone, CI within 25 minutes on eight cores and 50 on
 two) is missed, because each clock edge and the starved rings set the cost
-of a `dc` run (design notes, section 1.12). `signoff/pending` lists these,
+of a `dc` run (design notes, section 1.12); CI took 81 minutes on two
+cores at commit 51577f2, within the 120 minutes that it must fit there
+(datasheet, section 5.6). `signoff/pending` lists these,
 with the parts of the
 specification not built yet (the offset-trim DAC and the gain-calibration
 mode) and the recorded runs outside CI that missed or were not repeated
